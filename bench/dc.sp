@@ -1,0 +1,34 @@
+LDO DC, output at 50 uA and 5 mA by operating points
+.include ../ip/ldo.spice
+
+* SUPPLY AND REFERENCES
+VSUP SUP 0 {vdd}
+RSUP SUP VIN 0.5
+VREFSRC REFSRC 0 0.5
+RREF REFSRC VREF 10k
+BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
+RBIAS IBIAS 0 100meg
+
+* LOAD
+VLSET LSET 0 50u
+BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
+RLOAD VOUT 0 10meg
+
+XDUT VIN 0 VREF IBIAS VOUT ldo
+
+.control
+set num_threads=1
+save v(VOUT)
+
+* LIGHT LOAD
+op
+let v_light = v(VOUT)
+echo "vout_v = $&v_light"
+
+* HEAVY LOAD
+alter VLSET dc=5m
+op
+let v_heavy = v(VOUT)
+echo "vout_v = $&v_heavy"
+.endc
+.end

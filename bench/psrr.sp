@@ -1,0 +1,36 @@
+LDO PSRR from the supply to the output at 5 mA
+.include ../ip/ldo.spice
+
+* SUPPLY AND REFERENCES
+VSUP SUP 0 DC {vdd} AC 1
+RSUP SUP VIN 0.5
+VREFSRC REFSRC 0 0.5
+RREF REFSRC VREF 10k
+BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
+RBIAS IBIAS 0 100meg
+
+* LOAD
+VLSET LSET 0 5m
+BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
+RLOAD VOUT 0 10meg
+
+XDUT VIN 0 VREF IBIAS VOUT ldo
+
+.control
+set num_threads=1
+save v(VIN) v(VOUT)
+op
+let vout_op = v(VOUT)
+echo "vout_op_v = $&vout_op"
+
+* Ratio taken against the input pin, after the source resistance
+ac dec 20 100 100meg
+let rejection = -db(v(VOUT)/v(VIN))
+meas ac rejection_1k find rejection at=1k
+meas ac rejection_10k find rejection at=10k
+meas ac rejection_100k find rejection at=100k
+echo "psrr_1k_db = $&rejection_1k"
+echo "psrr_db = $&rejection_10k"
+echo "psrr_100k_db = $&rejection_100k"
+.endc
+.end

@@ -1,0 +1,22 @@
+* Regulator top level
+* ldo_open brings out the two loop breaks as ports: PASSOUT is the pass drain alone, with Cc1 on the VOUT side,
+* so every loop crosses it, and SENSE is the divider top. ldo ties both to VOUT at the instance.
+.subckt ldo_open VIN VSS VREF IBIAS VOUT PASSOUT SENSE
+XBIAS VIN IBIAS PBIAS ldo_bias
+XEA VIN VSS PBIAS VREF FB EAOUT ldo_ea
+XGAIN VIN VSS PBIAS EAOUT GATE ldo_gain
+XPASS VIN GATE PASSOUT VOUT ldo_pass
+XDIV SENSE FB VSS ldo_divider
+XCOUT VOUT VSS ldo_cout
+
+* ESTIMATED WIRE LOADS
+XWPBIAS PBIAS VSS cparasitic c=40f
+XWFB FB VSS cparasitic c=20f
+XWEAOUT EAOUT VSS cparasitic c=20f
+XWGATE GATE VSS cparasitic c=60f    ; gate bus along the 40 pass fingers
+XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
+.ends ldo_open
+
+.subckt ldo VIN VSS VREF IBIAS VOUT
+XLDO VIN VSS VREF IBIAS VOUT VOUT VOUT ldo_open
+.ends ldo

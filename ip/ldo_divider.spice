@@ -1,0 +1,26 @@
+* Feedback divider, 7 + 5 rhigh units with Cf2
+.subckt ldo_divider OUT FB VSS
+* RF2 (OUT TO FB)
+XR1 OUT N1 VSS rhigh w=5u l=9u b=0  ; 2.5 kohm units of 45 um2 for 3 sigma near 9 mV at the output
+XR2 N1 N2 VSS rhigh w=5u l=9u b=0
+XR3 N2 N3 VSS rhigh w=5u l=9u b=0
+XR4 N3 N4 VSS rhigh w=5u l=9u b=0
+XR5 N4 N5 VSS rhigh w=5u l=9u b=0
+XR6 N5 N6 VSS rhigh w=5u l=9u b=0
+XR7 N6 FB VSS rhigh w=5u l=9u b=0
+
+* RF1 (FB TO VSS)
+XR8 FB N8 VSS rhigh w=5u l=9u b=0
+XR9 N8 N9 VSS rhigh w=5u l=9u b=0
+XR10 N9 N10 VSS rhigh w=5u l=9u b=0
+XR11 N10 N11 VSS rhigh w=5u l=9u b=0
+XR12 N11 VSS VSS rhigh w=5u l=9u b=0
+
+* DUMMIES
+XRD1 VSS VSS VSS rhigh w=5u l=9u b=0
+XRD2 VSS VSS VSS rhigh w=5u l=9u b=0
+
+* CF2
+XCF1 OUT FB cap_cmim w=51.6u l=51.6u  ; Cf2 8 pF, z_f near 1.1 MHz with Rf2
+XCF2 OUT FB cap_cmim w=51.6u l=51.6u
+.ends ldo_divider

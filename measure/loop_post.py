@@ -1,0 +1,69 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.margins import (MeasureError, crossings, divider_zero_pole, gain_db,
+                             read_response)
+
+BREAKS = ("all", "outer")
+LOADS = ("50u", "150u", "500u", "1m5", "5m")
+GAIN_FREQUENCY = 10e3
+
+
+def measure(folder):
+    """Return (name, value) pairs for the loop testbench, or raise."""
+    folder = Path(folder)
+    lines = []
+
+    f, h = read_response(folder / "divider.dat")
+    try:
+        zero, pole = divider_zero_pole(f, h)
+    except MeasureError as error:
+        raise MeasureError(f"divider.dat: {error}") from None
+
+    for break_name in BREAKS:
+        for load in LOADS:
+            name = f"loop_{break_name}_{load}.dat"
+            f, t = read_response(folder / name)
+            try:
+                found = crossings(f, t)
+                gain = gain_db(f, t, GAIN_FREQUENCY)
+            except MeasureError as error:
+                raise MeasureError(f"{name}: {error}") from None
+            margin = min(m for _, m in found)
+            lines += [("pm_deg", margin), (f"pm_deg_{break_name}_{load}", margin)]
+
+            # The highest crossing of the outer loop sets the bandwidth.
+            if break_name == "outer":
+                crossover = found[-1][0]
+                lines += [(f"crossover_khz_{load}", crossover / 1e3),
+                          (f"pf_over_crossover_{load}", pole / crossover),
+                          (f"gain_10k_db_{load}", gain)]
+
+    lines += [("zf_khz", zero / 1e3), ("pf_khz", pole / 1e3)]
+    for name, value in lines:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+    return lines
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop_post: no run folder (set SIGNOFF_DIR or pass a folder)", file=sys.stderr)
+        return 2
+    try:
+        lines = measure(folder)
+    except (MeasureError, OSError) as error:
+        print(f"loop_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
