@@ -13,7 +13,7 @@ XCOUT VOUT VSS ldo_cout
 XWPBIAS PBIAS VSS cparasitic c=40f
 XWFB FB VSS cparasitic c=20f
 XWEAOUT EAOUT VSS cparasitic c=20f
-XWGATE GATE VSS cparasitic c=60f    ; gate bus along the 40 pass fingers
+XWGATE GATE VSS cparasitic c=100f   ; gate bus along the 80 pass fingers
 XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
 .ends ldo_open
 

@@ -20,7 +20,7 @@ XR12 N11 VSS VSS rhigh w=5u l=9u b=0
 XRD1 VSS VSS VSS rhigh w=5u l=9u b=0
 XRD2 VSS VSS VSS rhigh w=5u l=9u b=0
 
-* CF2
-XCF1 OUT FB cap_cmim w=51.6u l=51.6u  ; Cf2 8 pF, z_f near 1.1 MHz with Rf2
-XCF2 OUT FB cap_cmim w=51.6u l=51.6u
+* CF2, TOP PLATE AT FB
+XCF1 FB OUT cap_cmim w=51.6u l=51.6u  ; Cf2 8 pF, z_f = 1.1 times the crossover at tt
+XCF2 FB OUT cap_cmim w=51.6u l=51.6u
 .ends ldo_divider

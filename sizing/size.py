@@ -16,7 +16,7 @@ IBIAS = 2e-6
 I_TAIL, I_LOAD, I_SHUNT = 6 * IBIAS, 10 * IBIAS, IBIAS
 I_PAIR = I_TAIL / 2
 I_PASS_MAX, I_PASS_MIN = 5e-3, 90e-6  # full load, 50 uA load plus divider
-VSG_PASS = 1.5
+VSG_PASS = 1.15  # wide for light-load gm and the load step, not for dropout
 C_LOAD = 200e-12
 FC = 1e6
 F_SHUNT = 200e3
@@ -24,10 +24,11 @@ ZERO_OVER_FC = 1.1
 CMIM = 1.5e-15  # F/um2
 
 # DEVICE CHOICES
-L_MIRROR_P, GMID_MIRROR_P = 2.0, 8.0
-L_PAIR, GMID_PAIR = 2.0, 19.0
-L_MIRROR_N, GMID_MIRROR_N = 4.0, 8.0
-FINGERS_M4, FINGERS_M6, FINGERS_M9 = 3, 10, 1
+L_MIRROR_P, GMID_MIRROR_P = 4.0, 3.6
+L_PAIR, GMID_PAIR = 2.0, 9.3
+L_MIRROR_N, GMID_MIRROR_N = 4.0, 6.45
+L_SHUNT, GMID_SHUNT = 1.0, 14.8
+FINGERS_M4, FINGERS_M6 = 3, 10
 L_PASS, FINGER_PASS = 0.5, 10.0
 FINGER_MAX = 10.0
 GRID = 0.05
@@ -83,18 +84,20 @@ def size(design, slow):
     fingers, finger = split(I_PAIR / pmos.at_gmid(L_PAIR, GMID_PAIR).id_per_um)
     devices += [Device(name, "p", L_PAIR, fingers, finger, I_PAIR) for name in ("M2", "M3")]
 
-    # NMOS MIRROR, GAIN STAGE AND SHUNT DIODE
-    # M4, M6 and M9 share one finger and one current per finger, so the EA output sits at
+    # NMOS MIRROR AND GAIN STAGE
+    # M4 and M6 share one finger and one current per finger, so the EA output sits at
     # the Vgs that M6 needs and the systematic offset is zero.
     per_finger = I_PAIR / FINGERS_M4
-    for fingers, current in ((FINGERS_M6, I_LOAD), (FINGERS_M9, I_SHUNT)):
-        if not math.isclose(current / fingers, per_finger):
-            raise ValueError("M6 and M9 must run at the current per finger of M4")
+    if not math.isclose(I_LOAD / FINGERS_M6, per_finger):
+        raise ValueError("M6 must run at the current per finger of M4")
     finger = snap(per_finger / nmos.at_gmid(L_MIRROR_N, GMID_MIRROR_N).id_per_um)
     devices += [Device("M4", "n", L_MIRROR_N, FINGERS_M4, finger, I_PAIR),
                 Device("M5", "n", L_MIRROR_N, FINGERS_M4, finger, I_PAIR),
-                Device("M6", "n", L_MIRROR_N, FINGERS_M6, finger, I_LOAD),
-                Device("M9", "n", L_MIRROR_N, FINGERS_M9, finger, I_SHUNT)]
+                Device("M6", "n", L_MIRROR_N, FINGERS_M6, finger, I_LOAD)]
+
+    # SHUNT DIODE
+    fingers, finger = split(I_SHUNT / nmos.at_gmid(L_SHUNT, GMID_SHUNT).id_per_um)
+    devices.append(Device("M9", "n", L_SHUNT, fingers, finger, I_SHUNT))
 
     # PASS DEVICE
     width = I_PASS_MAX / slow["p"].at_vgs(L_PASS, VSG_PASS).id_per_um

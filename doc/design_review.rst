@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed, by reviewers who had only the requirements and the plan. Each finding below was worked through by hand or with a small numeric model, and the plan was changed as its fix says. The last column names the testbench or run that covers the case, and what it gave on the schematic in the first ``signoff run`` of the whole regulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At tt, 50 uA and 5 mA, the mirror-loaded EA output is about 1 Mohm with 0.1 to 0.3 pF, a third slow node. With Cc1 and a second Miller capacitor into the mirror diode, the numeric models gave closed-loop poles in the right half plane near 2 MHz.
+     - high
+     - No second Miller capacitor. The shunt branch (Cs in series with the biased diode M9) sets the EA gain to gm2/gm9 (1.9) near crossover.
+     - ``loop`` at five loads and two breaks at every corner (worst 46.1 deg). ``inner_step`` holds the EA input and steps the load, own row ``inner_loop_overshoot`` (worst 9.0 %). Closed-loop poles of the model: not built yet, listed.
+   * - DR2
+     - At ss_hot, 5 mA and 10 kHz, PSRR equals the loop gain because Cc1 ties the gate to the output. A single-integrator loop crossing at 2 MHz or less has at most 43 dB there.
+     - high
+     - Cs keeps most of the EA gain up to a few kHz, so the loop gain at 10 kHz stays high.
+     - ``psrr`` at every corner, 2.7 and 3.6 V (worst 60.0 dB at ss_hot). ``loop`` prints ``gain_10k_db`` for each load (60.1 dB at ss_hot, 5 mA).
+   * - DR3
+     - At ss_cold, 50 uA, Rf2 Cf2 is up to 1.60 times its typical value, so a zero placed at 0.4 to 0.7 of the typical crossover puts p_f below the crossover at ss_cold.
+     - high
+     - Cf2 (8 pF) places z_f at 1.1 times the typical crossover. The hot corners reach 45 degrees without the doublet's lead.
+     - ``loop`` prints ``pf_over_crossover`` for each load (1.58 at ss_cold, 50 uA). The model's sweep of the RC factor from 0.54 to 1.60: not built yet, listed.
+   * - DR4
+     - Start-up with VREF present from t = 0. M6 pulls the gate low and the output follows the supply, and an 8 uA M7 needs about 0.7 us to lift the gate through Cc1, for a peak of 1.44 to 1.7 V. A bench that ramps VREF with the supply cannot show it.
+     - high
+     - M7 carries 20 uA. ``startup`` runs three orders (VREF and IBIAS from t = 0, both rising with the supply, VREF 15 us late), and the bias sink has real compliance.
+     - ``startup`` at every corner, 50 uA and 5 mA, three orders (worst peak 1.335 V at ff_hot).
+   * - DR5
+     - At ss_cold, 50 uA, the divider is 43.6 kohm and the pass device carries only 77.5 uA. ss_hot has the lowest light-load output pole. The plan had named ff_hot as the light-load case.
+     - medium
+     - The light-load loop is judged at ss_hot, ss_cold and ff_cold. No bleeder was needed, because the pass device was widened to 800 um for light-load gm (design note on the ss_hot undershoot).
+     - ``loop`` at 50 uA at every corner (outer loop 52.7 deg at ss_hot, 53.4 at ss_cold, 55.9 at ff_cold).
+   * - DR6
+     - At ss_cold, 50 uA, gm/ID rises cold and a resistor-set EA gain would rise with the rhigh coefficient, so the crossover would double and the margin fall to about 30 degrees.
+     - medium
+     - The EA mid-band gain is the ratio gm2/gm9, so the crossover follows the transconductances over temperature.
+     - ``loop`` prints ``crossover_khz`` for each load (0.65 MHz at ss_hot to 1.06 MHz at ss_cold, at 50 uA).
+   * - DR7
+     - At ss_hot, a step from 50 uA to 5 mA in 1 us into 220 pF undershoots by 173 to 213 mV if the crossover falls to 0.4 to 0.6 MHz.
+     - medium
+     - As DR6. The first cut still undershot by 201.7 mV at ss_hot and was mended by the wider pass device.
+     - ``load_step`` at every corner (worst 160.2 mV at ss_hot).
+   * - DR8
+     - With no IBIAS while the supply ramps, M7 and M8 are off and the output follows the supply about 0.8 V below it.
+     - medium
+     - None yet. A gate clamp that holds the pass device off without bias belongs with the power-down mode.
+     - ``startup_nobias``, own row ``startup_no_bias``, a listed miss (2.73 V at ff_hot).
+   * - DR9
+     - rhigh mismatch at the PCell's 0.5 um width gives about 106 mV of 3 sigma at the output, against 18 mV shared with the EA offset.
+     - low
+     - Every divider unit is 5 um by 9 um (45 um2).
+     - ``dc`` with 20 samples at every corner and both supplies (1.1926 to 1.2138 V, sigma 6.0 mV).
+   * - DR10
+     - CI would take about 100 CPU-minutes if a ``dc`` run took 10 s, and a fault aimed at ``vout_accuracy`` would double it.
+     - low
+     - ``dc`` takes operating points only, and planted faults aim at short benches.
+     - The whole ``signoff run`` took 28 s on 8 cores. ``.ci/run`` prints its wall time.
+   * - R2.1
+     - At 5 mA, a break at the pass gate reads the Miller loop too (T = M(1 + L)). With an unwanted EA pole at 0.5 MHz the outer loop has only 32 degrees, yet the reading is near 90 degrees at a much higher crossover, so ``phase_margin`` passes.
+     - high
+     - ``loop`` breaks at the pass drain, which every loop crosses, and between the output and the divider, which only the outer loop crosses. Both margins are printed as ``pm_deg``, and the crossover, ``pf_over_crossover`` and the 10 kHz gain come from the outer loop.
+     - ``loop`` at every corner and load. At tt and 5 mA the every-loop break crosses at 14 MHz with 87 deg, the outer loop at 1.26 MHz with 93 deg. The worst every-loop margin is 46.1 deg, the worst outer margin 52.7 deg.
