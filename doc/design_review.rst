@@ -66,4 +66,4 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - At 5 mA, a break at the pass gate reads the Miller loop too (T = M(1 + L)). With an unwanted EA pole at 0.5 MHz the outer loop has only 32 degrees, yet the reading is near 90 degrees at a much higher crossover, so ``phase_margin`` passes.
      - high
      - ``loop`` breaks at the pass drain, which every loop crosses, and between the output and the divider, which only the outer loop crosses. Both margins are printed as ``pm_deg``, and the crossover, ``pf_over_crossover`` and the 10 kHz gain come from the outer loop.
-     - ``loop`` at every corner and load. At tt and 5 mA the every-loop break crosses at 14 MHz with 87 deg, the outer loop at 1.26 MHz with 93 deg. The worst every-loop margin is 46.1 deg, the worst outer margin 52.7 deg.
+     - ``loop`` at every corner and load. At tt and 5 mA the every-loop break crosses at 14 MHz with 87 deg, the outer loop at 1.26 MHz with 93 deg. The worst every-loop margin is 46.1 deg, the worst outer margin 52.7 deg. The planted fault ``shunt_diode_swapped`` (M9 with w and l exchanged) shows the case itself: at 5 mA the every-loop break still reads 85 to 91 deg while the outer loop falls to 35 to 57 deg, and ``phase_margin`` fails.
