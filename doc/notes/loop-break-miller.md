@@ -1,5 +1,7 @@
 # Loop break at the pass drain missed the Miller loop
 
+The figures are from the schematic, in `signoff sim signoff/ldo.toml loop --corner tt`.
+
 ## Failure
 
 The first `loop` testbench opened the loop at the output port of `ldo_pass`, with Cc1 inside the cell on the same side of the break as the pass drain. Both breaks then read the same margins (50.5 and 50.6 degrees at tt and 50 uA, 91 degrees at 5 mA). The every-loop reading was only the outer loop again.

@@ -1,5 +1,7 @@
 # Load-step undershoot at ss_hot
 
+All figures here are from the schematic, in `signoff sim signoff/ldo.toml load_step` and `loop` at the corner named, and the gm/ID values from `sizing/size.py`.
+
 ## Failure
 
 With a 400 um pass device the 50 uA to 5 mA step undershot by 201.7 mV at ss_hot against the 200 mV limit (140.7 mV at tt). The minimum came 0.2 us into the 1 us edge, while the load was still near 1 mA.
