@@ -1,4 +1,5 @@
 * Two-pole loop, dc gain 1000, poles at 1 kHz and 1 MHz
+* Generator of margins_ngspice_two_pole.dat, run here as ngspice -b margins_ngspice_two_pole.sp
 V1 in 0 dc 0 ac 1
 E1 a 0 in 0 1000
 R1 a b 1k
