@@ -6,7 +6,7 @@ bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain,
                 VIN
        +---------+---------------+-----------+------------+
        |         |               |           |            |
-IBIAS -+ ldo_bias+--- PBIAS -----+-----------+            |
+IBIAS -+ ldo_bias+--- bias line -+-----------+            |
        |  M1     |               |           |            |
        +---------+         +-----+-----+ +---+------+ +---+------+
                            |           | |          | |          |
