@@ -21,7 +21,7 @@ sizing: tables
 	$(PYTHON) sizing/size.py --corner ss_cold
 
 # SIGN-OFF
-signoff: tables
+signoff: sizing
 	@for config in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run $$config || exit 1; \

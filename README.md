@@ -62,7 +62,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice and 
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: gm/ID tables, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make test` | the tests: pytest on the measurement code, then the same sign-off runs |
 
 `.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (54 s on 8 cores in the last run from a clean clone). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row it names. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
