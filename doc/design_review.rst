@@ -56,12 +56,12 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - rhigh mismatch at the PCell's 0.5 um width gives about 106 mV of 3 sigma at the output, against 18 mV shared with the EA offset.
      - low
      - Every divider unit is 5 um by 9 um (45 um2).
-     - ``dc`` with 20 samples at every corner and both supplies (1.1926 to 1.2138 V, sigma 6.0 mV).
+     - ``dc`` with 20 samples at every corner and both supplies (1.1915 to 1.2110 V, sigma 6.2 mV).
    * - DR10
      - CI would take about 100 CPU-minutes if a ``dc`` run took 10 s, and a fault aimed at ``vout_accuracy`` would double it.
      - low
      - ``dc`` takes operating points only, and planted faults aim at short benches.
-     - The whole ``signoff run`` took 28 s on 8 cores. ``.ci/run`` prints its wall time.
+     - The whole ``signoff run`` took 28 s on 8 cores, and ``.ci/run`` 53 s from a clean clone, which it prints.
    * - R2.1
      - At 5 mA, a break at the pass gate reads the Miller loop too (T = M(1 + L)). With an unwanted EA pole at 0.5 MHz the outer loop has only 32 degrees, yet the reading is near 90 degrees at a much higher crossover, so ``phase_margin`` passes.
      - high

@@ -30,7 +30,7 @@ Every figure below comes from the schematic (every block as transistors, with es
 |---|---|---|---|
 | Output at 50 uA and 5 mA, typical corner (`regulates_tt`) | 1.164 to 1.236 V | 1.2001 V | tt |
 | Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2001 V | ff_hot |
-| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1926 to 1.2138 V | every corner |
+| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1915 to 1.2110 V | every corner |
 | Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 46.1 deg | ss_cold, 50 uA, every-loop break |
 | Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 160.2 mV | ss_hot |
 | Settling within 1 % (`load_settling`) | at most 5 us | 3.42 us | ss_hot |
@@ -65,7 +65,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice and 
 | `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make test` | the tests: pytest on the measurement code, then the same sign-off runs |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (54 s on 8 cores in the last run from a clean clone). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row it names. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (53 s on 8 cores in the last run from a clean clone). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row it names. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 ## Project layout
 
