@@ -1,7 +1,6 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 .PHONY: all signoff test pytest sizing tables clean
 
