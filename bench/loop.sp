@@ -1,6 +1,7 @@
 LDO loop gain by Tian's method at two breaks
 .include ../ip/ldo.spice
-.param iload=50u vac=1 iac=0
+.param iload=50u vac=1 iac=0 cextra=0 light=0
+.csparam light={light}
 
 * SUPPLY AND REFERENCES
 VSUP SUP 0 {vdd}
@@ -11,7 +12,7 @@ RREF REFSRC VREF 10k
 RSUPA SUP VINA 0.5
 BBIASA IBIASA 0 I=2u*tanh(max(v(IBIASA),0)/0.1)
 RBIASA IBIASA 0 100meg
-XALL VINA 0 VREF IBIASA VOUTA PASSA VOUTA ldo_open
+XALL VINA 0 VREF IBIASA VOUTA PASSA VOUTA ldo_open cextra={cextra}
 VPROBEA PASSA VOUTA dc 0 ac {vac}
 IPROBEA 0 PASSA dc 0 ac {iac}
 BLOADA VOUTA 0 I={iload}*tanh(max(v(VOUTA),0)/0.1)
@@ -21,7 +22,7 @@ RLOADA VOUTA 0 10meg
 RSUPB SUP VINB 0.5
 BBIASB IBIASB 0 I=2u*tanh(max(v(IBIASB),0)/0.1)
 RBIASB IBIASB 0 100meg
-XOUTER VINB 0 VREF IBIASB VOUTB VOUTB SENSEB ldo_open
+XOUTER VINB 0 VREF IBIASB VOUTB VOUTB SENSEB ldo_open cextra={cextra}
 VPROBEB VOUTB SENSEB dc 0 ac {vac}
 IPROBEB 0 VOUTB dc 0 ac {iac}
 BLOADB VOUTB 0 I={iload}*tanh(max(v(VOUTB),0)/0.1)
@@ -32,14 +33,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(PASSA) i(VPROBEA) v(VOUTB) i(VPROBEB) v(SENSEB) v(xouter.fb)
-let loads = vector(5)
-let loads[0] = 50u
-let loads[1] = 150u
-let loads[2] = 500u
-let loads[3] = 1.5m
-let loads[4] = 5m
+
+* LOADS
+* light = 1 runs below the specified range, for the minimum-load table.
+if light = 1
+  compose loads values 0 10u 25u
+  set tags = ( "0" "10u" "25u" )
+else
+  compose loads values 50u 150u 500u 1.5m 5m
+  set tags = ( "50u" "150u" "500u" "1m5" "5m" )
+end
 let index = 0
-foreach tag 50u 150u 500u 1m5 5m
+foreach tag $tags
   let load = loads[index]
   alterparam iload = $&load
   alterparam vac = 1

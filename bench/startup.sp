@@ -1,24 +1,27 @@
-LDO start-up, 10 us supply ramp in three orders of VREF and IBIAS
+LDO start-up, 10 us supply ramp in four orders of VREF and IBIAS
 .include ../ip/ldo.spice
 
 * ORDER AND LOAD
 * order 1: VREF and IBIAS present from t = 0
 * order 2: VREF and IBIAS rise with the supply
 * order 3: VREF rises at 15 us with a 1 us edge, IBIAS present from t = 0
+* order 4: VREF present from t = 0, IBIAS absent until 15 us and full at 16 us
 .param order=1 load=50u
-.param ref_start={order==1 ? 0.5 : 0}
-.param ref_mid={order==1 ? 0.5 : (order==2 ? 0.25 : 0)}
+.param ref_start={(order==1 || order==4) ? 0.5 : 0}
+.param ref_mid={(order==1 || order==4) ? 0.5 : (order==2 ? 0.25 : 0)}
 .param ref_mid_time={order==3 ? 15u : 5u}
 .param ref_end_time={order==3 ? 16u : 10u}
-.param bias_start={order==2 ? 0 : 2u}
-.param bias_mid={order==2 ? 1u : 2u}
+.param bias_start={(order==2 || order==4) ? 0 : 2u}
+.param bias_mid={order==2 ? 1u : (order==4 ? 0 : 2u)}
+.param bias_mid_time={order==4 ? 15u : 5u}
+.param bias_end_time={order==4 ? 16u : 10u}
 
 * SUPPLY AND REFERENCES
 VSUP SUP 0 PWL(0 0 10u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 PWL(0 {ref_start} {ref_mid_time} {ref_mid} {ref_end_time} 0.5)
 RREF REFSRC VREF 10k
-VBSET BSET 0 PWL(0 {bias_start} 5u {bias_mid} 10u 2u)
+VBSET BSET 0 PWL(0 {bias_start} {bias_mid_time} {bias_mid} {bias_end_time} 2u)
 BBIAS IBIAS 0 I=v(BSET)*tanh(max(v(IBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
 RBIAS IBIAS 0 100meg
 
@@ -33,7 +36,7 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 set num_threads=1
 save v(VOUT)
 
-foreach case_order 1 2 3
+foreach case_order 1 2 3 4
   foreach case_load 50u 5m
     alterparam order=$case_order
     alterparam load=$case_load

@@ -1,18 +1,19 @@
 * Regulator top level
 * ldo_open brings out the two loop breaks as ports: PASSOUT is the pass drain alone, with Cc1 on the VOUT side,
 * so every loop crosses it, and SENSE is the divider top. ldo ties both to VOUT at the instance.
-.subckt ldo_open VIN VSS VREF IBIAS VOUT PASSOUT SENSE
+* cextra adds capacitance at EAOUT and FB, for the margin that layout must leave (0 in the product).
+.subckt ldo_open VIN VSS VREF IBIAS VOUT PASSOUT SENSE cextra=0
 XBIAS VIN IBIAS ldo_bias
 XEA VIN VSS IBIAS VREF FB EAOUT ldo_ea
 XGAIN VIN VSS IBIAS EAOUT GATE ldo_gain
-XPASS VIN GATE PASSOUT VOUT ldo_pass
+XPASS VIN VSS GATE PASSOUT VOUT ldo_pass
 XDIV SENSE FB VSS ldo_divider
 XCOUT VOUT VSS ldo_cout
 
 * ESTIMATED WIRE LOADS
 XWBIAS IBIAS VSS cparasitic c=40f    ; bias line to the mirror gates
-XWFB FB VSS cparasitic c=20f
-XWEAOUT EAOUT VSS cparasitic c=20f
+XWFB FB VSS cparasitic c={20f+cextra}
+XWEAOUT EAOUT VSS cparasitic c={20f+cextra}
 XWGATE GATE VSS cparasitic c=100f   ; gate bus along the 80 pass fingers
 XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
 .ends ldo_open

@@ -21,6 +21,6 @@ XRD1 VSS VSS VSS rhigh w=5u l=9u b=0
 XRD2 VSS VSS VSS rhigh w=5u l=9u b=0
 
 * CF2, TOP PLATE AT FB
-XCF1 FB OUT cap_cmim w=51.6u l=51.6u  ; Cf2 8 pF, z_f = 1.1 times the crossover at tt
-XCF2 FB OUT cap_cmim w=51.6u l=51.6u
+XCF1 FB OUT cap_cmim w=44.7u l=44.7u  ; Cf2 6 pF in two 3 pF units: with Rz, p_f stays 1.3 times the crossover or more
+XCF2 FB OUT cap_cmim w=44.7u l=44.7u
 .ends ldo_divider

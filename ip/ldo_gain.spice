@@ -1,5 +1,14 @@
-* Common-source gain stage
+* Common-source gain stage with the pass-gate hold
 .subckt ldo_gain VIN VSS PBIAS IN OUT
-XM6 OUT IN VSS VSS sg13_hv_nmos w=20u l=4u ng=10     ; ten units of M4 at its density for zero systematic offset, gm6 129 uS
-XM7 OUT PBIAS VIN VIN sg13_hv_pmos w=20u l=4u ng=10  ; ten mirror units, 20 uA lifts the gate through Cc1 at start-up
+XM6 OUT IN VSS VSS sg13_hv_nmos w=20u l=4u ng=10       ; ten units of M4 at its density for zero systematic offset, gm6 129 uS
+XM7 OUT PBIAS VIN VIN sg13_hv_pmos w=160u l=4u ng=20   ; ten mirror units, 20 uA lifts the gate through Cc1 at start-up
+
+* GATE HOLD WITHOUT BIAS
+* HOLD_N is low while no bias current flows, and M13 then holds the pass gate at VIN.
+* The bias current itself releases it: M11 then outruns the weak pull-down M12A/M12B.
+* HOLD_N is the node that a later power-down drives.
+XM11 HOLD_N PBIAS VIN VIN sg13_hv_pmos w=64u l=4u ng=8  ; four mirror units, 8 uA against at most 2.2 uA of M12
+XM12A HOLD_N VIN HOLD_M VSS sg13_hv_nmos w=0.3u l=40u   ; pull-down of 0.5 to 2.2 uA, two long units in series
+XM12B HOLD_M VIN VSS VSS sg13_hv_nmos w=0.3u l=40u      ; also keep HOLD_N low against the bias line's leak
+XM13 OUT HOLD_N VIN VIN sg13_hv_pmos w=2u l=0.5u        ; holds the gate at VIN; short, it only has to outrun M6 at zero bias
 .ends ldo_gain

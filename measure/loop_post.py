@@ -10,10 +10,11 @@ from measure.margins import (MeasureError, crossings, divider_zero_pole, gain_db
 
 BREAKS = ("all", "outer")
 LOADS = ("50u", "150u", "500u", "1m5", "5m")
+LIGHT_LOADS = ("0", "10u", "25u")
 GAIN_FREQUENCY = 10e3
 
 
-def measure(folder):
+def measure(folder, loads=LOADS):
     """Return (name, value) pairs for the loop testbench, or raise."""
     folder = Path(folder)
     lines = []
@@ -25,7 +26,7 @@ def measure(folder):
         raise MeasureError(f"divider.dat: {error}") from None
 
     for break_name in BREAKS:
-        for load in LOADS:
+        for load in loads:
             name = f"loop_{break_name}_{load}.dat"
             f, t = read_response(folder / name)
             try:
@@ -40,6 +41,7 @@ def measure(folder):
             if break_name == "outer":
                 crossover = found[-1][0]
                 lines += [(f"crossover_khz_{load}", crossover / 1e3),
+                          ("pf_over_crossover", pole / crossover),
                           (f"pf_over_crossover_{load}", pole / crossover),
                           (f"gain_10k_db_{load}", gain)]
 
@@ -51,12 +53,16 @@ def measure(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    args = argv[1:]
+    loads = LOADS
+    if args[:1] == ["--light"]:
+        args, loads = args[1:], LIGHT_LOADS
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("loop_post: no run folder (set SIGNOFF_DIR or pass a folder)", file=sys.stderr)
         return 2
     try:
-        lines = measure(folder)
+        lines = measure(folder, loads)
     except (MeasureError, OSError) as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1

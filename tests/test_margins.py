@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "measure" / "loop_post.py"
 LOADS = ("50u", "150u", "500u", "1m5", "5m")
+LIGHT_LOADS = ("0", "10u", "25u")
 FREQUENCY = np.logspace(1, 9, 161)  # 10 Hz to 1 GHz, 20 points a decade
 
 
@@ -56,15 +57,15 @@ def divider(f, rf1, rf2, cf2, cfb=0.0):
     return lower / (lower + upper)
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, str(POST), str(folder)],
+def run_post(folder, *options):
+    return subprocess.run([sys.executable, str(POST), *options, str(folder)],
                           capture_output=True, text=True, cwd=ROOT)
 
 
 def write_bench(folder, outer_p2, all_p2):
-    """Ten two-pole loop files plus a divider, second pole set per load."""
+    """Two two-pole loop files a load plus a divider, second pole set per load."""
     folder.mkdir(exist_ok=True)
-    for load in LOADS:
+    for load in outer_p2:
         write_response(folder / f"loop_outer_{load}.dat", FREQUENCY,
                        poles(FREQUENCY, 1000, 1e3, outer_p2[load]))
         write_response(folder / f"loop_all_{load}.dat", FREQUENCY,
@@ -168,6 +169,44 @@ def test_gain_db():
 
 
 # TWO CROSSINGS
+@pytest.mark.parametrize("worst_load", ["50u", "5m"])
+def test_post_doublet_ratio_takes_the_worst_load(tmp_path, worst_load):
+    outer = {load: 1e6 for load in LOADS}
+    outer[worst_load] = 4e6
+    folder = write_bench(tmp_path / "run", outer, dict.fromkeys(LOADS, 1e6))
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    pairs = parse(result.stdout)
+    values = dict(pairs)
+
+    pole = 1 / (2 * math.pi * 1e-12 * 50e3 * 70e3 / 120e3)
+    fast = two_pole_reference(1000, 1e3, 4e6)[0]
+    ratios = [v for n, v in pairs if n == "pf_over_crossover"]
+    assert len(ratios) == 5
+    assert min(ratios) == pytest.approx(pole / fast, rel=0.03)
+    assert values[f"pf_over_crossover_{worst_load}"] == pytest.approx(pole / fast, rel=0.03)
+    others = [values[f"pf_over_crossover_{load}"] for load in LOADS if load != worst_load]
+    assert min(others) > 1.2 * min(ratios)
+
+
+def test_post_light_loads(tmp_path):
+    folder = write_bench(tmp_path / "run", dict.fromkeys(LIGHT_LOADS, 3e5), dict.fromkeys(LIGHT_LOADS, 1e6))
+    result = run_post(folder, "--light")
+    assert result.returncode == 0, result.stderr
+    values = dict(parse(result.stdout))
+    low = two_pole_reference(1000, 1e3, 3e5)[1]
+    for load in LIGHT_LOADS:
+        assert values[f"pm_deg_outer_{load}"] == pytest.approx(low, abs=0.5)
+    assert "pm_deg_outer_50u" not in values
+
+
+def test_post_light_loads_need_their_files(tmp_path):
+    folder = write_bench(tmp_path / "run", dict.fromkeys(LOADS, 1e6), dict.fromkeys(LOADS, 1e6))
+    result = run_post(folder, "--light")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("first, second", [(40.0, 70.0), (70.0, 40.0)])
 def test_worst_of_two_crossings(first, second):
     t, roots = two_crossing_loop(FREQUENCY, first, second)
@@ -258,6 +297,44 @@ def test_post_worst_load_in_both_orders(tmp_path, worst_load):
     assert min(others) > low + 10
 
 
+@pytest.mark.parametrize("worst_load", ["50u", "5m"])
+def test_post_doublet_ratio_takes_the_worst_load(tmp_path, worst_load):
+    outer = {load: 1e6 for load in LOADS}
+    outer[worst_load] = 4e6
+    folder = write_bench(tmp_path / "run", outer, dict.fromkeys(LOADS, 1e6))
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    pairs = parse(result.stdout)
+    values = dict(pairs)
+
+    pole = 1 / (2 * math.pi * 1e-12 * 50e3 * 70e3 / 120e3)
+    fast = two_pole_reference(1000, 1e3, 4e6)[0]
+    ratios = [v for n, v in pairs if n == "pf_over_crossover"]
+    assert len(ratios) == 5
+    assert min(ratios) == pytest.approx(pole / fast, rel=0.03)
+    assert values[f"pf_over_crossover_{worst_load}"] == pytest.approx(pole / fast, rel=0.03)
+    others = [values[f"pf_over_crossover_{load}"] for load in LOADS if load != worst_load]
+    assert min(others) > 1.2 * min(ratios)
+
+
+def test_post_light_loads(tmp_path):
+    folder = write_bench(tmp_path / "run", dict.fromkeys(LIGHT_LOADS, 3e5), dict.fromkeys(LIGHT_LOADS, 1e6))
+    result = run_post(folder, "--light")
+    assert result.returncode == 0, result.stderr
+    values = dict(parse(result.stdout))
+    low = two_pole_reference(1000, 1e3, 3e5)[1]
+    for load in LIGHT_LOADS:
+        assert values[f"pm_deg_outer_{load}"] == pytest.approx(low, abs=0.5)
+    assert "pm_deg_outer_50u" not in values
+
+
+def test_post_light_loads_need_their_files(tmp_path):
+    folder = write_bench(tmp_path / "run", dict.fromkeys(LOADS, 1e6), dict.fromkeys(LOADS, 1e6))
+    result = run_post(folder, "--light")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("first, second", [(40.0, 70.0), (70.0, 40.0)])
 def test_post_worst_crossing_in_both_orders(tmp_path, first, second):
     folder = write_bench(tmp_path / "run", dict.fromkeys(LOADS, 1e6), dict.fromkeys(LOADS, 1e6))
@@ -277,7 +354,7 @@ def test_post_uses_signoff_dir(tmp_path):
     result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                             cwd=ROOT, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
-    assert len(parse(result.stdout)) == 37
+    assert len(parse(result.stdout)) == 42
 
 
 def test_post_without_folder_fails():
