@@ -1,8 +1,10 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all signoff test pytest sizing tables crossings mismatch minload clean
+.PHONY: all signoff test pytest sizing tables layout plots crossings mismatch minload clean
 
 all: signoff
 
@@ -19,8 +21,22 @@ sizing: tables
 	$(PYTHON) sizing/size.py
 	$(PYTHON) sizing/size.py --corner ss_cold
 
+# LAYOUT
+# The drawn core, written to build/layout and checked by the project's own rule script.
+LAYOUT_CELLS := ldo_ea ldo_gain ldo_divider
+
+layout: $(PYTHON)
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "== layout $$cell"; \
+	  $(PYTHON) layout/$$cell.py || exit 1; \
+	done
+	$(PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+plots: layout
+	$(PYTHON) layout/render.py $(LAYOUT_CELLS)
+
 # SIGN-OFF
-signoff: sizing
+signoff: sizing layout
 	@for config in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run $$config || exit 1; \
@@ -28,24 +44,27 @@ signoff: sizing
 	@cat signoff/pending
 
 # RUNS OUTSIDE CI
+# They take the extracted core; VIEW=--schematic takes every block as its schematic.
 # Every bench at the crossings of the ranges (sweeps/crossings.toml), one bench at a time.
+VIEW ?=
+TAG := $(if $(VIEW),_schematic,)
 BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner_step
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for bench in $(BENCHES); do \
-	  signoff sim sweeps/crossings.toml $$bench | tee build/crossings/$$bench.txt || exit 1; \
+	  signoff sim sweeps/crossings.toml $$bench $(VIEW) | tee build/crossings/$${bench}$(TAG).txt || exit 1; \
 	done
 
 # 300 mismatch samples of dc at every corner, both supply ends.
-mismatch:
+mismatch: layout
 	@mkdir -p build/mismatch
-	signoff sim signoff/ldo.toml dc --samples 300 | tee build/mismatch/dc.txt
+	signoff sim signoff/ldo.toml dc --samples 300 $(VIEW) | tee build/mismatch/dc$(TAG).txt
 
 # Loop margins below the specified load range, at every corner and crossing.
-minload:
+minload: layout
 	@mkdir -p build/minload
-	signoff sim sweeps/minload.toml loop_light --at light=1 | tee build/minload/loop_light.txt
+	signoff sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -11,9 +11,11 @@ XDIV SENSE FB VSS ldo_divider
 XCOUT VOUT VSS ldo_cout
 
 * ESTIMATED WIRE LOADS
-XWBIAS IBIAS VSS cparasitic c=40f    ; bias line to the mirror gates
-XWFB FB VSS cparasitic c={20f+cextra}
-XWEAOUT EAOUT VSS cparasitic c={20f+cextra}
+* Only wires that no layout draws: the drawn blocks bring their own wiring in the extracted netlists,
+* but the runs between blocks, the gate bus and the output bus stay estimates.
+XWBIAS IBIAS VSS cparasitic c=40f    ; bias line between the blocks
+XWFB FB VSS cparasitic c={20f+cextra}   ; divider to EA input
+XWEAOUT EAOUT VSS cparasitic c={20f+cextra}   ; EA output to the gain stage
 XWGATE GATE VSS cparasitic c=100f   ; gate bus along the 80 pass fingers
 XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
 .ends ldo_open

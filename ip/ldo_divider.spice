@@ -17,8 +17,10 @@ XR11 N10 N11 VSS rhigh w=5u l=9u b=0
 XR12 N11 VSS VSS rhigh w=5u l=9u b=0
 
 * DUMMIES
+* One at each end of the row and one in its centre, around which Rf2 and Rf1 share a centroid
 XRD1 VSS VSS VSS rhigh w=5u l=9u b=0
 XRD2 VSS VSS VSS rhigh w=5u l=9u b=0
+XRD3 VSS VSS VSS rhigh w=5u l=9u b=0
 
 * CF2, TOP PLATE AT FB
 XCF1 FB OUT cap_cmim w=44.7u l=44.7u  ; Cf2 6 pF in two 3 pF units: with Rz, p_f stays 1.3 times the crossover or more

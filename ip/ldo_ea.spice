@@ -8,8 +8,8 @@ XM2 DIODE INP TAIL VIN sg13_hv_pmos w=24u l=2u ng=4  ; 6 uA at gm/ID 9.3, gm2 56
 XM3 OUT INN TAIL VIN sg13_hv_pmos w=24u l=2u ng=4
 
 * MIRROR LOAD
-XM4 DIODE DIODE VSS VSS sg13_hv_nmos w=6u l=4u ng=3  ; three units at gm/ID 6.45, M6 is ten of the same
-XM5 OUT DIODE VSS VSS sg13_hv_nmos w=6u l=4u ng=3
+XM4 DIODE DIODE VSS VSS sg13_hv_nmos w=6u l=4u ng=4  ; four fingers for a common centroid, gm/ID 6.45 as M6
+XM5 OUT DIODE VSS VSS sg13_hv_nmos w=6u l=4u ng=4
 
 * SHUNT BRANCH
 XM10 SHUNT PBIAS VIN VIN sg13_hv_pmos w=16u l=4u ng=2 ; one mirror unit, 2 uA

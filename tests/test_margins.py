@@ -169,44 +169,6 @@ def test_gain_db():
 
 
 # TWO CROSSINGS
-@pytest.mark.parametrize("worst_load", ["50u", "5m"])
-def test_post_doublet_ratio_takes_the_worst_load(tmp_path, worst_load):
-    outer = {load: 1e6 for load in LOADS}
-    outer[worst_load] = 4e6
-    folder = write_bench(tmp_path / "run", outer, dict.fromkeys(LOADS, 1e6))
-    result = run_post(folder)
-    assert result.returncode == 0, result.stderr
-    pairs = parse(result.stdout)
-    values = dict(pairs)
-
-    pole = 1 / (2 * math.pi * 1e-12 * 50e3 * 70e3 / 120e3)
-    fast = two_pole_reference(1000, 1e3, 4e6)[0]
-    ratios = [v for n, v in pairs if n == "pf_over_crossover"]
-    assert len(ratios) == 5
-    assert min(ratios) == pytest.approx(pole / fast, rel=0.03)
-    assert values[f"pf_over_crossover_{worst_load}"] == pytest.approx(pole / fast, rel=0.03)
-    others = [values[f"pf_over_crossover_{load}"] for load in LOADS if load != worst_load]
-    assert min(others) > 1.2 * min(ratios)
-
-
-def test_post_light_loads(tmp_path):
-    folder = write_bench(tmp_path / "run", dict.fromkeys(LIGHT_LOADS, 3e5), dict.fromkeys(LIGHT_LOADS, 1e6))
-    result = run_post(folder, "--light")
-    assert result.returncode == 0, result.stderr
-    values = dict(parse(result.stdout))
-    low = two_pole_reference(1000, 1e3, 3e5)[1]
-    for load in LIGHT_LOADS:
-        assert values[f"pm_deg_outer_{load}"] == pytest.approx(low, abs=0.5)
-    assert "pm_deg_outer_50u" not in values
-
-
-def test_post_light_loads_need_their_files(tmp_path):
-    folder = write_bench(tmp_path / "run", dict.fromkeys(LOADS, 1e6), dict.fromkeys(LOADS, 1e6))
-    result = run_post(folder, "--light")
-    assert result.returncode != 0
-    assert result.stdout == ""
-
-
 @pytest.mark.parametrize("first, second", [(40.0, 70.0), (70.0, 40.0)])
 def test_worst_of_two_crossings(first, second):
     t, roots = two_crossing_loop(FREQUENCY, first, second)

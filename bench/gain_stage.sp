@@ -1,0 +1,40 @@
+Gain stage DC gain with its output 1 V and 0.437 V below the supply
+
+* SUPPLY AND BIAS
+* The mirror reference is the bench's own copy of M1 in ldo_bias, which is not drawn,
+* so the row judges the extracted gain stage alone. Keep it equal to ldo_bias.
+VSUP VIN 0 {vdd}
+XREF PBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=4u ng=2
+IBIAS PBIAS 0 2u
+
+* INPUT
+VDRIVE IN 0 0.8
+
+* The pass gate draws no DC current, so OUT is left unloaded
+XDUT VIN 0 PBIAS IN OUT ldo_gain
+
+.control
+set num_threads=1
+save v(IN) v(OUT) v(VIN)
+
+* Coarse sweep finds the input that puts OUT at the target, the fine one takes the slope there.
+* A drop of 0.437 V is the pass gate at 50 uA at ff_hot, 2.7 V, where M7 has the least headroom.
+foreach target 1 0.437
+  dc VDRIVE 0.3 1.5 1m
+  let drop = v(VIN) - v(OUT)
+  meas dc in_coarse find v(IN) when drop=$target
+  let low = in_coarse - 5m
+  let high = in_coarse + 5m
+  dc VDRIVE $&low $&high 5u
+  let drop = v(VIN) - v(OUT)
+  let slope_v = deriv(v(OUT))
+  meas dc slope find slope_v when drop=$target
+  let gain_db = 20*log10(abs(slope))
+  if $target = 1
+    echo "gain_db = $&gain_db"
+  else
+    echo "gain_light_db = $&gain_db"
+  end
+end
+.endc
+.end

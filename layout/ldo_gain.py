@@ -1,0 +1,228 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pcell import ROOT, device  # noqa: E402
+
+# DEVICE SIZES
+M6 = dict(w="20u", l="4u", ng="10")
+M7 = dict(w="160u", l="4u", ng="20")
+M11 = dict(w="64u", l="4u", ng="8")
+M12 = dict(w="0.3u", l="40u", ng="1")  # M12A and M12B alike
+M13 = dict(w="2u", l="0.5u", ng="1")
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+
+GAP = 2.5       # between devices of a row
+ROW_GAP = 6.0   # bottom of the NMOS row to bottom of the PMOS row, past M6
+GRID = 0.005
+
+top = gdstk.Cell("ldo_gain")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def boxes(cell, layer):
+    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return sorted(found, key=lambda box: box[0][0])
+
+
+def label(text, layer, x, y, port=True):
+    if port:
+        rect((layer[0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=2 if port else 25))
+
+
+class Mos:
+    """A kit transistor placed with its active's lower left corner at (x, y)."""
+
+    def __init__(self, kind, params, x, y):
+        cell = device(kind, **params)
+        active = max(boxes(cell, ACTIV), key=lambda box: box[1][0] - box[0][0])
+        dx, dy = x - active[0][0], y - active[0][1]
+        for polygon in cell.polygons:
+            if polygon.datatype == 2:  # PCell pin shapes would become unnamed ports
+                continue
+            top.add(polygon.copy().translate(dx, dy))
+        self.x0, self.y0 = x, y
+        self.x1 = active[1][0] + dx
+        self.y1 = active[1][1] + dy
+        self.strips = [((a[0] + dx, a[1] + dy), (b[0] + dx, b[1] + dy)) for a, b in boxes(cell, METAL1)]
+        self.fingers = [((a[0] + dx, a[1] + dy), (b[0] + dx, b[1] + dy)) for a, b in boxes(cell, GATPOLY)]
+        self.middle = (self.y0 + self.y1) / 2
+
+    def strip_x(self, index):
+        (x0, _), (x1, _) = self.strips[index]
+        return (x0 + x1) / 2
+
+    def gate_bar(self, side):
+        """Poly bar across every finger with a contact a finger, under a Metal1 bar."""
+        left, right = self.fingers[0][0][0], self.fingers[-1][1][0]
+        if side == "top":
+            y0 = self.fingers[0][1][1]
+            y1 = y0 + 0.4
+        else:
+            y1 = self.fingers[0][0][1]
+            y0 = y1 - 0.4
+        rect(GATPOLY, left, y0, right, y1)
+        centre = (y0 + y1) / 2
+        for (fx0, _), (fx1, _) in self.fingers:
+            x = (fx0 + fx1) / 2
+            rect(CONT, x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+        rect(METAL1, left + 0.05, centre - 0.13, right - 0.05, centre + 0.13)
+        return left + 0.05, centre - 0.13, right - 0.05, centre + 0.13
+
+    def to_bus(self, indices, side, bus_y0, bus_y1):
+        """Run the chosen strips to a Metal1 bus beyond the active."""
+        for index in indices:
+            (x0, y0), (x1, y1) = self.strips[index]
+            if side == "bottom":
+                rect(METAL1, x0, bus_y1, x1, y0 + 0.1)
+            else:
+                rect(METAL1, x0, y1 - 0.1, x1, bus_y0)
+
+    def drain_bus(self, indices, y):
+        """Via1 on each chosen strip and a Metal2 bus through them at height y."""
+        for index in indices:
+            via1(self.strip_x(index), y)
+        rect(METAL2, self.strip_x(indices[0]) - 0.15, y - 0.25, self.strip_x(indices[-1]) + 0.15, y + 0.25)
+
+
+# Pads are long enough for the minimum metal areas (M1.d, M2.d).
+def via1(x, y, along="y"):
+    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if along == "y":
+        rect(METAL1, x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+    else:
+        rect(METAL1, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+    rect(METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def via2(x, y):
+    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    rect(METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def tap(kind, x0, x1, y0):
+    cell = device(kind, w=f"{snap(x1 - x0):.3f}u", l="1u")
+    (bx0, by0), _ = boxes(cell, ACTIV)[0]
+    for polygon in cell.polygons:
+        if polygon.datatype != 2:
+            top.add(polygon.copy().translate(x0 - bx0, y0 - by0))
+
+
+# NMOS ROW
+# Sources face the VSS bus below and gate bars the channel above.
+m6 = Mos("nmosHV", M6, 0, 0)
+m12b = Mos("nmosHV", M12, m6.x1 + GAP, 0)
+m12a = Mos("nmosHV", M12, m12b.x1 + GAP, 0)
+
+# PMOS ROW
+# Tops aligned, so sources face the VIN bus above and gate bars the channel below.
+m7_height = float(M7["w"][:-1]) / int(M7["ng"])
+m13_height = float(M13["w"][:-1]) / int(M13["ng"])
+pmos_y = ROW_GAP
+pmos_top = pmos_y + m7_height
+m13 = Mos("pmosHV", M13, 0.5, pmos_top - m13_height)
+m7 = Mos("pmosHV", M7, m13.x1 + 4.0, pmos_y)
+m11 = Mos("pmosHV", M11, m7.x1 + GAP, pmos_y)
+right = max(m11.x1, m12a.x1)
+
+# WELLS
+rect(NWELL, -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
+rect(THICK_OXIDE, -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
+
+# VSS BUS AND SUBSTRATE TIE
+vss_y0, vss_y1 = -0.9, -0.5
+m6.to_bus(range(0, len(m6.strips), 2), "bottom", vss_y0, vss_y1)
+m12b.to_bus([0], "bottom", vss_y0, vss_y1)
+tap("ptap1", -0.5, right + 0.5, -2.4)
+rect(METAL1, -0.5, -2.3, right + 0.5, vss_y1)
+label("VSS", METAL1, 1.0, -1.5)
+
+# VIN BUS AND WELL TIE
+vin_y0, vin_y1 = pmos_top + 0.5, pmos_top + 0.9
+for mos in (m13, m7, m11):
+    mos.to_bus(range(0, len(mos.strips), 2), "top", vin_y0, vin_y1)
+tap("ntap1", -0.5, right + 0.5, pmos_top + 1.2)
+rect(METAL1, -0.5, vin_y0, right + 0.5, pmos_top + 2.1)
+label("VIN", METAL1, 1.0, pmos_top + 1.5)
+
+# OUT
+m6.drain_bus(range(1, len(m6.strips), 2), m6.middle)
+m7.drain_bus(range(1, len(m7.strips), 2), m7.middle)
+via1(m13.strip_x(1), m13.middle)
+jog = m7.x0 - 2.0
+rect(METAL2, m13.strip_x(1) - 0.15, m13.middle - 0.15, jog + 0.15, m13.middle + 0.15)
+rect(METAL2, jog - 0.15, m7.middle - 0.25, jog + 0.15, m13.middle + 0.15)
+rect(METAL2, jog - 0.15, m7.middle - 0.25, m7.strip_x(1), m7.middle + 0.25)
+for index in (3, 5, 7):
+    x = (m6.strip_x(index) + m6.strip_x(index + 1)) / 2
+    via2(x, m6.middle)
+    via2(x, m7.middle)
+    rect(METAL3, x - 0.25, m6.middle - 0.15, x + 0.25, m7.middle + 0.15)
+label("OUT", METAL2, m6.strip_x(1), m6.middle)
+
+# GATES
+in_bar = m6.gate_bar("top")
+label("IN", METAL1, in_bar[0] + 1.0, (in_bar[1] + in_bar[3]) / 2)
+pbias_bar = m7.gate_bar("bottom")
+m11.gate_bar("bottom")
+rect(METAL1, pbias_bar[2] - 0.1, pbias_bar[1], m11.fingers[0][0][0] + 0.1, pbias_bar[3])
+label("PBIAS", METAL1, pbias_bar[0] + 1.0, (pbias_bar[1] + pbias_bar[3]) / 2)
+hold_bar = m13.gate_bar("bottom")
+
+# M12 PULL-DOWN
+# The stack's middle node HOLD_M joins M12B's drain to M12A's source on Metal1 beside the actives.
+rect(METAL1, m12b.strips[1][0][0], m12b.y0, m12a.strips[0][1][0], m12b.y1)
+vin_gate = m12b.gate_bar("top")
+m12a.gate_bar("top")
+rect(METAL1, vin_gate[2] - 0.1, vin_gate[1], m12a.fingers[0][0][0] + 0.1, vin_gate[3])
+gate_y = (vin_gate[1] + vin_gate[3]) / 2
+for x in (m12b.x0 + 10.0, m12a.x0 + 10.0):
+    via1(x, gate_y, along="x")
+    via2(x, gate_y)
+    via1(x, pmos_top + 1.5)
+    via2(x, pmos_top + 1.5)
+    rect(METAL3, x - 0.25, gate_y - 0.15, x + 0.25, pmos_top + 1.65)
+
+# HOLD_N
+# Kept on Metal2 along the channel out to the left edge and named, so a later power-down can reach it.
+hold_y = pmos_y - 2.0
+hold_x = (hold_bar[0] + hold_bar[2]) / 2
+via1(hold_x, (hold_bar[1] + hold_bar[3]) / 2, along="x")
+rect(METAL2, hold_x - 0.15, hold_y - 0.2, hold_x + 0.15, hold_bar[3])
+m11.drain_bus(range(1, len(m11.strips), 2), m11.middle)
+stub = (m11.strip_x(1) + m11.strip_x(2)) / 2
+rect(METAL2, stub - 0.15, hold_y - 0.2, stub + 0.15, m11.middle)
+drain = m12a.strip_x(1)
+via1(drain, m12a.middle)
+rect(METAL2, drain - 0.15, m12a.middle, drain + 0.15, hold_y + 0.2)
+rect(METAL2, -1.5, hold_y - 0.2, max(drain, stub) + 0.15, hold_y + 0.2)
+label("HOLD_N", METAL2, hold_x + 2.0, hold_y, port=False)
+
+library = gdstk.Library("ldo_gain")
+library.add(top)
+output = ROOT / "build" / "layout" / "ldo_gain.gds"
+output.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(str(output))
