@@ -50,7 +50,7 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
    * - DR8
      - With no IBIAS while the supply ramps, M7 and M8 are off and the output follows the supply about 0.8 V below it.
      - medium
-     - None yet. A gate clamp that holds the pass device off without bias belongs with the power-down mode.
+     - None in the first circuit. The gate hold of DR13 fixed it later.
      - ``startup_nobias``, own row ``startup_no_bias``, a listed miss (2.73 V at ff_hot).
    * - DR9
      - rhigh mismatch at the PCell's 0.5 um width gives about 106 mV of 3 sigma at the output, against 18 mV shared with the EA offset.
@@ -67,3 +67,43 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - high
      - ``loop`` breaks at the pass drain, which every loop crosses, and between the output and the divider, which only the outer loop crosses. Both margins are printed as ``pm_deg``, and the crossover, ``pf_over_crossover`` and the 10 kHz gain come from the outer loop.
      - ``loop`` at every corner and load. At tt and 5 mA the every-loop break crosses at 14 MHz with 87 deg, the outer loop at 1.26 MHz with 93 deg. The worst every-loop margin is 46.1 deg, the worst outer margin 52.7 deg. The planted fault ``shunt_diode_swapped`` (M9 with w and l exchanged) shows the case itself: at 5 mA the every-loop break still reads 85 to 91 deg while the outer loop falls to 35 to 57 deg, and ``phase_margin`` fails.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed once more, with the project's benches run at the five corners, at the crossings of the ranges, with capacitance added at the slow nodes and at loads below 50 uA. Each fix below was made on the schematic before anything was drawn. The last column gives the schematic figure, then the figure with the error amplifier, the gain stage and the divider extracted. The five-corner figures come from ``signoff sim signoff/ldo.toml BENCH --schematic`` and from the ``signoff run signoff/ldo.toml`` of ``.ci/run``, and the crossings from ``make crossings`` (see the notes on the runs outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - At 50 uA the every-loop margin was 44.9 deg with ff transistors and worst-case passives at -40 C and 2.7 V, and fell by about 0.8 deg for each 100 fF at the EA output.
+     - high
+     - Rz, a 2 kohm rppd bar in series with Cc1. Cc1 20 pF alone gave 48.7 deg (design note on the light-load margin).
+     - ``loop`` at the crossings with 100 fF added at EAOUT and FB (``--at cextra=100f``): 54.9 deg worst on the schematic, loop gain at 10 kHz at ss_hot 59.9 dB. ``phase_margin``: 54.7 deg on the schematic, 53.3 deg extracted (ff_hot, outer loop, 50 uA); crossings 52.6 and 53.3 deg.
+   * - DR12
+     - p_f over the outer crossover was 1.0013 at ss_cold, 5 mA, and 0.928 with ff transistors and worst-case passives cold.
+     - high
+     - Cf2 from 8 pF to 6 pF. With Rz alone the ratio fell to 0.81.
+     - Own row ``doublet_above_crossover`` (at least 1, every load): 1.415 on the schematic, 1.426 extracted (ss_cold). Crossings: 1.274 and 1.289 (ffw_cold_lo, 5 mA), 1.288 on the schematic with 100 fF added.
+   * - DR13
+     - With no bias current the output reached 2.08 to 2.73 V, and 1.48 to 2.50 V with the bias arriving 5 us after the supply ramp.
+     - high
+     - Gate hold in ``ldo_gain``: M13 pulls the gate to VIN while HOLD_N is low, M12A/M12B pull HOLD_N low, and M11 lifts it once the bias flows (design note on the output without bias current).
+     - Own row ``startup_no_bias`` met: 0.615 V on the schematic and extracted alike, 0.645 V at the crossings. ``startup`` order 4 (bias from 15 to 16 us): 1.301 V on the schematic, 1.314 V extracted. ``startup_peak`` over all orders: 1.336 and 1.351 V.
+   * - DR14
+     - Loads below 50 uA were never simulated, and the margin fell to about 34 deg at 1 nA.
+     - medium
+     - None in the circuit, since the specification starts at 50 uA. No bleeder, because it would cost the always-on domain its quiescent current.
+     - ``make minload`` at 0, 10 and 25 uA at every corner and crossing: 35.4, 41.2 and 47.7 deg at worst, extracted (notes on the runs outside CI).
+   * - DR15
+     - At ff_hot, 2.7 V, 50 uA the gain-stage load M7 sat at the edge of triode and the stage's gain fell from about 230 to 26.
+     - medium
+     - A wider mirror unit (M1 16 um by 4 um for 2 uA) and M7 as ten such units (design note on the headroom of the gain-stage load).
+     - Own row ``gain_stage_gain_light`` on the drawn gain stage at ff_hot, output 0.437 V under VIN: 48.2 dB extracted (gain 257). ``gain_stage_gain`` at every corner: 50.2 dB at worst. M7 at ff_hot on the schematic: vds 0.437 V, vdsat 0.207 V.

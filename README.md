@@ -1,6 +1,6 @@
 # bog-zero-ldo
 
-bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip.
+bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists.
 
 ```
                 VIN
@@ -12,6 +12,7 @@ IBIAS -+ ldo_bias+--- bias line -+-----------+            |
                            |           | |          | |          |
 VREF ----------------------+ + ldo_ea  +-+ ldo_gain +-+ ldo_pass +--+------- VOUT
                         +--+ -  Cs, M9 | |  M6, M7  | |  MP, Cc1 |  |
+                        |  |           | |  hold    | |  Rz      |  |
                         |  +-----------+ +----------+ +----------+  |
                         |      FB    +---------------------+        |
                         +------------+ ldo_divider         +--------+
@@ -24,27 +25,43 @@ VREF ----------------------+ + ldo_ea  +-+ ldo_gain +-+ ldo_pass +--+------- VOU
 
 ## Results
 
-Every figure below comes from the schematic (every block as transistors, with estimated wire loads) in one `signoff run signoff/ldo.toml`, verdict SIGNOFF OPEN, over the five corners of the specification. No block is drawn or extracted yet, and the model is not built yet.
+The schematic column takes every block as its schematic with estimated wire loads (`signoff sim signoff/ldo.toml BENCH --schematic`, one bench at a time). The extracted column is the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone, verdict SIGNOFF OPEN, where the error amplifier, the gain stage and the divider are their extracted netlists (capacitance only) and the pass device, Cc1 with Rz, the output capacitor and the bias cell stay schematics with estimated wire loads. Both cover the five corners of the specification. The model is not built yet.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
-| Output at 50 uA and 5 mA, typical corner (`regulates_tt`) | 1.164 to 1.236 V | 1.2001 V | tt |
-| Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2001 V | ff_hot |
-| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1915 to 1.2110 V | every corner |
-| Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 46.1 deg | ss_cold, 50 uA, every-loop break |
-| Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 160.2 mV | ss_hot |
-| Settling within 1 % (`load_settling`) | at most 5 us | 3.42 us | ss_hot |
-| PSRR at 10 kHz and 5 mA (`psrr`) | at least 40 dB | 60.0 dB | ss_hot, 2.7 V |
-| Start-up peak (`startup_peak`) | at most 1.4 V | 1.335 V | ff_hot |
-| Start-up error at 30 us (`startup_settling`) | at most 1 % | 0 % (settled to 7 digits) | every corner |
-| Ground current (`ground_current`) | at most 120 uA | 76.1 uA | tt |
-| Model against transistors (`model_agreement`) | at most 3 mV | not built | |
-| Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 128.4 nV/rtHz | ss_hot |
-| Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 46.1 deg, missed | ss_cold |
-| Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 9.0 % | ff_hot |
-| Start-up with no bias current (own row `startup_no_bias`) | at most 1.4 V | 2.73 V, missed | ff_hot |
+| Output at 50 uA and 5 mA, typical corner (`regulates_tt`) | 1.164 to 1.236 V | 1.2001 V (tt) | 1.2001 V (tt) |
+| Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2001 V (ff_cold) | 1.2001 V (ff_cold) |
+| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1915 to 1.2107 V | 1.1914 to 1.2114 V |
+| Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 54.7 deg (ss_cold, every loop, 5 mA) | 53.3 deg (ff_hot, outer loop, 50 uA) |
+| Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 145.3 mV (ss_hot) | 149.4 mV (ss_hot) |
+| Settling within 1 % (`load_settling`) | at most 5 us | 3.43 us (ss_hot) | 3.43 us (ss_hot) |
+| PSRR at 10 kHz and 5 mA (`psrr`) | at least 40 dB | 60.0 dB (ss_hot, 2.7 V) | 59.9 dB (ss_hot, 2.7 V) |
+| Start-up peak, four orders (`startup_peak`) | at most 1.4 V | 1.336 V (ff_hot) | 1.351 V (ff_hot) |
+| Start-up error at 30 us (`startup_settling`) | at most 1 % | 0 % | 0 % |
+| Ground current (`ground_current`) | at most 120 uA | 77.4 uA (tt) | 77.4 uA (tt) |
+| Model against transistors (`model_agreement`) | at most 3 mV | not built | not built |
+| Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 130.6 nV/rtHz (ss_hot) | 130.4 nV/rtHz (ss_hot) |
+| Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 54.7 deg, missed | 53.3 deg, missed |
+| Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 3.3 % (ff_cold) | 3.3 % (ff_cold) |
+| p_f over the outer crossover (own row `doublet_above_crossover`) | at least 1 | 1.415 (ss_cold) | 1.426 (ss_cold) |
+| Start-up with no bias current (own row `startup_no_bias`) | at most 1.4 V | 0.615 V (ss_hot) | 0.615 V (ss_hot) |
 
-The outer loop alone has at least 52.7 degrees at every corner and load. The loop gain at 10 kHz and 5 mA is 60.1 dB at ss_hot. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The drawn blocks pass the kit's DRC and LVS in their own configurations, each with a row on the block alone at every corner (extracted):
+
+| Block | Area | Wiring | Row | Worst |
+|---|---|---|---|---|
+| `ldo_ea` | 32062 um2 | 484 fF | input offset, 30 mismatch samples, within 6.5 mV | 3.37 mV |
+| `ldo_gain` | 2612 um2 | 195 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB |
+| | | | the same at ff_hot, output 0.437 V under VIN | 48.2 dB |
+| `ldo_divider` | 6206 um2 | 167 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41483 |
+
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). What is not met or not built yet is listed in `signoff/pending`, which CI prints. The stretch row of 60 degrees is out of reach with this topology, as recorded in the design notes.
+
+## Layout
+
+The pictures are made by `make plots` from the GDS that `make layout` writes (`build/layout/`, never committed).
+
+![ldo_ea](doc/layout_ldo_ea.png) ![ldo_gain](doc/layout_ldo_gain.png) ![ldo_divider](doc/layout_ldo_divider.png)
 
 ## Ports
 
@@ -58,14 +75,16 @@ The outer loop alone has at least 52.7 degrees at every corner and load. The loo
 
 ## Set-up and use
 
-The project needs `signoff` (the sign-off command, `signoff help`), ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages (numpy, scipy, control, gdstk, matplotlib, pytest) are installed by the Makefile into `.venv` from `requirements.txt`.
+The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, and KLayout's Python module in `$PYTHON_EXE`, which draws the kit's PCells. The Python packages (numpy, scipy, control, gdstk, matplotlib, pytest) are installed by the Makefile into `.venv` from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make test` | the tests: pytest on the measurement code, then the same sign-off runs |
+| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of the core with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | the tests: pytest on the measurement code and the rule script, then the same layout and sign-off runs |
+| `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
+| `make plots` | the layout pictures in `doc/` |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (53 s on 8 cores in the last run from a clean clone). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row it names. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (191 s on 8 cores in the last run from a clean clone, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` fails `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 ## Project layout
 
@@ -75,6 +94,8 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice and 
 | `bench/` | ngspice testbenches, one a figure group |
 | `sizing/` | gm/ID sweep deck and sizing script |
 | `measure/` | phase-margin extraction (post script of `loop`) and the gm/ID lookup |
-| `signoff/` | configuration, copied limits files, pending list |
-| `tests/` | pytest, with `cases/` for the project's own inputs |
-| `doc/` | design review table and design notes |
+| `layout/` | one gdstk script a drawn block, the kit PCell wrapper, the rule script and the picture script |
+| `sweeps/` | corner sets for the runs outside CI |
+| `signoff/` | configurations of the regulator and of each drawn block, copied limits files, pending list |
+| `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted faults |
+| `doc/` | design review table, design notes, runs outside CI and layout pictures |

@@ -16,7 +16,7 @@ Without bias, PBIAS follows VIN, so M7 and the EA tail are off. M6 still holds s
 - M12A and M12B, two long NMOS in series with their gates at VIN, pull HOLD_N low with 0.5 to 2.2 uA.
 - M11, a mirror of four units from PBIAS, carries 8 uA once the bias flows, lifts HOLD_N to VIN and turns M13 off.
 
-HOLD_N is the node that a later power-down will drive. In regulation M13 is off and the loop figures did not move by more than the run-to-run noise.
+HOLD_N is the node that a later power-down will drive. In regulation HOLD_N sits within 8 mV of VIN (2.693 V at ff_hot, 2.7 V, 50 uA on the schematic), so M13 is off.
 
-- `startup_no_bias`: 0.645 V worst over the corners and crossings at 3.3 V (`make crossings`), met.
-- `startup` order 4 (VREF from t = 0, IBIAS absent until 15 us and full at 16 us): 1.314 V worst (ssb_hot, 50 uA), below the 1.4 V of `startup_peak`.
+- `startup_no_bias`: 0.645 V worst over the corners and crossings at 3.3 V on the schematic (`make crossings VIEW=--schematic`), met.
+- `startup` order 4 (VREF from t = 0, IBIAS absent until 15 us and full at 16 us): 1.314 V worst on the schematic (ssb_hot, 50 uA, same run), below the 1.4 V of `startup_peak`.

@@ -1,6 +1,6 @@
 # Light-load margin and the doublet
 
-All figures here are from the schematic, in `signoff sim sweeps/crossings.toml loop --at cextra=100f`, which runs the five corners of CI and the twelve crossings (sweeps/crossings.toml) with 100 fF added at EAOUT and at FB. Each attempt was a copy of the circuit with one change, run the same way.
+All figures here are from the schematic, in `signoff sim sweeps/crossings.toml loop --at cextra=100f --schematic`, which runs the five corners of CI and the twelve crossings (sweeps/crossings.toml) with 100 fF added at EAOUT and at FB. Each attempt was a copy of the circuit with one change, run the same way.
 
 ## Failure
 
@@ -27,4 +27,4 @@ A floor on the pass current was not tried, because the nulling resistor reached 
 
 - Rz is one rppd bar of 2 um by 15.2 um (2.0 kohm at tt) between Cc1 and the output, in `ldo_pass`. Its zero at 1/(2 pi Rz Cc1), about 5 MHz, cancels most of the gate node's lag at light load.
 - Cf2 is now 6 pF in two 3 pF units. p_f moves up by a third and stays above 1.2 times the outer crossover at every load, corner and crossing. The own row `doublet_above_crossover` holds it at 1 or more.
-- The worst margin has moved to the every-loop break at 5 mA (ffw_cold_lo), where Rz lets the Miller loop cross higher. Without the added 100 fF it is 52.6 deg there (`make crossings`), so added capacitance at EAOUT helps that figure a little.
+- The worst margin has moved to the every-loop break at 5 mA (ffw_cold_lo), where Rz lets the Miller loop cross higher. Without the added 100 fF it is 52.6 deg there on the schematic (`make crossings VIEW=--schematic`), so added capacitance at EAOUT helps that figure a little.

@@ -10,4 +10,4 @@ The node between Cc1 and Rz was named NULL. ngspice takes the node names 0, GND 
 
 ## Fix
 
-The node is now CZ. With it the margin at tt is 59.3 to 67.1 degrees on the every-loop break. New node names in `ip/` avoid the reserved names.
+The node is now CZ. With it the every-loop margin at tt on the schematic is 59.3 to 67.1 degrees over the five loads. New node names in `ip/` avoid the reserved names.

@@ -1,0 +1,17 @@
+# Drawn core
+
+The error amplifier, the gain stage and the divider with Cf2 are drawn by one gdstk script a block (`layout/ldo_ea.py`, `layout/ldo_gain.py`, `layout/ldo_divider.py`). The transistors, resistors, MIM capacitors and ties are the kit's PCells, drawn one at a time by KLayout in `$PYTHON_EXE` (`layout/pcell.py`), and the scripts place and wire them. `make layout` writes the GDS to `build/layout/` and runs the rule script on it. Each block has its own configuration (`signoff/ldo_ea.toml`, `signoff/ldo_gain.toml`, `signoff/ldo_divider.toml`), where signoff checks DRC, LVS and extraction and judges one row on the block alone at every corner. In `signoff/ldo.toml` the three blocks carry their layout, so every bench of the whole regulator simulates their extracted netlists (capacitance only).
+
+## Blocks
+
+- `ldo_ea`: the pair M2/M3 is drawn as ABBA over BAAB, one 6 um finger a unit, and the mirror M4/M5 the same way with 1.5 um fingers. Every row has a dummy finger at each end, tied off. M8 and M10 share a row, M9 sits at the end of a mirror row. Metal1 stubs reach Metal2 tracks beside each row, and the tracks end on one Metal3 spine a net. Cs is six 4 pF units in a 3 by 2 array, the SHUNT bottom plates on one Metal5 sheet.
+- `ldo_gain`: M6, M12B and M12A in one NMOS row over the VSS bus and substrate tie, M13, M7 and M11 in one PMOS row under the VIN bus and well tie. HOLD_N runs on Metal2 to the left edge, so that a power-down can reach it.
+- `ldo_divider`: the 12 rhigh units and three dummies in one row, DABABABDAABAABD (A for Rf2, B for Rf1). The offsets of the seven A units from the centre slot (-6, -4, -2, +1, +2, +4, +5) and of the five B units (-5, -3, -1, +3, +6) both sum to zero, so Rf2 and Rf1 share a centroid. Seven and five units can't do that around the half-slot centre of a row of twelve, which is why the third dummy sits in the middle. Cf2 is two 3 pF units below the row, top plates at FB.
+
+Every N+ area outside a well lies within 20 um of a substrate tie. The rule script (`layout/rules.py`) gives 6.85 um in `ldo_ea` and 3.45 um in `ldo_gain` as upper bounds, and `ldo_divider` has no N+ outside a well. It finds no space beside a wide line under twice the required value on any metal.
+
+## Failures and fixes
+
+- The mirror M4/M5 first had three fingers each, and no order of three fingers is a true common centroid (ABA over BAB leaves the centroids a third of a row pitch apart). Both now have four 1.5 um fingers with the same W and L, drawn ABBA over BAAB. Without mismatch the EA offset is still 0 mV at every corner on the extracted block (`signoff sim signoff/ldo_ea.toml ea_offset --samples 0`).
+- The block rows first used `ldo_bias` for the mirror reference, but a row on a block alone is judged only when every cell its bench uses is drawn. The EA and gain-stage benches therefore carry their own copy of the bias diode M1 (16 um by 4 um, two fingers), which must be kept equal to `ldo_bias`.
+- A gain-stage row taken with the output 1 V under VIN could not see DR15, because M7 then has plenty of headroom. The bench also measures the gain with the output 0.437 V under VIN (the pass gate at 50 uA at ff_hot), and the row `gain_stage_gain_light` judges it at ff_hot.
