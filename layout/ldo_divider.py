@@ -4,7 +4,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pcell import ROOT, device  # noqa: E402
+import pcell  # noqa: E402
+from pcell import ROOT, device, snap  # noqa: E402
 
 # DEVICE SIZES
 UNIT = dict(w="5u", l="9u", b="0")   # rhigh unit of Rf2 and Rf1, and of the dummies
@@ -29,13 +30,8 @@ TOP_METAL1 = (126, 0)
 PITCH = 6.0          # unit to unit, 1 um between bodies
 TRACK_PITCH = 1.0
 CAP_GAP = 3.0
-GRID = 0.005
 
 top = gdstk.Cell("ldo_divider")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -44,8 +40,7 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def boxes(cell, layer):
-    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
-    return sorted(found, key=lambda box: box[0][1])
+    return pcell.boxes(cell, layer, 1)
 
 
 def place(cell, dx, dy):

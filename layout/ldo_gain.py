@@ -4,7 +4,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pcell import ROOT, device  # noqa: E402
+import pcell  # noqa: E402
+from pcell import ROOT, device, snap  # noqa: E402
 
 # DEVICE SIZES
 M6 = dict(w="20u", l="4u", ng="10")
@@ -27,13 +28,8 @@ THICK_OXIDE = (44, 0)
 
 GAP = 2.5       # between devices of a row
 ROW_GAP = 6.0   # bottom of the NMOS row to bottom of the PMOS row, past M6
-GRID = 0.005
 
 top = gdstk.Cell("ldo_gain")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -42,8 +38,7 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def boxes(cell, layer):
-    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
-    return sorted(found, key=lambda box: box[0][0])
+    return pcell.boxes(cell, layer, 0)
 
 
 def label(text, layer, x, y, port=True):

@@ -9,6 +9,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "layout" / "pcells"
 KIT_SCRIPT = Path(__file__).with_name("pcell_kit.py")
+GRID = 0.005
 
 
 def device(kind, **params):
@@ -33,3 +34,13 @@ def device(kind, **params):
     if name not in cells:
         raise RuntimeError(f"{path} holds no cell {name}")
     return cells[name]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def boxes(cell, layer, axis):
+    """Bounding boxes of a cell's shapes on one layer, sorted by their lower edge along axis (0 x, 1 y)."""
+    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return sorted(found, key=lambda box: box[0][axis])
