@@ -84,7 +84,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
 | `make plots` | the layout pictures in `doc/` |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (193 s on 8 cores in the last run from a clean clone, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` fails `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (187 s on 8 cores in the last run from a clean clone, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` fails `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 ## Project layout
 
