@@ -3,8 +3,9 @@ SHELL := /bin/bash
 PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
 
-.PHONY: all signoff test pytest sizing tables layout plots crossings mismatch minload clean
+.PHONY: all signoff test pytest sizing tables layout plots datasheet crossings mismatch minload records clean
 
 all: signoff
 
@@ -39,7 +40,7 @@ plots: layout
 signoff: sizing layout
 	@for config in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run $$config || exit 1; \
+	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	@cat signoff/pending
 
@@ -53,18 +54,30 @@ BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner
 crossings: layout
 	@mkdir -p build/crossings
 	@for bench in $(BENCHES); do \
-	  signoff sim sweeps/crossings.toml $$bench $(VIEW) | tee build/crossings/$${bench}$(TAG).txt || exit 1; \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench $(VIEW) | tee build/crossings/$${bench}$(TAG).txt || exit 1; \
 	done
 
 # 300 mismatch samples of dc at every corner, both supply ends.
 mismatch: layout
 	@mkdir -p build/mismatch
-	signoff sim signoff/ldo.toml dc --samples 300 $(VIEW) | tee build/mismatch/dc$(TAG).txt
+	$(SIGNOFF) sim signoff/ldo.toml dc --samples 300 $(VIEW) | tee build/mismatch/dc$(TAG).txt
 
 # Loop margins below the specified load range, at every corner and crossing.
 minload: layout
 	@mkdir -p build/minload
-	signoff sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
+	$(SIGNOFF) sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
+
+# The loop model at every corner: output over the input and load ranges, PSRR from 100 Hz to
+# 10 MHz, margins from no load to 5 mA, and the doublet's RC spread.
+records: layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim sweeps/records.toml records | tee build/records/records.txt
+	$(PYTHON) model/plot_records.py | tee build/records/summary.txt
+
+# DATASHEET
+# Curves of the extracted core at tt from the benches of signoff/ldo.toml, and the layout pictures.
+datasheet: plots
+	PATH="$(CURDIR)/.venv/bin:$$PATH" $(PYTHON) doc/plots.py
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

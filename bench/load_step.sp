@@ -18,8 +18,11 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(VOUT)
 tran 10n 160u
+wrdata load_step.dat v(VOUT)
 
 * STEP UP
 meas tran v_before_up avg v(VOUT) from=30u to=40u

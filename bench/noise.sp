@@ -26,6 +26,8 @@ BTEMP TEMPC 0 V=temper
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(VOUT) v(RTOP) v(RBOTTOM) v(TEMPC) onoise_spectrum inoise_spectrum onoise_total inoise_total
 
 * OPERATING POINT
@@ -69,6 +71,16 @@ if abs(frequency[2]/10meg - 1) < 1e-9
   echo "rhigh_noise_ratio_100k = $&ratio_100k"
 else
   echo "noise: rhigh sweep missed 10 MHz, no figure"
+end
+
+* DENSITY FOR THE DATASHEET
+* Third noise run, so its spectrum is plot noise5 (each run adds a spectrum and an integral).
+noise v(VOUT) VSUP dec 10 100 100meg
+setplot noise5
+if length(frequency) = 61 & abs(frequency[0]/100 - 1) < 1e-9
+  wrdata noise_density.dat onoise_spectrum
+else
+  echo "noise: density sweep not found in plot noise5, no file written"
 end
 .endc
 .end

@@ -18,6 +18,8 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(VIN) v(VOUT)
 op
 let vout_op = v(VOUT)
@@ -29,8 +31,11 @@ let rejection = -db(v(VOUT)/v(VIN))
 meas ac rejection_1k find rejection at=1k
 meas ac rejection_10k find rejection at=10k
 meas ac rejection_100k find rejection at=100k
+meas ac rejection_1meg find rejection at=1meg
 echo "psrr_1k_db = $&rejection_1k"
 echo "psrr_db = $&rejection_10k"
 echo "psrr_100k_db = $&rejection_100k"
+echo "psrr_1meg_db = $&rejection_1meg"
+wrdata psrr.dat rejection
 .endc
 .end

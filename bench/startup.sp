@@ -34,6 +34,8 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(VOUT)
 
 foreach case_order 1 2 3 4
@@ -42,6 +44,7 @@ foreach case_order 1 2 3 4
     alterparam load=$case_load
     reset
     tran 10n 90u
+    wrdata startup_{$case_order}_{$case_load}.dat v(VOUT)
 
     meas tran v_peak max v(VOUT) from=0 to=90u
     echo "vout_peak_v = $&v_peak"

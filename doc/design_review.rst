@@ -16,7 +16,7 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - At tt, 50 uA and 5 mA, the mirror-loaded EA output is about 1 Mohm with 0.1 to 0.3 pF, a third slow node. With Cc1 and a second Miller capacitor into the mirror diode, the numeric models gave closed-loop poles in the right half plane near 2 MHz.
      - high
      - No second Miller capacitor. The shunt branch (Cs in series with the biased diode M9) sets the EA gain to gm2/gm9 (1.9) near crossover.
-     - ``loop`` at five loads and two breaks at every corner (worst 46.1 deg). ``inner_step`` holds the EA input and steps the load, own row ``inner_loop_overshoot`` (worst 9.0 %). Closed-loop poles of the model: not built yet, listed.
+     - ``loop`` at five loads and two breaks at every corner (worst 46.1 deg). ``inner_step`` holds the EA input and steps the load, own row ``inner_loop_overshoot`` (worst 9.0 %). The loop model (command bench ``model``, extracted core) puts every closed-loop pole in the left half plane at every corner, the largest real part at -191 kHz (ss_hot, 50 uA), and the inner loop alone, EA input held, at -20 Hz or lower. Its margins agree with ``loop`` within 1.1 deg (design note on the loop model).
    * - DR2
      - At ss_hot, 5 mA and 10 kHz, PSRR equals the loop gain because Cc1 ties the gate to the output. A single-integrator loop crossing at 2 MHz or less has at most 43 dB there.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - At ss_cold, 50 uA, Rf2 Cf2 is up to 1.60 times its typical value, so a zero placed at 0.4 to 0.7 of the typical crossover puts p_f below the crossover at ss_cold.
      - high
      - Cf2 (8 pF) places z_f at 1.1 times the typical crossover. The hot corners reach 45 degrees without the doublet's lead.
-     - ``loop`` prints ``pf_over_crossover`` for each load (1.58 at ss_cold, 50 uA). The model's sweep of the RC factor from 0.54 to 1.60: not built yet, listed.
+     - ``loop`` prints ``pf_over_crossover`` for each load (1.58 at ss_cold, 50 uA). The model's sweep of the RC factor from 0.54 to 1.60 (``doublet_sweep``, tested in ``tests/test_model.py``, and run by ``make records`` on the extracted core): at tt, 50 uA, the worst margin is 52.8, 58.3 and 54.9 deg and p_f over the crossover 8.0, 4.0 and 2.2. ``make crossings`` covers the real spread, the factor on top of each corner's own passives.
    * - DR4
      - Start-up with VREF present from t = 0. M6 pulls the gate low and the output follows the supply, and an 8 uA M7 needs about 0.7 us to lift the gate through Cc1, for a peak of 1.44 to 1.7 V. A bench that ramps VREF with the supply cannot show it.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - At ss_cold, 50 uA, gm/ID rises cold and a resistor-set EA gain would rise with the rhigh coefficient, so the crossover would double and the margin fall to about 30 degrees.
      - medium
      - The EA mid-band gain is the ratio gm2/gm9, so the crossover follows the transconductances over temperature.
-     - ``loop`` prints ``crossover_khz`` for each load (0.65 MHz at ss_hot to 1.06 MHz at ss_cold, at 50 uA).
+     - ``loop`` prints ``crossover_khz`` for each load (0.65 MHz at ss_hot to 1.06 MHz at ss_cold, at 50 uA). The model prints its crossover at every corner beside the transistors' (0.63 MHz at ss_hot to 1.11 MHz at ff_cold at 50 uA, extracted).
    * - DR7
      - At ss_hot, a step from 50 uA to 5 mA in 1 us into 220 pF undershoots by 173 to 213 mV if the crossover falls to 0.4 to 0.6 MHz.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed twice before any circuit existed, by reviewers who had onl
      - CI would take about 100 CPU-minutes if a ``dc`` run took 10 s, and a fault aimed at ``vout_accuracy`` would double it.
      - low
      - ``dc`` takes operating points only, and planted faults aim at short benches.
-     - The whole ``signoff run`` took 28 s on 8 cores, and ``.ci/run`` 53 s from a clean clone, which it prints.
+     - The whole ``signoff run`` took 28 s on 8 cores, and ``.ci/run`` 53 s from a clean clone, which it prints. Later wall times, with the drawn core, the model and three faults, are in the README. Both circuit faults aim at ``phase_margin`` (``loop``, AC only).
    * - R2.1
      - At 5 mA, a break at the pass gate reads the Miller loop too (T = M(1 + L)). With an unwanted EA pole at 0.5 MHz the outer loop has only 32 degrees, yet the reading is near 90 degrees at a much higher crossover, so ``phase_margin`` passes.
      - high
@@ -101,7 +101,7 @@ The landed first circuit was reviewed once more, with the project's benches run 
      - Loads below 50 uA were never simulated, and the margin fell to about 34 deg at 1 nA.
      - medium
      - None in the circuit, since the specification starts at 50 uA. No bleeder, because it would cost the always-on domain its quiescent current.
-     - ``make minload`` at 0, 10 and 25 uA at every corner and crossing: 35.4, 41.2 and 47.7 deg at worst, extracted (notes on the runs outside CI).
+     - ``make minload`` at 0, 10 and 25 uA at every corner and crossing: 35.4, 41.2 and 47.7 deg at worst, extracted (notes on the runs outside CI). ``make records`` gives the model's margin from no load to 5 mA at every corner (35.4 deg at worst, ss_hot, no load). The datasheet states the minimum load with these figures.
    * - DR15
      - At ff_hot, 2.7 V, 50 uA the gain-stage load M7 sat at the edge of triode and the stage's gain fell from about 230 to 26.
      - medium

@@ -2,6 +2,7 @@ import json
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -25,9 +26,13 @@ def device(kind, **params):
     name = re.sub(r"[^A-Za-z0-9]+", "_", f"{kind}_{text}").strip("_")
     FOLDER.mkdir(parents=True, exist_ok=True)
     path = FOLDER / f"{name}.{os.getpid()}.gds"  # one file a process, as blocks build in parallel
+    # The kit's PCell library writes a preprocessed copy of each module under a fixed name in
+    # the temporary folder and deletes it after import, so every call gets a folder of its own
+    # to keep parallel builds from deleting each other's copies.
     try:
-        subprocess.run([python, str(KIT_SCRIPT), kind, name, str(path), json.dumps(params)],
-                       check=True, stdout=subprocess.DEVNULL)
+        with tempfile.TemporaryDirectory(dir=FOLDER) as scratch:
+            subprocess.run([python, str(KIT_SCRIPT), kind, name, str(path), json.dumps(params)],
+                           check=True, stdout=subprocess.DEVNULL, env={**os.environ, "TMPDIR": scratch})
         cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
     finally:
         path.unlink(missing_ok=True)

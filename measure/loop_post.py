@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.margins import (MeasureError, crossings, divider_zero_pole, gain_db,
+from measure.margins import (MeasureError, NoLead, crossings, divider_zero_pole, gain_db,
                              read_response)
 
 BREAKS = ("all", "outer")
@@ -19,9 +19,14 @@ def measure(folder, loads=LOADS):
     folder = Path(folder)
     lines = []
 
+    # A divider without lead has no p_f, so its figures are left out and their row goes
+    # unmeasured, while the margins, which do not depend on it, are still printed.
     f, h = read_response(folder / "divider.dat")
     try:
         zero, pole = divider_zero_pole(f, h)
+    except NoLead as error:
+        print(f"loop_post: divider.dat: {error}, so no doublet figures", file=sys.stderr)
+        zero = pole = None
     except MeasureError as error:
         raise MeasureError(f"divider.dat: {error}") from None
 
@@ -41,11 +46,13 @@ def measure(folder, loads=LOADS):
             if break_name == "outer":
                 crossover = found[-1][0]
                 lines += [(f"crossover_khz_{load}", crossover / 1e3),
-                          ("pf_over_crossover", pole / crossover),
-                          (f"pf_over_crossover_{load}", pole / crossover),
                           (f"gain_10k_db_{load}", gain)]
+                if pole is not None:
+                    lines += [("pf_over_crossover", pole / crossover),
+                              (f"pf_over_crossover_{load}", pole / crossover)]
 
-    lines += [("zf_khz", zero / 1e3), ("pf_khz", pole / 1e3)]
+    if pole is not None:
+        lines += [("zf_khz", zero / 1e3), ("pf_khz", pole / 1e3)]
     for name, value in lines:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a finite number")

@@ -8,9 +8,13 @@ class MeasureError(Exception):
     pass
 
 
+class NoLead(MeasureError):
+    """The divider's response does not rise with frequency, so it has no zero and pole to read."""
+
+
 # FILE READING
-def read_response(path):
-    """Read an ngspice wrdata file (frequency, real, imaginary) as (f, complex)."""
+def read_columns(path, count):
+    """Read an ngspice wrdata file with a header line and count numbers a line, as an array."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file missing")
@@ -22,10 +26,9 @@ def read_response(path):
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        values = _numbers(fields)
-        if values is None or len(values) != 3:
-            raise MeasureError(f"{path}:{number}: expected 3 numbers, got {line.strip()!r}")
+        values = _numbers(line.split())
+        if values is None or len(values) != count:
+            raise MeasureError(f"{path}:{number}: expected {count} numbers, got {line.strip()!r}")
         rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than 2 data lines")
@@ -33,6 +36,12 @@ def read_response(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value")
+    return data
+
+
+def read_response(path):
+    """Read an ngspice wrdata file (frequency, real, imaginary) as (f, complex)."""
+    data = read_columns(path, 3)
     f = data[:, 0]
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise MeasureError(f"{path}: frequency is not positive and strictly increasing")
@@ -81,6 +90,9 @@ def crossings(f, t):
         share = log_gain[i] / (log_gain[i] - log_gain[i + 1])
         frequency = 10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i]))
         margin = 180 + phase[i] + share * (phase[i + 1] - phase[i]) - 360 * encircled[i]
+        if margin > 180:
+            raise MeasureError(f"margin {margin:.1f} deg is above 180, T does not circle -1 "
+                               "as its open-loop poles need")
         found.append((frequency, margin))
     if not found:
         raise MeasureError("|T| never crosses 1 inside the data, margin undecided")
@@ -113,7 +125,7 @@ def divider_zero_pole(f, h):
     phase = np.degrees(np.angle(h))
     low, high = magnitude[0], magnitude[-1]
     if not high > low > 0:
-        raise MeasureError("divider shows no phase lead (|H| does not rise with frequency)")
+        raise NoLead("divider shows no phase lead (|H| does not rise with frequency)")
 
     # The end values stand in for H(0) and H(inf) only if the phase has settled there.
     peak = phase.max()

@@ -153,6 +153,14 @@ def test_swapped_sign_raises():
         crossings(FREQUENCY, -poles(FREQUENCY, 1000, 1e3, 1e6))
 
 
+def test_rising_phase_without_encirclement_raises():
+    # Two right-half-plane poles: the phase rises to 169 deg at the crossing near 10 kHz and
+    # -1 is never circled, so the closed loop keeps both poles and 349 deg is no margin.
+    t = 100 / (1 - 1j * FREQUENCY / 1e3) ** 2
+    with pytest.raises(MeasureError, match="above 180"):
+        crossings(FREQUENCY, t)
+
+
 def test_never_crossing_raises():
     with pytest.raises(MeasureError, match="never crosses"):
         crossings(FREQUENCY, poles(FREQUENCY, 0.5, 1e3, 1e6))
@@ -240,6 +248,29 @@ def test_post_prints_every_figure(tmp_path):
     assert values["zf_khz"] == pytest.approx(zero / 1e3, rel=0.01)
     assert values["pf_khz"] == pytest.approx(pole / 1e3, rel=0.01)
     assert values["pf_over_crossover_5m"] == pytest.approx(pole / fc, rel=0.03)
+
+
+def test_post_divider_without_lead_keeps_the_margins(tmp_path):
+    # Cf2 across the lower resistor: a lag pole, no zero.
+    folder = write_bench(tmp_path / "run", dict.fromkeys(LOADS, 1e6), dict.fromkeys(LOADS, 1e6))
+    write_response(folder / "divider.dat", FREQUENCY,
+                   (50e3 / 120e3) / (1 + 1j * FREQUENCY / 3e6))
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    assert "no phase lead" in result.stderr
+    values = dict(parse(result.stdout))
+    fc, margin = two_pole_reference(1000, 1e3, 1e6)
+    assert values["pm_deg_outer_50u"] == pytest.approx(margin, abs=0.5)
+    assert not any(name.startswith(("pf_", "zf_")) for name in values)
+
+
+def test_post_unsettled_divider_still_fails(tmp_path):
+    folder = write_bench(tmp_path / "run", dict.fromkeys(LOADS, 1e6), dict.fromkeys(LOADS, 1e6))
+    f = np.logspace(5, 6, 21)
+    write_response(folder / "divider.dat", f, divider(f, 50e3, 70e3, 1e-12))
+    result = run_post(folder)
+    assert result.returncode == 1
+    assert result.stdout == ""
 
 
 @pytest.mark.parametrize("worst_load", ["50u", "5m"])

@@ -1,6 +1,6 @@
 # bog-zero-ldo
 
-bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists.
+bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ```
                 VIN
@@ -82,9 +82,10 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of the core with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make test` | the tests: pytest on the measurement code and the rule script, then the same layout and sign-off runs |
 | `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
-| `make plots` | the layout pictures in `doc/` |
+| `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
+| `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (187 s on 8 cores in the last run from a clean clone, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` fails `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (187 s on 8 cores in the last run from a clean clone, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 ## Project layout
 
@@ -93,9 +94,10 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `ip/` | one hand-written subcircuit a file, and the top level `ldo` |
 | `bench/` | ngspice testbenches, one a figure group |
 | `sizing/` | gm/ID sweep deck and sizing script |
+| `model/` | the loop model, its block decks, the command bench `model` and the long records |
 | `measure/` | phase-margin extraction (post script of `loop`) and the gm/ID lookup |
 | `layout/` | one gdstk script a drawn block, the kit PCell wrapper, the rule script and the picture script |
 | `sweeps/` | corner sets for the runs outside CI |
 | `signoff/` | configurations of the regulator and of each drawn block, copied limits files, pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted faults |
-| `doc/` | design review table, design notes, runs outside CI and layout pictures |
+| `doc/` | datasheet, design review table, design notes, runs outside CI, layout pictures and the datasheet's curves (`doc/plots.py`) |

@@ -69,3 +69,31 @@ Every sample lies within 1.164 to 1.236 V. Three sigma is 15.9 mV at most, again
 | fs_hot | 37.9 / 44.2 | 42.3 / 48.5 | 47.5 / 53.2 |
 
 The loop stays stable down to zero load, with 35.4 deg at worst (ffw_hot_lo, outer loop). On the schematic (`make minload VIEW=--schematic`, before the M4/M5 change) the worst figures were 37.5 deg at 0 uA, 43.5 deg at 10 uA and 50.2 deg at 25 uA. No bleeder was added. A 25 uA bleeder would fit inside the 120 uA ground-current limit, but it would add a third to the quiescent current of an always-on domain at every load.
+
+## Loop model records
+
+`make records` runs the command bench `records` of `sweeps/records.toml` at the five corners. Like the `model` bench of CI, it simulates the blocks on the extracted core and builds the loop model from them, and then runs the records that are too long for CI. Then `model/plot_records.py` writes `doc/plots/model_psrr.png`, `doc/plots/model_margin.png` and the summary in `build/records/summary.txt`. Every figure below comes from the model.
+
+| Corner | Output, 2.7 to 3.6 V, 50 uA to 5 mA | Line, worst load | Load, worst supply | Margin at 0 / 10 / 25 / 50 uA | Margin, 0 to 5 mA |
+|---|---|---|---|---|---|
+| tt | 1.20004 to 1.20007 V | 0.024 mV | 0.015 mV | 38.7 / 44.4 / 50.9 / 58.3 deg | 38.7 deg |
+| ss_hot | 1.20004 to 1.20008 V | 0.027 mV | 0.022 mV | 35.4 / 41.1 / 47.7 / 55.4 deg | 35.4 deg |
+| ss_cold | 1.20002 to 1.20005 V | 0.021 mV | 0.011 mV | 38.5 / 46.6 / 52.7 / 56.4 deg | 38.5 deg |
+| ff_cold | 1.20003 to 1.20007 V | 0.024 mV | 0.013 mV | 43.3 / 48.0 / 53.5 / 58.9 deg | 43.3 deg |
+| ff_hot | 1.20005 to 1.20010 V | 0.033 mV | 0.026 mV | 41.4 / 44.6 / 48.5 / 53.4 deg | 41.4 deg |
+
+The margins are the worse of the outer loop and every loop. The model's static output has no mismatch, so the spread of the output comes from the mismatch runs above. Below 50 uA the model follows `make minload` within 0.5 deg at every corner, and from 50 uA to 5 mA the margin stays above its value at 50 uA.
+
+PSRR of the model at 5 mA, in dB:
+
+| Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|
+| tt | 86.4 | 63.3 | 26.0 | 3.8 |
+| ss_hot | 84.1 | 58.9 | 21.2 | 3.0 |
+| ss_cold | 85.9 | 63.3 | 26.2 | 5.1 |
+| ff_cold | 86.6 | 65.9 | 30.0 | 4.4 |
+| ff_hot | 85.1 | 62.2 | 25.0 | 2.5 |
+
+The model reads 1 to 2.6 dB below the `psrr` bench at 10 kHz (design note on the loop model), so these curves are a little pessimistic.
+
+The spread of Rf2 Cf2 from 0.54 to 1.60 of each corner's own value, the rest held, moves the worst margin at tt and 50 uA to 52.8, 58.3 and 54.9 deg, with p_f at 8.0, 4.0 and 2.2 times the crossover. On top of the slow corner's own passives the factor 1.60 goes past the real spread and puts p_f at 0.68 of the crossover at ss_cold and 5 mA. The real spread is covered by the corners and `make crossings`.
