@@ -18,12 +18,16 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 
 .control
 set num_threads=1
-save v(VOUT)
+save v(VOUT) v(IBIAS)
 
 * LIGHT LOAD
 op
 let v_light = v(VOUT)
 echo "vout_v = $&v_light"
+
+* The bias sink must keep its 2 uA at this voltage, one Vsg of M1 under VIN.
+let bias_pin = v(IBIAS)
+echo "ibias_pin_v = $&bias_pin"
 
 * HEAVY LOAD
 alter VLSET dc=5m

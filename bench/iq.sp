@@ -19,7 +19,7 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 
 .control
 set num_threads=1
-save v(VOUT) v(IBIAS) i(VSUP) i(VLOADMETER)
+save v(VOUT) i(VSUP) i(VLOADMETER)
 tran 10n 80u
 
 * Input current flows out of the supply's positive node, so i(VSUP) is negative
@@ -32,10 +32,5 @@ let light_ua = ground_light*1e6
 let heavy_ua = ground_heavy*1e6
 echo "ignd_ua = $&light_ua"
 echo "ignd_ua = $&heavy_ua"
-
-* BIAS PIN
-* The bias sink must keep its 2 uA at this voltage, one Vsg of M1 under VIN.
-meas tran bias_pin avg v(IBIAS) from=30u to=40u
-echo "ibias_pin_v = $&bias_pin"
 .endc
 .end

@@ -107,3 +107,5 @@ The landed first circuit was reviewed once more, with the project's benches run 
      - medium
      - A wider mirror unit (M1 16 um by 4 um for 2 uA) and M7 as ten such units (design note on the headroom of the gain-stage load).
      - Own row ``gain_stage_gain_light`` on the drawn gain stage at ff_hot, output 0.437 V under VIN: 48.2 dB extracted (gain 257). ``gain_stage_gain`` at every corner: 50.2 dB at worst. M7 at ff_hot on the schematic: vds 0.437 V, vdsat 0.207 V.
+
+The review also listed figures beyond the rows, which are not faults: the undershoot with 100 ns load edges, the output during a 2.7 to 3.6 V line step in 1 us, and PSRR at 1 kHz, 100 kHz and 1 MHz. The benches ``load_step_fast`` and ``line_step`` and the ``psrr`` bench of CI give them on the extracted core, and the datasheet states them (undershoot 260 to 433 mV, line-step excursion up to 207 mV at ss_hot and 50 uA, PSRR 87 to 91 dB at 1 kHz, 21 to 30 dB at 100 kHz and 2.5 to 5.0 dB at 1 MHz).

@@ -25,7 +25,20 @@ VREF ----------------------+ + ldo_ea  +-+ ldo_gain +-+ ldo_pass +--+------- VOU
 
 ## Results
 
-The schematic column takes every block as its schematic with estimated wire loads (`signoff sim signoff/ldo.toml BENCH --schematic`, one bench at a time). The extracted column is the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone, verdict SIGNOFF OPEN, where the error amplifier, the gain stage and the divider are their extracted netlists (capacitance only) and the pass device, Cc1 with Rz, the output capacitor and the bias cell stay schematics with estimated wire loads. Both cover the five corners of the specification. The model is not built yet.
+The headline figures of the datasheet (`doc/datasheet.md`), over the five corners of the specification on the extracted core, from the `signoff run signoff/ldo.toml` of `.ci/run`:
+
+| Parameter | Min | Typ (tt) | Max | Limit |
+|---|---|---|---|---|
+| Output, 50 uA and 5 mA, no mismatch | 1.20002 V | 1.20006 V | 1.20007 V | 1.164 to 1.236 V |
+| Output with 20 mismatch samples, 2.7 and 3.6 V | 1.1914 V | | 1.2114 V | 1.164 to 1.236 V |
+| Phase margin, 50 uA to 5 mA | 53.3 deg | 57.95 deg | | at least 45 deg |
+| Undershoot, 50 uA to 5 mA in 1 us | 78.1 mV | 103.2 mV | 149.4 mV | at most 200 mV |
+| PSRR at 10 kHz, 5 mA | 59.9 dB | 64.9 dB | 68.7 dB | at least 40 dB |
+| Start-up peak, four bias orders | 1.277 V | 1.318 V | 1.351 V | at most 1.4 V |
+| Ground current | | 77.4 uA | | at most 120 uA |
+| Output noise at 100 kHz | 79.6 nV/rtHz | 99.5 nV/rtHz | 130.4 nV/rtHz | stretch, at most 200 |
+
+The table below gives the worst figure of every row. The schematic column takes every block as its schematic with estimated wire loads (`signoff sim signoff/ldo.toml BENCH --schematic`, one bench at a time). The extracted column is the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone, verdict SIGNOFF PASS, where the error amplifier, the gain stage and the divider are their extracted netlists (capacitance only) and the pass device, Cc1 with Rz, the output capacitor and the bias cell stay schematics with estimated wire loads. Both cover the five corners of the specification. The model row was not run on the schematic.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
@@ -39,7 +52,7 @@ The schematic column takes every block as its schematic with estimated wire load
 | Start-up peak, four orders (`startup_peak`) | at most 1.4 V | 1.336 V (ff_hot) | 1.351 V (ff_hot) |
 | Start-up error at 30 us (`startup_settling`) | at most 1 % | 0 % | 0 % |
 | Ground current (`ground_current`) | at most 120 uA | 77.4 uA (tt) | 77.4 uA (tt) |
-| Model against transistors (`model_agreement`) | at most 3 mV | not built | not built |
+| Model against transistors (`model_agreement`) | at most 3 mV | not run | 0.00014 mV (ff_cold) |
 | Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 130.6 nV/rtHz (ss_hot) | 130.4 nV/rtHz (ss_hot) |
 | Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 54.7 deg, missed | 53.3 deg, missed |
 | Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 3.3 % (ff_cold) | 3.3 % (ff_cold) |
@@ -55,7 +68,7 @@ The drawn blocks pass the kit's DRC and LVS in their own configurations, each wi
 | | | | the same at ff_hot, output 0.437 V under VIN | 48.2 dB |
 | `ldo_divider` | 6206 um2 | 167 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41483 |
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). What is not met or not built yet is listed in `signoff/pending`, which CI prints. The stretch row of 60 degrees is out of reach with this topology, as recorded in the design notes.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds only the stretch row of 60 degrees, which is out of reach with this topology, as recorded in the design notes. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed.
 
 ## Layout
 
@@ -85,7 +98,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (187 s on 8 cores in the last run from a clean clone, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (256 s on 8 cores in the run from a clean clone at commit 6ddbd08, with an empty HOME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator and for each drawn block.
 
 ## Project layout
 
