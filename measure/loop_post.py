@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.margins import (MeasureError, NoLead, crossings, divider_zero_pole, gain_db,
-                             read_response)
+from measure.margins import (MeasureError, NoLead, divider_zero_pole, gain_db,
+                             margin_and_crossover, read_response)
 
 BREAKS = ("all", "outer")
 LOADS = ("50u", "150u", "500u", "1m5", "5m")
@@ -35,16 +35,13 @@ def measure(folder, loads=LOADS):
             name = f"loop_{break_name}_{load}.dat"
             f, t = read_response(folder / name)
             try:
-                found = crossings(f, t)
+                margin, crossover = margin_and_crossover(f, t)
                 gain = gain_db(f, t, GAIN_FREQUENCY)
             except MeasureError as error:
                 raise MeasureError(f"{name}: {error}") from None
-            margin = min(m for _, m in found)
             lines += [("pm_deg", margin), (f"pm_deg_{break_name}_{load}", margin)]
 
-            # The highest crossing of the outer loop sets the bandwidth.
             if break_name == "outer":
-                crossover = found[-1][0]
                 lines += [(f"crossover_khz_{load}", crossover / 1e3),
                           (f"gain_10k_db_{load}", gain)]
                 if pole is not None:

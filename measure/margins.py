@@ -100,7 +100,13 @@ def crossings(f, t):
 
 
 def worst_margin(f, t):
-    return min(margin for _, margin in crossings(f, t))
+    return margin_and_crossover(f, t)[0]
+
+
+def margin_and_crossover(f, t):
+    """Worst margin over the crossings, and the highest crossing, which sets the bandwidth."""
+    found = crossings(f, t)
+    return min(margin for _, margin in found), found[-1][0]
 
 
 def gain_db(f, t, frequency):

@@ -320,7 +320,7 @@ LOAD_TAGS = {"50u": 50e-6, "5m": 5e-3}
 
 def transistors(space):
     """The whole regulator on transistors: output, PSRR at 10 kHz and margins at 50 uA and 5 mA."""
-    from measure.margins import MeasureError, crossings
+    from measure.margins import MeasureError, margin_and_crossover
 
     space.run("reference.sp", "reference")
     figures = {}
@@ -332,9 +332,9 @@ def transistors(space):
             response = space.table(f"reference_{loop}_{tag}.dat")
             name = "touter" if loop == "outer" else "tall"
             try:
-                found = crossings(response["frequency"], response[name])
+                margin, crossover = margin_and_crossover(response["frequency"], response[name])
             except MeasureError as error:
                 raise BlockError(f"reference_{loop}_{tag}.dat: {error}") from None
-            figures[(f"pm_deg_{loop}", load)] = min(margin for _, margin in found)
-            figures[(f"crossover_khz_{loop}", load)] = found[-1][0] / 1e3
+            figures[(f"pm_deg_{loop}", load)] = margin
+            figures[(f"crossover_khz_{loop}", load)] = crossover / 1e3
     return figures

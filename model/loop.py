@@ -4,7 +4,7 @@ import sys
 import control
 import numpy as np
 
-from measure.margins import MeasureError, crossings, gain_db
+from measure.margins import MeasureError, gain_db, margin_and_crossover
 from model.parameters import ModelError, check_parameters, read_parameters
 
 NODES = ("fb", "eaout", "shunt", "gate", "cz", "out", "mirror")
@@ -151,11 +151,11 @@ def margins(p, f=FREQUENCY):
     figures = {}
     for loop in LOOPS:
         try:
-            found = crossings(f, loop_gain(p, loop, f))
+            margin, crossover = margin_and_crossover(f, loop_gain(p, loop, f))
         except MeasureError as error:
             raise ModelError(f"{loop} loop: {error}") from None
-        figures[f"model_pm_deg_{loop}"] = min(margin for _, margin in found)
-        figures[f"model_crossover_hz_{loop}"] = found[-1][0]
+        figures[f"model_pm_deg_{loop}"] = margin
+        figures[f"model_crossover_hz_{loop}"] = crossover
     figures["model_pm_deg"] = min(figures[f"model_pm_deg_{loop}"] for loop in LOOPS)
     return figures
 
