@@ -22,7 +22,7 @@ VLSET LSET 0 PWL(0 {ibase} 5u {ibase} 5.1u {ibase+istep})
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 RLOAD VOUT 0 10meg
 
-XDUT VIN 0 VREF IBIAS VOUT VOUT SENSE ldo_open
+XDUT VIN 0 VREF IBIAS VIN VOUT READY VOUT SENSE ldo_open
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ VLOADMETER VOUT LOAD 0
 BLOAD LOAD 0 I=v(LSET)*tanh(max(v(LOAD),0)/0.1)
 RLOAD LOAD 0 10meg
 
-XDUT VIN 0 VREF IBIAS VOUT ldo
+XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 .control
 set num_threads=1

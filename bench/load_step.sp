@@ -14,7 +14,7 @@ VLSET LSET 0 PWL(0 50u 40u 50u 41u 5m 100u 5m 101u 50u)
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 RLOAD VOUT 0 10meg
 
-XDUT VIN 0 VREF IBIAS VOUT ldo
+XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 .control
 set num_threads=1

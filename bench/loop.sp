@@ -12,7 +12,7 @@ RREF REFSRC VREF 10k
 RSUPA SUP VINA 0.5
 BBIASA IBIASA 0 I=2u*tanh(max(v(IBIASA),0)/0.1)
 RBIASA IBIASA 0 100meg
-XALL VINA 0 VREF IBIASA VOUTA PASSA VOUTA ldo_open cextra={cextra}
+XALL VINA 0 VREF IBIASA VINA VOUTA READYA PASSA VOUTA ldo_open cextra={cextra}
 VPROBEA PASSA VOUTA dc 0 ac {vac}
 IPROBEA 0 PASSA dc 0 ac {iac}
 BLOADA VOUTA 0 I={iload}*tanh(max(v(VOUTA),0)/0.1)
@@ -22,7 +22,7 @@ RLOADA VOUTA 0 10meg
 RSUPB SUP VINB 0.5
 BBIASB IBIASB 0 I=2u*tanh(max(v(IBIASB),0)/0.1)
 RBIASB IBIASB 0 100meg
-XOUTER VINB 0 VREF IBIASB VOUTB VOUTB SENSEB ldo_open cextra={cextra}
+XOUTER VINB 0 VREF IBIASB VINB VOUTB READYB VOUTB SENSEB ldo_open cextra={cextra}
 VPROBEB VOUTB SENSEB dc 0 ac {vac}
 IPROBEB 0 VOUTB dc 0 ac {iac}
 BLOADB VOUTB 0 I={iload}*tanh(max(v(VOUTB),0)/0.1)

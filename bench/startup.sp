@@ -30,7 +30,7 @@ VLSET LSET 0 {load}
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 RLOAD VOUT 0 10meg
 
-XDUT VIN 0 VREF IBIAS VOUT ldo
+XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 .control
 set num_threads=1

@@ -2,13 +2,14 @@
 * ldo_open brings out the two loop breaks as ports: PASSOUT is the pass drain alone, with Cc1 on the VOUT side,
 * so every loop crosses it, and SENSE is the divider top. ldo ties both to VOUT at the instance.
 * cextra adds capacitance at EAOUT and FB, for the margin that layout must leave (0 in the product).
-.subckt ldo_open VIN VSS VREF IBIAS VOUT PASSOUT SENSE cextra=0
+.subckt ldo_open VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE cextra=0
 XBIAS VIN IBIAS ldo_bias
-XEA VIN VSS IBIAS VREF FB EAOUT ldo_ea
-XGAIN VIN VSS IBIAS EAOUT GATE ldo_gain
+XEA VIN VSS IBIAS VREF FB EAOUT SS ldo_ea
+XGAIN VIN VSS IBIAS EAOUT GATE HOLD_N ldo_gain
 XPASS VIN VSS GATE PASSOUT VOUT ldo_pass
 XDIV SENSE FB VSS ldo_divider
 XCOUT VOUT VSS ldo_cout
+XEN VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY ldo_enable
 
 * ESTIMATED WIRE LOADS
 * Only wires that no layout draws: the drawn blocks bring their own wiring in the extracted netlists,
@@ -18,8 +19,12 @@ XWFB FB VSS cparasitic c={20f+cextra}   ; divider to EA input
 XWEAOUT EAOUT VSS cparasitic c={20f+cextra}   ; EA output to the gain stage
 XWGATE GATE VSS cparasitic c=100f   ; gate bus along the 80 pass fingers
 XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
+XWSS SS VSS cparasitic c=30f       ; soft-start ramp to the EA
+XWHOLD HOLD_N VSS cparasitic c=20f  ; hold line to the gain stage
+XWEN EN VSS cparasitic c=20f
+XWREADY READY VSS cparasitic c=20f
 .ends ldo_open
 
-.subckt ldo VIN VSS VREF IBIAS VOUT
-XLDO VIN VSS VREF IBIAS VOUT VOUT VOUT ldo_open
+.subckt ldo VIN VSS VREF IBIAS EN VOUT READY
+XLDO VIN VSS VREF IBIAS EN VOUT READY VOUT VOUT ldo_open
 .ends ldo

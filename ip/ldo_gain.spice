@@ -1,5 +1,5 @@
 * Common-source gain stage with the pass-gate hold
-.subckt ldo_gain VIN VSS PBIAS IN OUT
+.subckt ldo_gain VIN VSS PBIAS IN OUT HOLD_N
 XM6 OUT IN VSS VSS sg13_hv_nmos w=20u l=4u ng=10       ; 20 uA at the current per W/L of M4 for zero systematic offset, gm6 129 uS
 XM7 OUT PBIAS VIN VIN sg13_hv_pmos w=160u l=4u ng=20   ; ten mirror units, 20 uA lifts the gate through Cc1 at start-up
 

@@ -1,0 +1,80 @@
+* Enable, soft-start and READY
+.subckt ldo_enable VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY
+* EN PULL-DOWN
+* Six long devices in series keep an open pin low with well under 1 uA at EN = VIN = 3.6 V.
+XMPD1 EN VIN PD1 VSS sg13_hv_nmos w=0.3u l=40u
+XMPD2 PD1 VIN PD2 VSS sg13_hv_nmos w=0.3u l=40u
+XMPD3 PD2 VIN PD3 VSS sg13_hv_nmos w=0.3u l=40u
+XMPD4 PD3 VIN PD4 VSS sg13_hv_nmos w=0.3u l=40u
+XMPD5 PD4 VIN PD5 VSS sg13_hv_nmos w=0.3u l=40u
+XMPD6 PD5 VIN VSS VSS sg13_hv_nmos w=0.3u l=40u
+
+* EN RECEIVER
+* The trip point is where the input devices sink the load MLA. In the on state MI2 joins MI, so EN
+* must fall further to turn off than it rose to turn on, which gives the hysteresis with no current
+* while EN is low.
+XMI X EN VSS VSS sg13_hv_nmos w=1u l=7u            ; W/L 0.14 puts the on trip below 1.0 V at ss_cold
+XMIS X ON XN VSS sg13_hv_nmos w=1u l=0.5u          ; on-state switch on the X side, so no charge is dumped into X
+XMI2 XN EN VSS VSS sg13_hv_nmos w=1.5u l=6u        ; with MI, W/L 0.39 keeps the off trip above 0.4 V at ff_hot
+XMLA2 XA VSS VIN VIN sg13_hv_pmos w=0.5u l=100u    ; load, 0.1 to 0.36 uA
+XMLA1 X VSS XA VIN sg13_hv_pmos w=0.5u l=100u
+XCX X VIN cap_cmim w=5u l=5u                      ; X follows a supply ramp while EN is low
+XMN1 ON X VSS VSS sg13_hv_nmos w=2u l=0.5u         ; low threshold, so ON falls early on a falling EN
+XMP1 ON X VIN VIN sg13_hv_pmos w=0.5u l=4u
+XCON ON VSS cap_cmim w=5u l=5u                    ; slows the receiver snap to tens of ns, so a glitch on EN is not passed on
+XMN2 OFF ON VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP2 OFF ON VIN VIN sg13_hv_pmos w=2u l=0.5u
+
+* BIAS LINE CUT
+XMBC IBIAS ON VIN VIN sg13_hv_pmos w=2u l=0.5u     ; lifts the bias line to VIN when off, the sink's current then flows here
+
+* WAKE-UP DELAY
+* The gate hold stays on until DLY crosses the threshold of MND, about 3 us after EN, so that
+* a supply still ramping when EN is asserted cannot pull the output up.
+XMDC DLY IBIAS VIN VIN sg13_hv_pmos w=2u l=4u      ; 1/8 of a mirror unit, 0.25 uA
+XMDR DLY X VSS VSS sg13_hv_nmos w=1u l=0.5u         ; resets DLY while a supply ramps with EN low
+XMDR2 DLY OFF VSS VSS sg13_hv_nmos w=2u l=0.5u      ; fast reset once the logic has a supply
+XCD DLY VSS cap_cmim w=25.8u l=25.8u              ; 1 pF
+XMNL DLYB DLY VSS VSS sg13_hv_nmos w=1u l=1u
+XMPL DLYB DLY VIN VIN sg13_hv_pmos w=0.5u l=20u    ; weak, so the trip is near the NMOS threshold
+XCDB DLYB VIN cap_cmim w=5u l=5u
+XMN3 HOLDB DLYB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP3 HOLDB DLYB VIN VIN sg13_hv_pmos w=2u l=0.5u
+XCHB HOLDB VSS cap_cmim w=7u l=7u
+XMN4 HOLD HOLDB VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMP4 HOLD HOLDB VIN VIN sg13_hv_pmos w=4u l=0.5u
+XCH HOLD VIN cap_cmim w=10u l=10u
+
+* HOLD
+XMHN HOLD_N HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u  ; overrides the 8 uA of M11
+XMGH GATE HOLDB VIN VIN sg13_hv_pmos w=32u l=0.5u ng=4  ; carries Cc1 dVIN/dt on a 1 us supply ramp
+XMEA EAOUT HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u   ; M6 off while the EA has no bias
+XMDIS VOUT HOLD VSS VSS sg13_hv_nmos w=16u l=0.5u ng=4  ; 200 pF to 0.1 V in 10 us, and the ramp coupled through Cc1
+
+* SOFT-START
+XMSC SS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA into 5 pF, VREF in 10 us
+XMSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XCSS SS VSS cap_cmim w=57.7u l=57.7u              ; 5 pF
+
+* END OF SOFT-START
+* A copy of the EA input pair at its current density. CB falls once the SS side carries
+* less than 1/32 of the tail, where M2B has handed over to M2.
+XMCT CT IBIAS VIN VIN sg13_hv_pmos w=4u l=4u       ; 0.5 uA
+XMCA CA VREF CT VIN sg13_hv_pmos w=1u l=2u
+XMCB CB SS CT VIN sg13_hv_pmos w=1u l=2u
+XMCD CA CA VSS VSS sg13_hv_nmos w=8u l=2u
+XMCM CB CA VSS VSS sg13_hv_nmos w=0.5u l=4u        ; 1/32 of MCD
+XMCBR CB OFF VSS VSS sg13_hv_nmos w=1u l=0.5u      ; defines the comparator while its tail is cut
+XMNR NR CB VSS VSS sg13_hv_nmos w=1u l=1u
+XMPR1 NRP HOLD VIN VIN sg13_hv_pmos w=1u l=1u
+XMPR2 NR VSS NRP VIN sg13_hv_pmos w=0.5u l=20u
+XMNRR NR HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u     ; NR low until the hold ends, so READY cannot glitch
+XMN5 NRB NR VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP5 NRB NR VIN VIN sg13_hv_pmos w=2u l=0.5u
+
+* READY DRIVER
+XMRP1 RP HOLD VIN VIN sg13_hv_pmos w=4u l=0.5u
+XMRP2 READY NRB RP VIN sg13_hv_pmos w=4u l=0.5u
+XMRN1 READY HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMRN2 READY NRB VSS VSS sg13_hv_nmos w=2u l=0.5u
+.ends ldo_enable
