@@ -14,14 +14,14 @@ RBIAS IBIAS 0 100meg
 VLSET LSET 0 {iload}
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 RLOAD VOUT 0 10meg
-XDUT VIN 0 VREF IBIAS VOUT ldo
+XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 * LOOP GAIN, BREAK AT THE PASS DRAIN
 VSUPA SUPA 0 {vdd}
 RSUPA SUPA VINA 0.5
 BBIASA IBIASA 0 I=2u*tanh(max(v(IBIASA),0)/0.1)
 RBIASA IBIASA 0 100meg
-XALL VINA 0 VREF IBIASA VOUTA PASSA VOUTA ldo_open
+XALL VINA 0 VREF IBIASA VINA VOUTA READYA PASSA VOUTA ldo_open
 VPROBEA PASSA VOUTA dc 0 ac {vac}
 IPROBEA 0 PASSA dc 0 ac {iac}
 BLOADA VOUTA 0 I={iload}*tanh(max(v(VOUTA),0)/0.1)
@@ -32,7 +32,7 @@ VSUPB SUPB 0 {vdd}
 RSUPB SUPB VINB 0.5
 BBIASB IBIASB 0 I=2u*tanh(max(v(IBIASB),0)/0.1)
 RBIASB IBIASB 0 100meg
-XOUTER VINB 0 VREF IBIASB VOUTB VOUTB SENSEB ldo_open
+XOUTER VINB 0 VREF IBIASB VINB VOUTB READYB VOUTB SENSEB ldo_open
 VPROBEB VOUTB SENSEB dc 0 ac {vac}
 IPROBEB 0 VOUTB dc 0 ac {iac}
 BLOADB VOUTB 0 I={iload}*tanh(max(v(VOUTB),0)/0.1)
