@@ -14,7 +14,8 @@ VREFSRC REFSRC 0 0.5
 RREF REFSRC INP 10k
 VFB INN 0 0.5
 
-XDUT VIN 0 PBIAS INP INN EAOUT ldo_ea
+* SS at VIN holds M2B off, as in regulation
+XDUT VIN 0 PBIAS INP INN EAOUT VIN ldo_ea
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 * cextra adds capacitance at EAOUT and FB, for the margin that layout must leave (0 in the product).
 .subckt ldo_open VIN VSS VREF IBIAS VOUT PASSOUT SENSE cextra=0
 XBIAS VIN IBIAS ldo_bias
-XEA VIN VSS IBIAS VREF FB EAOUT ldo_ea
+XEA VIN VSS IBIAS VREF FB EAOUT VIN ldo_ea
 XGAIN VIN VSS IBIAS EAOUT GATE ldo_gain
 XPASS VIN VSS GATE PASSOUT VOUT ldo_pass
 XDIV SENSE FB VSS ldo_divider

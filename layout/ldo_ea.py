@@ -185,16 +185,19 @@ nmos_top, right = mos_row(y, [dummy_n, m5, m4, m4, m5, dummy_n],
 rights.append(right)
 
 # PMOS ROWS
-# The pair is ABBA over BAAB, a 6 um finger a unit, with a dummy at each end of a row.
+# The pair is ABBA over BAAB, a 6 um finger a unit, with a dummy at each end of the pattern.
+# M2B takes two fingers beyond the right dummy of each row. It needs no dummies of its own,
+# because it is off in regulation and only sets the hand-over from SS to VREF during a wake-up.
 nwell_bottom = nmos_top + 3.0
 y = nwell_bottom + 2.0 + 4 * TRACK_PITCH
 pair = ("pmosHV", PAIR, 1)
 dummy_p = (*pair, "VIN", ["VIN", "VIN"])
 m2 = (*pair, "INP", ["TAIL", "DIODE"])
 m3 = (*pair, "INN", ["TAIL", "OUT"])
+m2b = ("pmosHV", PAIR, 2, "SS", ["TAIL", "DIODE", "TAIL"])
 for order in ([m2, m3, m3, m2], [m3, m2, m2, m3]):
-    top_edge, right = mos_row(y, [dummy_p, *order, dummy_p],
-                              ["VIN", "TAIL", "DIODE", "OUT"], ["INP", "INN", "VIN"], "ntap1", "VIN")
+    top_edge, right = mos_row(y, [dummy_p, *order, dummy_p, m2b],
+                              ["VIN", "TAIL", "DIODE", "OUT"], ["INP", "INN", "VIN", "SS"], "ntap1", "VIN")
     rights.append(right)
     y = top_edge + ROW_GAP + 4 * TRACK_PITCH
 
@@ -205,7 +208,7 @@ pmos_top, right = mos_row(y, [m8, m10], ["VIN", "TAIL", "SHUNT"], ["PBIAS"], "nt
 rights.append(right)
 
 # SPINES
-nets = ["VSS", "DIODE", "SHUNT", "OUT", "TAIL", "INP", "INN", "PBIAS", "VIN"]
+nets = ["VSS", "DIODE", "SHUNT", "OUT", "TAIL", "INP", "INN", "SS", "PBIAS", "VIN"]
 spine_left = max(rights) + 2.0
 spine_x = {net: spine_left + index * SPINE_PITCH for index, net in enumerate(nets)}
 spine_ends = {net: [] for net in nets}
@@ -266,7 +269,7 @@ for net in nets:
     low, high = min(spine_ends[net]), max(spine_ends[net])
     x = spine_x[net]
     rect("Metal3", x - SPINE_WIDTH / 2, low - 0.3, x + SPINE_WIDTH / 2, high + 0.3)
-for net in ["VIN", "VSS", "PBIAS", "INP", "INN", "OUT"]:
+for net in ["VIN", "VSS", "PBIAS", "INP", "INN", "OUT", "SS"]:
     x, y = spine_x[net], min(spine_ends[net])
     top.add(gdstk.rectangle((x - SPINE_WIDTH / 2, y - 0.3), (x + SPINE_WIDTH / 2, y + 0.3),
                             layer=PORT_PIN[0], datatype=PORT_PIN[1]))

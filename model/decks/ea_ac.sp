@@ -17,14 +17,14 @@ RREF REFSRC VREF 10k
 * ADMITTANCES, FB AND EAOUT HELD
 VFB FB 0 DC {v_fb} AC 0
 VEA EAOUT 0 DC {v_ea} AC 0
-XEA VIN 0 IBIAS VREF FB EAOUT ldo_ea
+XEA VIN 0 IBIAS VREF FB EAOUT VIN ldo_ea
 @wire EAOUT@
 
 * NOISE, EAOUT FED THROUGH A CHOKE SO THAT IT IS OPEN IN AC
 VFBN FBN 0 DC {v_fb} AC 0
 VEAN EAN_FEED 0 {v_ea}
 LEAN EAN_FEED EAN 1e9
-XEAN VIN 0 IBIAS VREF FBN EAN ldo_ea
+XEAN VIN 0 IBIAS VREF FBN EAN VIN ldo_ea
 
 .control
 set num_threads=1

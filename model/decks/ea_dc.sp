@@ -16,7 +16,7 @@ RREF REFSRC VREF 10k
 VFB FB 0 0.5
 
 * EA WITH ITS LOADS
-XEA VIN 0 IBIAS VREF FB EAOUT ldo_ea
+XEA VIN 0 IBIAS VREF FB EAOUT VIN ldo_ea
 @wire EAOUT@
 XGAIN VIN 0 IBIAS EAOUT GATE ldo_gain
 XPASS VIN 0 GATE PASSOUT PASSOUT ldo_pass
