@@ -63,7 +63,7 @@ The drawn blocks pass the kit's DRC and LVS in their own configurations, each wi
 
 | Block | Area | Wiring | Row | Worst |
 |---|---|---|---|---|
-| `ldo_ea` | 32062 um2 | 484 fF | input offset, 30 mismatch samples, within 6.5 mV | 3.37 mV |
+| `ldo_ea` | 32390 um2 | 509 fF | input offset, 30 mismatch samples, within 6.5 mV | 2.08 mV |
 | `ldo_gain` | 2612 um2 | 195 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB |
 | | | | the same at ff_hot, output 0.437 V under VIN | 48.2 dB |
 | `ldo_divider` | 6206 um2 | 167 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41483 |
