@@ -11,7 +11,7 @@ IBIAS PBIAS 0 2u
 VDRIVE IN 0 0.8
 
 * The pass gate draws no DC current, so OUT is left unloaded
-XDUT VIN 0 PBIAS IN OUT ldo_gain
+XDUT VIN 0 PBIAS IN OUT HOLD_N ldo_gain
 
 .control
 set num_threads=1

@@ -13,6 +13,10 @@ M7 = dict(w="160u", l="4u", ng="20")
 M11 = dict(w="64u", l="4u", ng="8")
 M12 = dict(w="0.3u", l="40u", ng="1")  # M12A and M12B alike
 M13 = dict(w="2u", l="0.5u", ng="1")
+M14 = dict(w="2u", l="0.5u", ng="1")
+RL = dict(w="0.5u", l="34u", b="0")
+CL = dict(w="25.8u", l="25.8u")
+CB = dict(w="31.6u", l="31.6u")
 
 # LAYERS
 ACTIV = (1, 0)
@@ -23,6 +27,9 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOP_METAL1 = (126, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
@@ -118,6 +125,16 @@ def via2(x, y):
     rect(METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
 
+def place(cell, dx, dy, rotation=0.0):
+    for polygon in cell.polygons:
+        if polygon.datatype != 2:
+            top.add(polygon.copy().rotate(rotation).translate(dx, dy))
+
+
+def stack(bottom, upper, x, y):
+    place(device("via_stack", b_layer=bottom, t_layer=upper), snap(x), snap(y))
+
+
 def tap(kind, x0, x1, y0):
     cell = device(kind, w=f"{snap(x1 - x0):.3f}u", l="1u")
     (bx0, by0), _ = boxes(cell, ACTIV)[0]
@@ -181,9 +198,8 @@ label("OUT", METAL2, m6.strip_x(1), m6.middle)
 # GATES
 in_bar = m6.gate_bar("top")
 label("IN", METAL1, in_bar[0] + 1.0, (in_bar[1] + in_bar[3]) / 2)
-pbias_bar = m7.gate_bar("bottom")
-m11.gate_bar("bottom")
-rect(METAL1, pbias_bar[2] - 0.1, pbias_bar[1], m11.fingers[0][0][0] + 0.1, pbias_bar[3])
+load_bar = m7.gate_bar("bottom")
+pbias_bar = m11.gate_bar("bottom")
 label("PBIAS", METAL1, pbias_bar[0] + 1.0, (pbias_bar[1] + pbias_bar[3]) / 2)
 hold_bar = m13.gate_bar("bottom")
 
@@ -202,7 +218,7 @@ for x in (m12b.x0 + 10.0, m12a.x0 + 10.0):
     rect(METAL3, x - 0.25, gate_y - 0.15, x + 0.25, pmos_top + 1.65)
 
 # HOLD_N
-# Kept on Metal2 along the channel out to the left edge and named, so a later power-down can reach it.
+# Kept on Metal2 along the channel out to the left edge, where the port is labelled.
 hold_y = pmos_y - 2.0
 hold_x = (hold_bar[0] + hold_bar[2]) / 2
 via1(hold_x, (hold_bar[1] + hold_bar[3]) / 2, along="x")
@@ -214,7 +230,61 @@ drain = m12a.strip_x(1)
 via1(drain, m12a.middle)
 rect(METAL2, drain - 0.15, m12a.middle, drain + 0.15, hold_y + 0.2)
 rect(METAL2, -1.5, hold_y - 0.2, max(drain, stub) + 0.15, hold_y + 0.2)
-label("HOLD_N", METAL2, hold_x + 2.0, hold_y, port=False)
+label("HOLD_N", METAL2, hold_x + 2.0, hold_y)
+
+# LOAD GATE LAG
+# Cl and Cb hang below the VSS tie with Rl across their tops. PLOAD (M7's gate) and PBIAS
+# come down on Metal4 and reach the TopMetal1 plates beside the caps, because a via onto
+# a plate from below would land on the bottom plate. Cl's bottom plate is ARM, Cb's is VIN.
+band_y = -3.3
+rl_y = -4.6
+cap_top = -6.2
+cl_x = 47.0
+cb_x = 78.0
+cl = device("cmim", **CL)
+cb = device("cmim", **CB)
+cl_side = float(CL["w"][:-1])
+cb_side = float(CB["w"][:-1])
+place(cl, cl_x, cap_top - cl_side)
+place(cb, cb_x, cap_top - cb_side)
+
+resistor = device("rhigh", **RL)
+rl_length = float(RL["l"][:-1])
+rl_x0 = 76.5
+place(resistor, rl_x0 + rl_length, rl_y - 0.25, rotation=1.5707963267948966)
+rl_heads = (rl_x0 - 0.28, rl_x0 + rl_length + 0.28)
+
+load_x, pbias_x = 75.0, 113.0
+for x, bar, head, strap in ((load_x, load_bar, rl_heads[0], (cl_x + cl_side - 2.0, load_x - 0.5)),
+                            (pbias_x, pbias_bar, rl_heads[1], (cb_x + cb_side - 2.0, pbias_x - 0.5))):
+    bar_y = (bar[1] + bar[3]) / 2
+    rect(METAL1, x - 0.35, bar_y - 1.1, x + 0.35, bar_y)
+    stack("Metal1", "Metal4", x, bar_y - 0.8)
+    rect(METAL4, x - 0.25, rl_y, x + 0.25, bar_y - 0.8)
+    stack("Metal4", "TopMetal1", x, band_y)
+    rect(TOP_METAL1, strap[0], cap_top - 1.0, strap[1], band_y + 0.8)
+    stack("Metal1", "Metal4", head, rl_y)
+    rect(METAL4, min(x, head) - 0.25, rl_y - 0.3, max(x, head) + 0.25, rl_y + 0.3)
+
+# Cb's bottom plate reaches the VIN bus on Metal5.
+vin_x = 95.0
+stack("Metal1", "Metal5", vin_x, pmos_top + 1.5)
+rect(METAL5, vin_x - 0.3, cap_top + 0.3, vin_x + 0.3, pmos_top + 1.8)
+
+# CL SWITCH
+# M14 sits under the VSS tie at the left edge; its gate joins the HOLD_N run on Metal2.
+m14 = Mos("nmosHV", M14, 0.5, -6.5)
+m14.to_bus([0], "top", -2.3, -2.3)
+arm_bar = m14.gate_bar("bottom")
+arm_y = (arm_bar[1] + arm_bar[3]) / 2
+arm_gate_x = (arm_bar[0] + arm_bar[2]) / 2
+via1(arm_gate_x, arm_y, along="x")
+rect(METAL2, -1.5, arm_y - 0.15, arm_gate_x, arm_y + 0.15)
+rect(METAL2, -1.5, arm_y - 0.15, -1.2, hold_y + 0.2)
+arm_x = m14.strip_x(1) + 1.2
+rect(METAL1, m14.strip_x(1) - 0.13, m14.middle - 0.31, arm_x, m14.middle + 0.31)
+stack("Metal1", "Metal5", arm_x, m14.middle)
+rect(METAL5, arm_x - 0.3, m14.middle - 0.3, cl_x, m14.middle + 0.3)
 
 library = gdstk.Library("ldo_gain")
 library.add(top)

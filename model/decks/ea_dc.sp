@@ -18,7 +18,7 @@ VFB FB 0 0.5
 * EA WITH ITS LOADS
 XEA VIN 0 IBIAS VREF FB EAOUT ldo_ea
 @wire EAOUT@
-XGAIN VIN 0 IBIAS EAOUT GATE ldo_gain
+XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
 XPASS VIN 0 GATE PASSOUT PASSOUT ldo_pass
 VOUT PASSOUT 0 1.2
 

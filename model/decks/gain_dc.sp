@@ -12,7 +12,7 @@ XBIAS VIN IBIAS ldo_bias
 
 * GAIN STAGE WITH ITS LOAD
 VEA EAOUT 0 0.8
-XGAIN VIN 0 IBIAS EAOUT GATE ldo_gain
+XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
 @wire GATE@
 XPASS VIN 0 GATE PASSOUT PASSOUT ldo_pass
 VOUT PASSOUT 0 1.2
