@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
 
-.PHONY: all signoff test pytest sizing tables layout plots datasheet crossings mismatch minload records clean
+.PHONY: all signoff test pytest sizing tables layout plots datasheet crossings mismatch minload bias_range records clean
 
 all: signoff
 
@@ -66,6 +66,18 @@ mismatch: layout
 minload: layout
 	@mkdir -p build/minload
 	$(SIGNOFF) sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
+
+# Loop, load step and start-up at both ends of the bias current's range, at every corner.
+BIAS_BENCHES := loop load_step startup
+BIAS_RANGE := 1.5u,2.5u
+JOBS ?= 2
+
+bias_range: layout
+	@mkdir -p build/bias_range
+	@for bench in $(BIAS_BENCHES); do \
+	  $(SIGNOFF) sim signoff/ldo.toml $$bench --at ibias=$(BIAS_RANGE) -j $(JOBS) $(VIEW) \
+	    --out build/bias_range/runs_$${bench}$(TAG) | tee build/bias_range/$${bench}$(TAG).txt || exit 1; \
+	done
 
 # The loop model at every corner: output over the input and load ranges, PSRR from 100 Hz to
 # 10 MHz, margins from no load to 5 mA, and the doublet's RC spread.

@@ -9,7 +9,8 @@ VSUP SUP 0 PWL(0 {vdd} 5u {vdd} 25u 2.7 40u 2.7 41u 3.6 80u 3.6 81u 2.7)
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
-BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
+.param ibias=2u
+BBIAS IBIAS 0 I={ibias}*tanh(max(v(IBIAS),0)/0.1)   ; bias sink that loses its current near ground
 RBIAS IBIAS 0 100meg
 
 * LOAD

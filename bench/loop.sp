@@ -10,7 +10,8 @@ RREF REFSRC VREF 10k
 
 * BREAK AT THE PASS DRAIN, EVERY LOOP PASSES
 RSUPA SUP VINA 0.5
-BBIASA IBIASA 0 I=2u*tanh(max(v(IBIASA),0)/0.1)
+.param ibias=2u
+BBIASA IBIASA 0 I={ibias}*tanh(max(v(IBIASA),0)/0.1)
 RBIASA IBIASA 0 100meg
 XALL VINA 0 VREF IBIASA VOUTA PASSA VOUTA ldo_open cextra={cextra}
 VPROBEA PASSA VOUTA dc 0 ac {vac}
@@ -20,7 +21,7 @@ RLOADA VOUTA 0 10meg
 
 * BREAK BETWEEN THE OUTPUT AND THE DIVIDER, OUTER LOOP ONLY
 RSUPB SUP VINB 0.5
-BBIASB IBIASB 0 I=2u*tanh(max(v(IBIASB),0)/0.1)
+BBIASB IBIASB 0 I={ibias}*tanh(max(v(IBIASB),0)/0.1)
 RBIASB IBIASB 0 100meg
 XOUTER VINB 0 VREF IBIASB VOUTB VOUTB SENSEB ldo_open cextra={cextra}
 VPROBEB VOUTB SENSEB dc 0 ac {vac}

@@ -11,8 +11,9 @@ LDO start-up, 10 us supply ramp in four orders of VREF and IBIAS
 .param ref_mid={(order==1 || order==4) ? 0.5 : (order==2 ? 0.25 : 0)}
 .param ref_mid_time={order==3 ? 15u : 5u}
 .param ref_end_time={order==3 ? 16u : 10u}
-.param bias_start={(order==2 || order==4) ? 0 : 2u}
-.param bias_mid={order==2 ? 1u : (order==4 ? 0 : 2u)}
+.param ibias=2u
+.param bias_start={(order==2 || order==4) ? 0 : ibias}
+.param bias_mid={order==2 ? ibias/2 : (order==4 ? 0 : ibias)}
 .param bias_mid_time={order==4 ? 15u : 5u}
 .param bias_end_time={order==4 ? 16u : 10u}
 
@@ -21,8 +22,8 @@ VSUP SUP 0 PWL(0 0 10u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 PWL(0 {ref_start} {ref_mid_time} {ref_mid} {ref_end_time} 0.5)
 RREF REFSRC VREF 10k
-VBSET BSET 0 PWL(0 {bias_start} {bias_mid_time} {bias_mid} {bias_end_time} 2u)
-BBIAS IBIAS 0 I=v(BSET)*tanh(max(v(IBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
+VBSET BSET 0 PWL(0 {bias_start} {bias_mid_time} {bias_mid} {bias_end_time} {ibias})
+BBIAS IBIAS 0 I=v(BSET)*tanh(max(v(IBIAS),0)/0.1)   ; bias sink that loses its current near ground
 RBIAS IBIAS 0 100meg
 
 * LOAD

@@ -23,6 +23,6 @@ XRD2 VSS VSS VSS rhigh w=5u l=9u b=0
 XRD3 VSS VSS VSS rhigh w=5u l=9u b=0
 
 * CF2, TOP PLATE AT FB
-XCF1 FB OUT cap_cmim w=44.7u l=44.7u  ; Cf2 6 pF in two 3 pF units: with Rz, p_f stays 1.3 times the crossover or more
-XCF2 FB OUT cap_cmim w=44.7u l=44.7u
+XCF1 FB OUT cap_cmim w=40.8u l=40.8u  ; Cf2 5 pF in two 2.5 pF units: p_f 1.2 times the crossover or more over 1.5 to 2.5 uA of bias
+XCF2 FB OUT cap_cmim w=40.8u l=40.8u
 .ends ldo_divider

@@ -9,7 +9,7 @@ from pcell import ROOT, device, snap  # noqa: E402
 
 # DEVICE SIZES
 UNIT = dict(w="5u", l="9u", b="0")   # rhigh unit of Rf2 and Rf1, and of the dummies
-CF2 = dict(w="44.7u", l="44.7u")     # one of two cap_cmim units
+CF2 = dict(w="40.8u", l="40.8u")     # one of two cap_cmim units
 
 # ARRAY ORDER
 # A is Rf2 (7 units), B is Rf1 (5 units), D a dummy tied to VSS. Slot 7 is the centre.

@@ -9,7 +9,8 @@ VSUP SUP 0 DC {vdd} AC 1
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
-BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)
+.param ibias=2u
+BBIAS IBIAS 0 I={ibias}*tanh(max(v(IBIAS),0)/0.1)
 RBIAS IBIAS 0 100meg
 VLSET LSET 0 {iload}
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
@@ -19,7 +20,7 @@ XDUT VIN 0 VREF IBIAS VOUT ldo
 * LOOP GAIN, BREAK AT THE PASS DRAIN
 VSUPA SUPA 0 {vdd}
 RSUPA SUPA VINA 0.5
-BBIASA IBIASA 0 I=2u*tanh(max(v(IBIASA),0)/0.1)
+BBIASA IBIASA 0 I={ibias}*tanh(max(v(IBIASA),0)/0.1)
 RBIASA IBIASA 0 100meg
 XALL VINA 0 VREF IBIASA VOUTA PASSA VOUTA ldo_open
 VPROBEA PASSA VOUTA dc 0 ac {vac}
@@ -30,7 +31,7 @@ RLOADA VOUTA 0 10meg
 * LOOP GAIN, BREAK BETWEEN THE OUTPUT AND THE DIVIDER
 VSUPB SUPB 0 {vdd}
 RSUPB SUPB VINB 0.5
-BBIASB IBIASB 0 I=2u*tanh(max(v(IBIASB),0)/0.1)
+BBIASB IBIASB 0 I={ibias}*tanh(max(v(IBIASB),0)/0.1)
 RBIASB IBIASB 0 100meg
 XOUTER VINB 0 VREF IBIASB VOUTB VOUTB SENSEB ldo_open
 VPROBEB VOUTB SENSEB dc 0 ac {vac}
