@@ -2,13 +2,14 @@ LDO output during a 1 us supply ramp with EN tied to the supply
 .include ../ip/ldo.spice
 
 .param load=50u
+.param ibias=2u
 
 * SUPPLY AND REFERENCES
 VSUP SUP 0 PWL(0 0 1u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
-BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)
+BBIAS IBIAS 0 I={ibias}*tanh(max(v(IBIAS),0)/0.1)   ; bias sink that loses its current near ground
 RBIAS IBIAS 0 100meg
 
 * LOAD

@@ -2,6 +2,7 @@ LDO held off while the supply ramps to VDD in 10 us and in 1 us
 .include ../ip/ldo.spice
 
 .param rise=10u
+.param ibias=2u
 
 * SUPPLY AND REFERENCES
 * VREF and the bias sink are present from the start, the worst case for an output that must stay low.
@@ -9,7 +10,7 @@ VSUP SUP 0 PWL(0 0 {rise} {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
-BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)
+BBIAS IBIAS 0 I={ibias}*tanh(max(v(IBIAS),0)/0.1)   ; bias sink that loses its current near ground
 RBIAS IBIAS 0 100meg
 
 * ENABLE LOW

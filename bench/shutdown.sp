@@ -1,7 +1,7 @@
 LDO shutdown from regulation, supply current in shutdown, discharge and READY fall
 .include ../ip/ldo.spice
 
-.param sink=2u heavy=5m
+.param ibias=2u held=1 heavy=5m
 .csparam half_supply={vdd/2}
 
 * SUPPLY AND REFERENCES
@@ -9,7 +9,7 @@ VSUP SUP 0 {vdd}
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
-VBSET BSET 0 PWL(0 2u 40u 2u 40.1u {sink})                ; sink held or released as EN falls
+VBSET BSET 0 PWL(0 {ibias} 40u {ibias} 40.1u {ibias*held})   ; sink held (held=1) or released (held=0) as EN falls
 VSINKMETER IBIAS IBIASSINK 0
 BBIAS IBIASSINK 0 I=v(BSET)*tanh(max(v(IBIASSINK),0)/0.1)   ; sink that loses its current near ground
 RBIAS IBIASSINK 0 100meg
@@ -34,8 +34,8 @@ save v(VOUT) v(READY) v(EN) i(VSUP) i(VSINKMETER)
 
 * SHUTDOWN CURRENT
 * Supply current less the sink's own, 100 us after EN falls, with the sink on and then off
-foreach case_sink 2u 0
-  alterparam sink=$case_sink
+foreach case_held 1 0
+  alterparam held=$case_held
   alterparam heavy=5m
   reset
   tran 20n 150u
@@ -46,7 +46,7 @@ foreach case_sink 2u 0
 
   * READY FALL
   * From the middle of the EN edge to READY below half the supply, with the bias present
-  if $case_sink = 2u
+  if $case_held = 1
     meas tran t_en_fall when v(EN)=0.6 fall=1
     meas tran t_ready_fall when v(READY)=$&half_supply fall=1
     let ready_fall = (t_ready_fall - t_en_fall)*1e6
@@ -56,7 +56,7 @@ end
 
 * DISCHARGE
 * No load before or after, from the middle of the EN edge to the output below 0.1 V
-alterparam sink=2u
+alterparam held=1
 alterparam heavy=0
 reset
 tran 20n 80u

@@ -2,6 +2,7 @@ LDO supply dip to 2.0 V for 20 us with 1 us edges
 .include ../ip/ldo.spice
 
 .param load=50u
+.param ibias=2u
 
 * SUPPLY AND REFERENCES
 * VIN at {vdd}, down to 2.0 V from 30 us to 31 us, back from 51 us to 52 us
@@ -9,7 +10,7 @@ VSUP SUP 0 PWL(0 {vdd} 30u {vdd} 31u 2.0 51u 2.0 52u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
-BBIAS IBIAS 0 I=2u*tanh(max(v(IBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
+BBIAS IBIAS 0 I={ibias}*tanh(max(v(IBIAS),0)/0.1)   ; bias sink that loses its current near ground
 RBIAS IBIAS 0 100meg
 
 * LOAD
