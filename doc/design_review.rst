@@ -109,3 +109,55 @@ The landed first circuit was reviewed once more, with the project's benches run 
      - Own row ``gain_stage_gain_light`` on the drawn gain stage at ff_hot, output 0.437 V under VIN: 48.2 dB extracted (gain 257). ``gain_stage_gain`` at every corner: 50.2 dB at worst. M7 at ff_hot on the schematic: vds 0.437 V, vdsat 0.207 V.
 
 The review also listed figures beyond the rows, which are not faults: the undershoot with 100 ns load edges, the output during a 2.7 to 3.6 V line step in 1 us, and PSRR at 1 kHz, 100 kHz and 1 MHz. The benches ``load_step_fast`` and ``line_step`` and the ``psrr`` bench of CI give them on the extracted core, and the datasheet states them (undershoot 260 to 433 mV, line-step excursion up to 207 mV at ss_hot and 50 uA, PSRR 87 to 91 dB at 1 kHz, 21 to 30 dB at 100 kHz and 2.5 to 5.0 dB at 1 MHz).
+
+Review of the drawn core and of the power-down plan
+---------------------------------------------------
+
+The drawn core was reviewed with fast supply edges, the bias current's spread and the load release, and the plan for the power-down was reviewed before ``ldo_enable`` existed. Findings DR18, DR20 and DR24 concern the current limit and the whole macro, which are not built yet, and are on the pending list. Every figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` on the extracted core (``ldo_ea``, ``ldo_gain`` and ``ldo_divider`` extracted, the other blocks and ``ldo_enable`` as schematics), at the five corners, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - With bias and VREF present, a 1 us supply ramp lifted the output to 1.46 to 2.02 V at the hot corners and crossings, and the return from a 20 us dip to 2.0 V with 1 us edges to 1.45 to 1.67 V. In the ramp the loop is saturated and cannot reverse before the output overshoots; on the return from the dip M7 lifts the gate more slowly than VIN rises.
+     - high
+     - The dip: M7's gate lags PBIAS through 100 kohm and 1 pF, so M7 lifts the gate with several times its bias during a fast edge and draws nothing more in regulation (design note on the supply dip). The ramp: the gate hold of ``ldo_enable`` keeps the pass gate at VIN until the wake-up delay has run out, and the soft-start then lifts the output from zero (design note on the power-down).
+     - Own rows ``fast_ramp_peak`` (``fast_ramp``, EN tied to VIN, 2.7 and 3.6 V, 50 uA and 5 mA): 1.20076 V at worst (ss_cold), within a millivolt of the regulated output, against 1.70 V (tt) and 1.88 V (ff_hot) before. ``dip_recovery_peak`` (``supply_dip``, from 3.3 and 3.6 V): 1.326 V at worst (ff_hot, 3.6 V), against 1.606 V at tt before.
+   * - DR17
+     - The bias current was stated as 2 uA with no tolerance. At 2.6 uA p_f over the crossover fell to 1.009 with ff transistors and worst-case passives cold.
+     - medium
+     - Every bench takes the bias current as the parameter ``ibias``. Cf2 went from 6 pF to 5 pF, which moves z_f and p_f up by a fifth, after 6 pF gave 1.124 at ss_cold and 2.5 uA (design note on the bias-current tolerance). The datasheet states 1.5 to 2.5 uA.
+     - ``make bias_range``: ``loop``, ``load_step`` and ``startup`` at 1.5 and 2.5 uA at every corner (notes on the runs outside CI). p_f over the crossover at least 1.547 (ss_cold, 2.5 uA, 5 mA), worst margin 50.3 deg (ff_hot, 2.5 uA), worst undershoot 168.9 mV and settling 4.04 us (ss_hot, 1.5 uA), start-up peak 1.331 V (ff_hot, 2.5 uA). Every binding row is met at both ends.
+   * - DR19
+     - The datasheet gave the load release only for 100 ns edges.
+     - low
+     - ``load_step`` prints the overshoot on release, and the datasheet gives it beside the undershoot.
+     - ``load_step``, ``overshoot_mv``: 70.2 mV (ff_cold) to 139.4 mV (ss_hot) for a release from 5 mA to 50 uA in 1 us. No row judges it.
+   * - DR21
+     - Shutdown entered from regulation at 5 mA: with the bias cut, EAOUT floats on Cs and M6 keeps sinking microamperes from VIN through the held gate for tens of microseconds.
+     - high
+     - MEA ties EAOUT to VSS while the hold is on, so M6 is off; MBC lifts the bias line to VIN, which turns every mirror off; MCBR ties the READY comparator's output node down, since its tail is cut too.
+     - Own row ``shutdown_current`` (``shutdown``, entered from regulation at 5 mA, read 100 us after EN falls, with the bias sink held and cut, 2.7 and 3.6 V): 0.082 uA at worst (ff_hot, 3.6 V), of which the pass device's leakage is 94 % (datasheet bench ``pass_leakage``).
+   * - DR22
+     - EN low, VIN ramped to 3.6 V in 1 us: Cc1 couples the ramp into the output, and below about 0.7 V of VIN the logic cannot drive the discharge gate.
+     - high
+     - HOLD has 150 fF to VIN, so the hold and the discharge act from the first volt of the ramp; MDIS (16 um by 0.5 um) sinks Cc1 dVIN/dt and empties 200 pF within 1 us; MGH (32 um by 0.5 um) ties the gate to VIN ahead of the pass device's onset.
+     - Own rows ``off_during_ramp`` (10 us ramp): 0.093 V at worst (ss_hot), limit 0.1 V. ``off_during_fast_ramp`` (1 us ramp): 0.094 V at worst (ss_hot), limit 0.2 V. Both in ``off_ramp``.
+   * - DR23
+     - With EN tied to VIN and the specification's 10 us ramp, a slow soft-start would pass its own row and fail ``startup_settling``, also at 1.5 uA of bias.
+     - medium
+     - The soft-start charges 4 pF with 0.25 uA (a copy of the bias current) and reaches VREF about 8 us after the hold lets go, 10.7 us at 1.5 uA; READY is timed from its end. With 5 pF, ``make bias_range`` found 1.32 % at 30 us at ss_hot and 1.5 uA (design note on the power-down).
+     - ``startup_settling``: 0.0002 % at 30 us at worst; ``wakeup_settling``: 18.9 us at worst (ss_hot), limit 25 us; ``ready_delay``: 21.0 us at worst (ss_hot), limit 30 us. At 1.5 and 2.5 uA (``make bias_range``): 0.0039 % at worst (ss_hot, 1.5 uA).
+   * - DR25
+     - Fast edges: M7 lifts the gate at 1.25 V/us against the supply's 1.6 V/us, a capacitor from VIN to the gate does not help, and a gate hold released from EN would let a ramp through.
+     - high
+     - The hold is released from the wake-up delay, about 3 us after EN, not from EN itself; the edge pull-up of M7 through its lagging gate mends the dip.
+     - As DR16: ``fast_ramp_peak`` 1.20076 V and ``dip_recovery_peak`` 1.326 V at worst. ``mode_change_peak`` (EN low for 2 us at 5 mA, and EN falling 10 us into a wake-up and rising 2 us later): 1.20076 V at worst (ss_cold).
+
+The planted fault ``soft_start_cap_shorted`` (the soft-start capacitor with both plates on SS) must fail ``ready_error``: in a schematic run at tt and ff_cold READY rose about 6 us after EN with the output 43 to 97 % short of its value.

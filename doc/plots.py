@@ -18,7 +18,7 @@ from measure.margins import MeasureError, read_columns, read_response, unwrapped
 
 CONFIG = "signoff/ldo.toml"
 CORNER = "tt"
-BENCHES = ("loop", "load_step", "load_step_fast", "line_step", "psrr", "startup", "noise")
+BENCHES = ("loop", "load_step", "load_step_fast", "line_step", "psrr", "startup", "noise", "wakeup")
 LOADS = (("50u", "50 uA"), ("5m", "5 mA"))
 STARTUP_ORDERS = {
     1: "VREF and IBIAS present",
@@ -26,6 +26,9 @@ STARTUP_ORDERS = {
     3: "VREF late (15 us)",
     4: "IBIAS late (15 us)",
 }
+# The wakeup bench holds EN high from the start, low from 5 to 55 us, then high again.
+EN_FALL = 5e-6
+EN_RISE = 55e-6
 SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -35,15 +38,20 @@ class PlotError(Exception):
 
 
 # FILE READING
-def read_waveform(path):
-    """Read a two-column ngspice wrdata file (scale, value) with its header line."""
+def read_waveforms(path, count):
+    """Read an ngspice wrdata file with one scale and count - 1 values a line, as columns."""
     try:
-        data = read_columns(path, 2)
+        data = read_columns(path, count)
     except MeasureError as error:
         raise PlotError(str(error)) from None
     if np.any(np.diff(data[:, 0]) <= 0):
         raise PlotError(f"{path}: first column is not strictly increasing")
-    return data[:, 0], data[:, 1]
+    return tuple(data[:, i] for i in range(count))
+
+
+def read_waveform(path):
+    """Read a two-column ngspice wrdata file (scale, value) with its header line."""
+    return read_waveforms(path, 2)
 
 
 def read_noise_nv(path):
@@ -215,6 +223,45 @@ def plot_noise(runs, out, since=None):
                   "estimate from .noise")
 
 
+def plot_wakeup(runs, out, since=None):
+    figure, (out_axes, ready_axes) = new_figure(2, 1, sharex=True,
+                                               gridspec_kw={"height_ratios": (3, 1)})
+    for folder in run_folders(runs, "wakeup"):
+        for load, label in LOADS:
+            path = folder / f"wakeup_{load}.dat"
+            check_fresh(path, since)
+            t, vout, ready, _ = read_waveforms(path, 4)
+            window = (t >= EN_RISE - 5e-6) & (t <= EN_RISE + 40e-6)
+            name = f"VIN {supply_label(folder)}, {label}"
+            out_axes.plot((t[window] - EN_RISE) * 1e6, vout[window], linewidth=1, label=name)
+            ready_axes.plot((t[window] - EN_RISE) * 1e6, ready[window], linewidth=1)
+    out_axes.set_ylabel("VOUT (V)")
+    ready_axes.set_ylabel("READY (V)")
+    ready_axes.set_xlabel("time after EN rises (us)")
+    out_axes.legend(fontsize=7)
+    for axes in (out_axes, ready_axes):
+        axes.grid(True, linewidth=0.3)
+    return finish(figure, "Wake-up from shutdown", "wakeup", out / "wakeup.png",
+                  "supply, VREF and bias settled")
+
+
+def plot_mode_timing(runs, out, since=None):
+    folder = run_folders(runs, "wakeup")[-1]
+    path = folder / "wakeup_5m.dat"
+    check_fresh(path, since)
+    t, vout, ready, en = read_waveforms(path, 4)
+    figure, grid = new_figure(3, 1, sharex=True)
+    for axes, v, name in zip(grid, (en, vout, ready), ("EN (V)", "VOUT (V)", "READY (V)")):
+        axes.plot(t * 1e6, v, linewidth=1)
+        axes.set_ylabel(name, fontsize=8)
+        for edge in (EN_FALL, EN_RISE):
+            axes.axvline(edge * 1e6, color="0.6", linewidth=0.5, linestyle="--")
+        axes.grid(True, linewidth=0.3)
+    grid[-1].set_xlabel("time (us)")
+    note = f"VIN {supply_label(folder)}, 5 mA load sink throughout"
+    return finish(figure, "Shutdown and wake-up", "wakeup", out / "mode_timing.png", note)
+
+
 def plot_all(runs, out, since=None):
     out.mkdir(parents=True, exist_ok=True)
     return [
@@ -225,6 +272,8 @@ def plot_all(runs, out, since=None):
         plot_startup(runs, out, since),
         plot_line_step(runs, out, since),
         plot_noise(runs, out, since),
+        plot_wakeup(runs, out, since),
+        plot_mode_timing(runs, out, since),
     ]
 
 

@@ -52,9 +52,9 @@ XMEA EAOUT HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u   ; M6 off while the EA has no 
 XMDIS VOUT HOLD VSS VSS sg13_hv_nmos w=16u l=0.5u ng=4  ; 200 pF to 0.1 V in 10 us, and the ramp coupled through Cc1
 
 * SOFT-START
-XMSC SS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA into 5 pF, VREF in 10 us
+XMSC SS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA into 4 pF, VREF in 8 us at 2 uA and 10.7 us at 1.5 uA
 XMSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u
-XCSS SS VSS cap_cmim w=57.7u l=57.7u              ; 5 pF
+XCSS SS VSS cap_cmim w=51.6u l=51.6u              ; 4 pF, so that start-up settles by 30 us at 1.5 uA of bias, ss_hot
 
 * END OF SOFT-START
 * A copy of the EA input pair at its current density. CB falls once the SS side carries

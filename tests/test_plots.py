@@ -55,6 +55,15 @@ def write_runs(runs):
             write_table(folder("startup", "tt_vdd_3.3") / f"startup_{order}_{load}.dat",
                         ("time", "v(VOUT)"), time, 1.2 * (1 - np.exp(-time / 5e-6)))
 
+    time = np.linspace(0, 115e-6, 1151)
+    en = np.where((time > 5e-6) & (time < 55e-6), 0.0, 1.2)
+    vout = np.where(en > 0, 1.2, 0.0)
+    ready = np.where(en > 0, 3.3, 0.0)
+    for vdd in ("2.7", "3.6"):
+        for load in ("50u", "5m"):
+            write_table(folder("wakeup", f"tt_vdd_{vdd}") / f"wakeup_{load}.dat",
+                        ("time", "v(VOUT)", "v(READY)", "v(EN)"), time, vout, ready, en)
+
     f = np.logspace(2, 8, 61)
     write_table(folder("noise") / "noise_density.dat", ("frequency", "onoise_spectrum"),
                 f, 1e-7 * (1 + 1e4 / f) / (1 + f / 1e6))
@@ -87,6 +96,18 @@ def test_waveform_values():
 def test_broken_waveform_fails(name, message):
     with pytest.raises(plots.PlotError, match=message):
         plots.read_waveform(CASES / name)
+
+
+def test_four_columns(tmp_path):
+    write_table(tmp_path / "wakeup.dat", ("time", "v(VOUT)", "v(READY)", "v(EN)"),
+                [0, 1e-6, 2e-6], [0.0, 0.6, 1.2], [0.0, 0.0, 3.3], [1.2, 1.2, 1.2])
+    t, vout, ready, en = plots.read_waveforms(tmp_path / "wakeup.dat", 4)
+    assert t == pytest.approx([0, 1e-6, 2e-6], abs=1e-15)
+    assert vout == pytest.approx([0.0, 0.6, 1.2])
+    assert ready == pytest.approx([0.0, 0.0, 3.3])
+    assert en == pytest.approx([1.2, 1.2, 1.2])
+    with pytest.raises(plots.PlotError, match=r":2: expected 4 numbers"):
+        plots.read_waveforms(CASES / "plots_waveform.dat", 4)
 
 
 def test_empty_file_fails(tmp_path):
@@ -156,7 +177,8 @@ def test_all_figures(tmp_path):
     assert plots.main(["plots.py", "--reuse", "--runs", str(runs), "--out", str(out)]) == 0
     pngs = sorted(p.name for p in out.glob("*.png"))
     assert pngs == sorted(["loop_gain.png", "load_step.png", "load_step_fast.png", "psrr.png",
-                           "startup.png", "line_step.png", "noise.png"])
+                           "startup.png", "line_step.png", "noise.png", "wakeup.png",
+                           "mode_timing.png"])
     for name in pngs:
         assert png_size(out / name) == (640, 400)
         assert (out / name).stat().st_size < 100_000
@@ -165,6 +187,8 @@ def test_all_figures(tmp_path):
 @pytest.mark.parametrize("broken, message", [
     ("ldo.sim.startup/spec/startup/tt_vdd_3.3/startup_3_5m.dat", "startup_3_5m.dat: file missing"),
     ("ldo.sim.noise/spec/noise/tt/noise_density.dat", "noise_density.dat:5: expected 2 numbers"),
+    ("ldo.sim.wakeup/spec/wakeup/tt_vdd_3.6/wakeup_5m.dat", "wakeup_5m.dat: file missing"),
+    ("ldo.sim.wakeup/spec/wakeup/tt_vdd_2.7/wakeup_50u.dat", "wakeup_50u.dat:5: expected 4 numbers"),
 ])
 def test_missing_or_garbled_run_fails(tmp_path, capsys, broken, message):
     runs = write_runs(tmp_path / "runs")

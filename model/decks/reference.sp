@@ -39,6 +39,12 @@ IPROBEB 0 VOUTB dc 0 ac {iac}
 BLOADB VOUTB 0 I={iload}*tanh(max(v(VOUTB),0)/0.1)
 RLOADB VOUTB 0 10meg
 
+* START OF THE OPERATING POINT
+* From an all-zero start, Newton's first step met a singular matrix at a divider node at ff_cold
+* (the operating point then came from gmin stepping). Starting the three outputs at 1.2 V avoids it;
+* the operating point itself does not change.
+.nodeset v(VOUT)=1.2 v(VOUTA)=1.2 v(VOUTB)=1.2
+
 .control
 set num_threads=1
 set wr_singlescale

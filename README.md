@@ -1,6 +1,6 @@
 # bog-zero-ldo
 
-bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
+bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises, which also keeps a 1 us supply ramp from lifting the output. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ```
                 VIN
@@ -12,8 +12,13 @@ IBIAS -+ ldo_bias+--- bias line -+-----------+            |
                            |           | |          | |          |
 VREF ----------------------+ + ldo_ea  +-+ ldo_gain +-+ ldo_pass +--+------- VOUT
                         +--+ -  Cs, M9 | |  M6, M7  | |  MP, Cc1 |  |
-                        |  |           | |  hold    | |  Rz      |  |
-                        |  +-----------+ +----------+ +----------+  |
+                        |  | M2B at SS | |  M13 hold| |  Rz      |  |
+                        |  +-----+-----+ +----+-----+ +----+-----+  |
+                        |        |SS          |HOLD_N      |GATE    |
+                        |  +-----+------------+------------+-----+  |
+EN ---------------------|--+ ldo_enable: receiver, bias cut,     +--+
+READY <-----------------|--+ delay, hold, soft-start, discharge  |  |
+                        |  +-------------------------------------+  |
                         |      FB    +---------------------+        |
                         +------------+ ldo_divider         +--------+
                                      | Rf2 || Cf2, Rf1     |        |
@@ -83,8 +88,10 @@ The pictures are made by `make plots` from the GDS that `make layout` writes (`b
 | VIN | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 | VREF | input | 0.5 V reference |
-| IBIAS | input | 2 uA bias current, sunk from this pin |
-| VOUT | output | 1.2 V, 50 uA to 5 mA |
+| IBIAS | input | 2 uA bias current (1.5 to 2.5 uA), sunk from this pin |
+| EN | input | enable, VIN domain, on at 1.0 V or more and off at 0.4 V or less; open means off; tie to VIN for always on |
+| READY | output | VIN domain, push-pull, high once the wake-up has ended |
+| VOUT | output | 1.2 V, 50 uA to 5 mA, discharged in shutdown |
 
 ## Set-up and use
 
@@ -95,6 +102,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of the core with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make test` | the tests: pytest on the measurement code and the rule script, then the same layout and sign-off runs |
 | `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
+| `make bias_range` | `loop`, `load_step` and `startup` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
 | `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 

@@ -97,3 +97,24 @@ PSRR of the model at 5 mA, in dB:
 The model reads 1 to 2.6 dB below the `psrr` bench at 10 kHz (design note on the loop model), so these curves are a little pessimistic.
 
 The spread of Rf2 Cf2 from 0.54 to 1.60 of each corner's own value, the rest held, moves the worst margin at tt and 50 uA to 52.8, 58.3 and 54.9 deg, with p_f at 8.0, 4.0 and 2.2 times the crossover. On top of the slow corner's own passives the factor 1.60 goes past the real spread and puts p_f at 0.68 of the crossover at ss_cold and 5 mA. The real spread is covered by the corners and `make crossings`.
+
+## Bias range
+
+`make bias_range` runs `loop`, `load_step` and `startup` at 1.5 and 2.5 uA of bias current at the five corners, on the extracted core, with EN tied to VIN. It took 7.6 min with `JOBS=6` on 8 cores. `loop` and `load_step` were run before the soft-start capacitor went from 5 to 4 pF, which does not enter regulation (SS sits at VIN there); `startup` was run again after that change, and the first `startup` run is the failure below. Every binding row is met at both ends, and p_f stays at least 1.547 times the crossover.
+
+| Corner | Bias | Worst margin | p_f over crossover, worst | Outer crossover | Undershoot | Settling | Release overshoot | Start-up peak | Error at 30 us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.5 uA | 57.9 deg | 4.632 | 741 to 899 kHz | 117.6 mV | 2.88 us | 108.9 mV | 1.266 V | 0.0005 % |
+| tt | 2.5 uA | 55.0 deg | 3.309 | 930 to 1258 kHz | 97.8 mV | 2.24 us | 86.0 mV | 1.296 V | 0.0002 % |
+| ss_hot | 1.5 uA | 55.4 deg | 5.753 | 547 to 666 kHz | 168.9 mV | 4.04 us | 156.9 mV | 1.235 V | 0.0039 % |
+| ss_hot | 2.5 uA | 52.0 deg | 4.251 | 676 to 901 kHz | 142.0 mV | 3.04 us | 127.4 mV | 1.310 V | 0.0002 % |
+| ss_cold | 1.5 uA | 59.4 deg | 2.515 | 790 to 1042 kHz | 99.3 mV | 2.83 us | 95.1 mV | 1.235 V | 0.0022 % |
+| ss_cold | 2.5 uA | 56.0 deg | 1.547 | 1025 to 1694 kHz | 81.0 mV | 2.21 us | 74.8 mV | 1.284 V | 0.0002 % |
+| ff_cold | 1.5 uA | 59.3 deg | 4.686 | 948 to 1122 kHz | 89.5 mV | 2.21 us | 81.3 mV | 1.295 V | 0.0002 % |
+| ff_cold | 2.5 uA | 56.8 deg | 3.314 | 1208 to 1585 kHz | 73.7 mV | 1.77 us | 62.2 mV | 1.293 V | 0.0002 % |
+| ff_hot | 1.5 uA | 53.9 deg | 9.350 | 708 to 822 kHz | 146.9 mV | 3.12 us | 132.0 mV | 1.317 V | 0.0002 % |
+| ff_hot | 2.5 uA | 50.3 deg | 7.105 | 876 to 1081 kHz | 124.4 mV | 2.38 us | 104.8 mV | 1.331 V | 0.0001 % |
+
+The margin is the worse of the outer loop and every loop over the five loads, and the crossover spans the five loads. The start-up peak is over the four orders of `startup`, and the error at 30 us over the first two.
+
+**Miss found and mended.** With the 5 pF soft-start capacitor, `startup_settling` was missed at ss_hot and 1.5 uA: 1.32 % at 30 us in order 2 (VREF and bias rising with the supply), at 50 uA and 5 mA. The soft-start current is a copy of the bias current, so it and the wake-up delay take a third longer at 1.5 uA. With 4 pF the same runs give 0.0039 % (design note on the power-down).

@@ -33,3 +33,7 @@ A crossover that depends less on the bias current would act at the cause, for ex
 - Cf2 is 5 pF in two 2.5 pF units of cap_cmim (40.8 um square) in `ldo_divider`, redrawn in its layout. z_f and p_f move up by a fifth, and the doublet lifts the gain less at the crossover.
 - The price is about 1.5 deg at the hot corners at light load, where the doublet's lead counts. The loop gain at 10 kHz and 5 mA at ss_hot stays at 60.1 dB at 2 uA.
 - Over 1.5 to 2.5 uA the crossover still spans 0.55 MHz (ss_hot, 50 uA, 1.5 uA) to 1.69 MHz (ss_cold, 5 mA, 2.5 uA), beyond the planned 0.7 to 1.5 MHz at both ends. No row depends on that range directly.
+
+## Start-up over the bias range
+
+The soft-start and the wake-up delay of the enable block charge their capacitors from copies of the bias current, so they slow down at 1.5 uA. With a 5 pF soft-start capacitor the first `make bias_range` missed `startup_settling` at ss_hot and 1.5 uA (1.32 % at 30 us); with 4 pF it gives 0.0039 % there (design note on the power-down). The whole table of `make bias_range` is in the notes on the runs outside CI: at 2.5 uA p_f over the crossover is at least 1.547 (ss_cold, 5 mA) and the worst margin 50.3 deg (ff_hot, outer loop, 50 uA); at 1.5 uA the worst undershoot is 168.9 mV and the slowest settling 4.04 us (ss_hot).

@@ -11,20 +11,22 @@ The loop model (`model/`) is a small-signal nodal model of the regulator with si
 
 ## Agreement with the transistors
 
-From `signoff sim signoff/ldo.toml model` on the extracted core. Margins are in degrees (model / transistors), PSRR at 10 kHz and 5 mA in dB.
+From the `model` bench of the `signoff run signoff/ldo.toml` of `.ci/run` on the extracted core, with the power-down in place (EN tied to VIN), Cf2 at 5 pF and the lagging load gate of the gain stage. Margins are in degrees (model / transistors), PSRR at 10 kHz and 5 mA in dB.
 
 | Corner | Outer, 50 uA | Every loop, 50 uA | Outer, 5 mA | Every loop, 5 mA | PSRR | error_mv |
 |---|---|---|---|---|---|---|
-| tt | 58.3 / 58.5 | 58.4 / 57.8 | 98.4 / 99.1 | 64.1 / 63.5 | 63.3 / 65.0 | 0.00008 |
-| ss_hot | 55.4 / 55.5 | 58.3 / 57.9 | 95.5 / 96.0 | 66.6 / 66.0 | 58.9 / 59.9 | 0.00006 |
-| ss_cold | 63.6 / 63.7 | 56.4 / 55.8 | 109.1 / 109.6 | 59.5 / 58.5 | 63.3 / 65.4 | 0.00005 |
-| ff_cold | 59.9 / 60.2 | 58.9 / 58.1 | 97.0 / 97.9 | 63.1 / 62.8 | 65.9 / 68.5 | 0.00014 |
-| ff_hot | 53.4 / 53.5 | 59.3 / 58.7 | 85.9 / 86.4 | 69.5 / 69.4 | 62.2 / 63.7 | 0.00007 |
+| tt | 55.7 / 56.5 | 58.0 / 58.3 | 95.0 / 95.8 | 61.7 / 63.7 | 66.5 / 68.4 | 0.00008 |
+| ss_hot | 53.1 / 53.7 | 57.6 / 57.8 | 92.5 / 93.1 | 65.1 / 66.3 | 65.3 / 67.6 | 0.00024 |
+| ss_cold | 61.1 / 62.4 | 56.8 / 57.3 | 106.8 / 107.7 | 55.4 / 58.7 | 62.7 / 61.9 | 0.00005 |
+| ff_cold | 57.1 / 58.2 | 58.6 / 58.8 | 93.7 / 94.6 | 60.4 / 63.0 | 67.8 / 70.9 | 0.00014 |
+| ff_hot | 51.8 / 52.1 | 58.6 / 58.4 | 84.0 / 84.5 | 68.7 / 69.6 | 67.9 / 72.9 | 0.00207 |
 
-- The static output agrees to a fraction of a microvolt, because the model solves the same block curves that the whole circuit settles on. The row's 3 mV is far away.
-- The margins agree within 1.1 degrees, and the outer crossover within 2 %.
-- The model's PSRR is 1.0 to 2.6 dB lower than the transistors'. The model is pessimistic there, so it can be used to look for the worst supply case, but the datasheet's PSRR figures come from the `psrr` bench.
-- The output noise at 100 kHz is 81 to 136 nV/rtHz in the model. The bias diode M1 is in every block's deck, so its noise is counted once in the EA and once in the gain stage, as if the two were uncorrelated. Rz's own noise is not included.
+- The static output agrees to a few microvolts at most (2.1 uV at ff_hot), because the model solves the same block curves that the whole circuit settles on. The row's 3 mV is far away.
+- The margins agree within 3.3 degrees (every loop, 5 mA, ss_cold), and the model reads low at all but one point, so it is pessimistic. The outer crossover agrees within 3.5 %. Before the supply-dip fix of the gain stage and the move of Cf2 to 5 pF, the margins agreed within 1.1 degrees and the crossover within 2 %. A likely cause is the new RC at M7's gate (100 kohm and 1 pF, a pole near 1.6 MHz), which the gain stage's admittances, read at 10 Hz and 100 kHz, do not hold; this has not been traced.
+- The model's PSRR at 10 kHz is 5.0 dB lower to 0.8 dB higher than the transistors'. The datasheet's PSRR figures come from the `psrr` bench.
+- The output noise at 100 kHz is 85 to 144 nV/rtHz in the model, 1.5 to 2.9 % above the `noise` bench. The bias diode M1 is in every block's deck, so its noise is counted once in the EA and once in the gain stage, as if the two were uncorrelated. Rz's own noise is not included.
+- The enable block is not in the model. In regulation it adds nothing to the loop: the soft-start input M2B is off with SS at VIN, and the hold devices are off. With and without `ldo_enable` the transistors' margins differ by 0.06 degrees at most (design note on the power-down).
+- At ff_cold the reference deck once stopped on an ngspice warning of a singular matrix at a divider node in the first Newton step of the operating point, which the model's runner takes as a failure. The operating point then came from gmin stepping and was correct. The deck now starts the three outputs at 1.2 V with `.nodeset`, and the warning is gone (`signoff sim signoff/ldo.toml model --corner ff_cold`).
 
 ## Faults found while building it
 
