@@ -157,7 +157,7 @@ The drawn core was reviewed with fast supply edges, the bias current's spread an
    * - DR25
      - Fast edges: M7 lifts the gate at 1.25 V/us against the supply's 1.6 V/us, a capacitor from VIN to the gate does not help, and a gate hold released from EN would let a ramp through.
      - high
-     - The hold is released from the wake-up delay, about 3 us after EN, not from EN itself; the edge pull-up of M7 through its lagging gate mends the dip.
+     - The hold is released from the wake-up delay, 7.2 to 7.7 us after EN at tt, not from EN itself; the edge pull-up of M7 through its lagging gate mends the dip.
      - As DR16: ``fast_ramp_peak`` 1.20076 V and ``dip_recovery_peak`` 1.326 V at worst. ``mode_change_peak`` (EN low for 2 us at 5 mA, and EN falling 10 us into a wake-up and rising 2 us later): 1.20076 V at worst (ss_cold).
 
 The planted fault ``soft_start_cap_shorted`` (the soft-start capacitor with both plates on SS) must fail ``ready_error``: in a schematic run at tt and ff_cold READY rose about 6 us after EN with the output 43 to 97 % short of its value.

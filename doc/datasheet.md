@@ -37,7 +37,7 @@ READY <-----------------|--+ delay, hold, soft-start, discharge  |  |
 | VIN | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 | VREF | input | 0.5 V. It drives a PMOS gate and draws no DC current. Every figure is taken with a 10 kohm source, whose thermal noise (12.9 nV/rtHz) is part of the noise figure. |
-| IBIAS | input | 2 uA nominal, sunk from the pin; every figure holds from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
+| IBIAS | input | 2 uA nominal, sunk from the pin. The loop, load-step and start-up rows are met from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
 | EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 115 mV of hysteresis. An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
 | READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). High once the soft-start has ended, with the output within 0.06 % of its final value; low within 1 us after EN falls, and low throughout shutdown. |
 | VOUT | output | 1.2 V, 50 uA to 5 mA. No external capacitor is needed, and none has been simulated. Pulled to VSS in shutdown. |
@@ -90,7 +90,7 @@ The rows of the mode are the project's own, in `signoff/ldo.toml`. Every figure 
 | Output on a 1 us supply ramp | EN tied to VIN, to 2.7 and 3.6 V, 50 uA and 5 mA | `fast_ramp` | 1.20018 V | 1.20047 V | 1.20076 V (ss_cold) | at most 1.4 V |
 | Output after a supply dip | from 3.3 or 3.6 V to 2.0 V for 20 us, 1 us edges, 50 uA and 5 mA | `supply_dip` | 1.252 V | 1.287 V | 1.326 V (ff_hot) | at most 1.4 V |
 
-With EN tied to VIN the regulator wakes up by itself as the supply rises: the wake-up delay holds the pass gate at VIN for about 3 us after the supply passes the on threshold, and the soft-start then lifts the output from zero. On a 1 us supply ramp the output therefore never passes its regulated value.
+With EN tied to VIN the regulator wakes up by itself as the supply rises: the wake-up delay holds the pass gate at VIN for about 7 us (tt) after the supply passes the on threshold, and the soft-start then lifts the output from zero. On a 1 us supply ramp the output therefore never passes its regulated value.
 
 In regulation the mode lowers the loop margin by at most 0.06 deg and adds 1.16 uA of ground current at tt, EN pull-down included (a copy without `ldo_enable`, run beside the product with `signoff sim signoff/ldo.toml loop iq` on the extracted core; design note on the power-down).
 
@@ -126,29 +126,31 @@ A lower bias current slows the loop (crossover 547 kHz at ss_hot, 50 uA, 1.5 uA)
 
 These figures come from the extracted core, in runs that CI does not make.
 
-**Minimum load.** The loop stays stable down to zero load, but the margin falls below 45 degrees somewhere between 10 and 25 uA. `make minload` runs `loop` at the five corners and the twelve crossings of the ranges. The worst margins are 35.4 deg at no load, 41.2 deg at 10 uA and 47.7 deg at 25 uA (ss_hot and ff transistors with worst-case passives, hot). We state 50 uA as the minimum load. Below it the output still regulates, with less damping. The model gives the same figures within 0.5 deg (`make records`, notes on the runs outside CI).
+**Minimum load.** The loop stays stable down to zero load, but the margin falls below 45 degrees somewhere between 10 and 25 uA. `make minload` runs `loop` at the five corners and the twelve crossings of the ranges. The worst margins are 33.9 deg at no load, 39.5 deg at 10 uA and 46.0 deg at 25 uA (ff transistors with worst-case passives at 125 C and 2.7 V, and ss_hot). We state 50 uA as the minimum load. Below it the output still regulates, with less damping. The model reads 0.03 to 1.5 deg below these figures (`make records`, notes on the runs outside CI).
 
 **Load steps with 100 ns edges** (`signoff sim signoff/ldo.toml load_step_fast`, 50 uA to 5 mA and back):
 
 | Corner | Undershoot | Settling to 1 % | Overshoot on release |
 |---|---|---|---|
-| tt | 327 mV | 2.29 us | 299 mV |
-| ss_hot | 433 mV | 3.28 us | 376 mV |
-| ss_cold | 284 mV | 2.26 us | 267 mV |
-| ff_cold | 260 mV | 1.70 us | 251 mV |
-| ff_hot | 403 mV | 2.50 us | 358 mV |
+| tt | 332 mV | 2.29 us | 301 mV |
+| ss_hot | 437 mV | 3.28 us | 378 mV |
+| ss_cold | 288 mV | 2.25 us | 268 mV |
+| ff_cold | 266 mV | 1.70 us | 253 mV |
+| ff_hot | 409 mV | 2.50 us | 361 mV |
 
-A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A domain that cannot take that needs a slower load edge or more capacitance.
+A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A domain that cannot take that needs a slower load edge or more capacitance. With 1 us edges the release lifts it by 139 mV at most (electrical characteristics above).
 
 **Line step** (`signoff sim signoff/ldo.toml line_step`, VIN 2.7 to 3.6 V in 1 us and back). Each figure is the largest excursion above and below the settled output over both edges.
 
 | Corner | 50 uA, up / down | 5 mA, up / down |
 |---|---|---|
-| tt | 97 / 147 mV | 84 / 110 mV |
-| ss_hot | 132 / 207 mV | 109 / 152 mV |
-| ss_cold | 83 / 138 mV | 77 / 101 mV |
-| ff_cold | 79 / 117 mV | 69 / 86 mV |
-| ff_hot | 118 / 161 mV | 98 / 124 mV |
+| tt | 88 / 166 mV | 69 / 122 mV |
+| ss_hot | 100 / 204 mV | 76 / 138 mV |
+| ss_cold | 87 / 272 mV | 66 / 171 mV |
+| ff_cold | 76 / 94 mV | 62 / 87 mV |
+| ff_hot | 91 / 114 mV | 70 / 93 mV |
+
+The largest dip comes on the rising edge: the output sags to 0.93 V for a moment at ss_cold and 50 uA. In the last datasheet before the power-down the worst figure was 207 mV (ss_hot) and ss_cold gave 138 mV. Among the changes since then, two act directly on a fast supply edge: the lagging gate of the gain-stage load M7, which lifts the pass gate harder while VIN rises (design note on the supply dip), and Cf2 at 5 pF. Which of them sets the larger dip has not been traced.
 
 **PSRR at 5 mA** (`psrr` in the CI run, worst of 2.7 and 3.6 V):
 
@@ -174,13 +176,13 @@ Near 1 MHz the output follows the supply almost fully, so a supply with fast edg
 
 With EN tied to VIN the wake-up delay holds the pass gate at VIN until the supply has passed the on threshold and the delay has run out, and the soft-start then follows the lower of SS and VREF, so the output does not overshoot while VREF and the bias are present. When VREF arrives 15 us late, the soft-start has already ended and the loop takes VREF's own 1 us edge, which gives the peaks of that column. Without bias current the hold never lets go.
 
-**Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA): 1.1848 to 1.2178 V, with a sigma of 5.11 to 5.20 mV. Three sigma is 15.6 mV, against the 36 mV that the ±3 % limit allows.
+**Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
 
-**Area.** The drawn core is 40 880 um2: the error amplifier 32 062 um2, the gain stage 2 612 um2 and the divider with Cf2 6 206 um2 (CI run of their own configurations). The pass device, Cc1 with Rz and the output capacitor are not drawn. Their MIM plates alone take 0.144 mm2 (200 pF and 16 pF at 1.5 fF/um2).
+**Area.** The drawn core is 45 546 um2: the error amplifier 32 390 um2, the gain stage 7 447 um2 (with the 1 pF and 1.5 pF of its lagging load gate) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
 
 ## Curves
 
-All curves are at tt on the extracted core. They are made by `make datasheet` (`doc/plots.py`) from the benches named under each plot, and the last two by `make records` from the model.
+All curves are at tt on the extracted core. They are made by `make datasheet` (`doc/plots.py`) from the benches named under each plot, except the model's margin, which `make records` makes from the model.
 
 | | |
 |---|---|
@@ -188,6 +190,7 @@ All curves are at tt on the extracted core. They are made by `make datasheet` (`
 | ![load step](plots/load_step.png) | ![load step, 100 ns](plots/load_step_fast.png) |
 | ![line step](plots/line_step.png) | ![start-up](plots/startup.png) |
 | ![noise](plots/noise.png) | ![model margin](plots/model_margin.png) |
+| ![wake-up](plots/wakeup.png) | ![shutdown and wake-up](plots/mode_timing.png) |
 
 The drawn core (`make plots`):
 

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These runs are made with the make targets named below, from a checkout of this commit, and write to `build/`. By default they take the drawn core (`ldo_ea`, `ldo_gain`, `ldo_divider`) as its extracted netlists, with `ldo_bias`, `ldo_pass` and `ldo_cout` as schematics and the wires between blocks as the estimated loads of `ldo_open`. With `VIEW=--schematic` every block is its schematic. CI runs the five corners of the specification on the extracted core.
+These runs are made with the make targets named below, from a checkout of this commit, and write to `build/`. By default they take the drawn core (`ldo_ea`, `ldo_gain`, `ldo_divider`) as its extracted netlists, with `ldo_bias`, `ldo_pass`, `ldo_cout` and `ldo_enable` as schematics and the wires between blocks as the estimated loads of `ldo_open`. EN is tied to VIN in every bench below. With `VIEW=--schematic` every block is its schematic. CI runs the five corners of the specification on the extracted core.
 
 ## Crossings
 
@@ -27,76 +27,76 @@ On the schematic with 100 fF added at EAOUT and at FB (`signoff sim sweeps/cross
 
 ## Mismatch
 
-`make mismatch` runs `dc` with 300 samples at each of the five corners and both supply ends (3000 samples, at 50 uA and 5 mA each). It took 3.1 min on the extracted core and 1.9 min on the schematic.
+`make mismatch` runs `dc` with 300 samples at each of the five corners and both supply ends (3000 samples, at 50 uA and 5 mA each). It took 9.0 min on the extracted core.
 
-| Corner | Supply | Schematic, range | sigma | Extracted, range | sigma |
-|---|---|---|---|---|---|
-| tt | 2.7 V | 1.1833 to 1.2138 V | 5.25 mV | 1.1849 to 1.2176 V | 5.17 mV |
-| tt | 3.6 V | 1.1832 to 1.2140 V | 5.29 mV | 1.1849 to 1.2178 V | 5.20 mV |
-| ss_hot | 2.7 V | 1.1834 to 1.2136 V | 5.27 mV | 1.1851 to 1.2176 V | 5.17 mV |
-| ss_hot | 3.6 V | 1.1833 to 1.2137 V | 5.29 mV | 1.1851 to 1.2177 V | 5.19 mV |
-| ss_cold | 2.7 V | 1.1836 to 1.2136 V | 5.16 mV | 1.1849 to 1.2173 V | 5.11 mV |
-| ss_cold | 3.6 V | 1.1834 to 1.2138 V | 5.22 mV | 1.1848 to 1.2175 V | 5.16 mV |
-| ff_cold | 2.7 V | 1.1835 to 1.2137 V | 5.18 mV | 1.1849 to 1.2173 V | 5.12 mV |
-| ff_cold | 3.6 V | 1.1833 to 1.2139 V | 5.24 mV | 1.1848 to 1.2176 V | 5.17 mV |
-| ff_hot | 2.7 V | 1.1833 to 1.2137 V | 5.27 mV | 1.1851 to 1.2177 V | 5.17 mV |
-| ff_hot | 3.6 V | 1.1833 to 1.2138 V | 5.29 mV | 1.1851 to 1.2178 V | 5.19 mV |
+| Corner | Supply | Extracted, range | sigma |
+|---|---|---|---|
+| tt | 2.7 V | 1.1858 to 1.2138 V | 5.13 mV |
+| tt | 3.6 V | 1.1858 to 1.2140 V | 5.16 mV |
+| ss_hot | 2.7 V | 1.1858 to 1.2141 V | 5.12 mV |
+| ss_hot | 3.6 V | 1.1858 to 1.2142 V | 5.14 mV |
+| ss_cold | 2.7 V | 1.1859 to 1.2135 V | 5.08 mV |
+| ss_cold | 3.6 V | 1.1858 to 1.2137 V | 5.13 mV |
+| ff_cold | 2.7 V | 1.1859 to 1.2135 V | 5.09 mV |
+| ff_cold | 3.6 V | 1.1858 to 1.2137 V | 5.14 mV |
+| ff_hot | 2.7 V | 1.1858 to 1.2141 V | 5.12 mV |
+| ff_hot | 3.6 V | 1.1858 to 1.2142 V | 5.14 mV |
 
-Every sample lies within 1.164 to 1.236 V. Three sigma is 15.9 mV at most, against 36 mV of the `vout_accuracy` row. The schematic figures were taken before the mirror M4/M5 went from three to four fingers (same W and L), the extracted ones after. The extracted core splits every finger into its own device, each with its own mismatch draw, so the two sets differ by their draws as well.
+Every sample lies within 1.164 to 1.236 V. Three sigma is 15.5 mV at most, against 36 mV of the `vout_accuracy` row. The run folders hold all 6000 figures (3000 samples at two loads); the row line that signoff prints counts 5984 values, which was not looked into further. The schematic was not run again for this table; its last run, before the M4/M5 change of the mirror, the soft-start input and the power-down, gave 1.1832 to 1.2140 V with a sigma of 5.16 to 5.29 mV. The extracted core splits every finger into its own device, each with its own mismatch draw, so the two sets differ by their draws as well.
 
 ## Minimum load
 
-`make minload` runs `loop` at 0, 10 and 25 uA, below the specified 50 uA, at the five corners and the crossings (`sweeps/minload.toml`, `--at light=1`). The table gives the outer-loop and every-loop margins in degrees on the extracted core.
+`make minload` runs `loop` at 0, 10 and 25 uA, below the specified 50 uA, at the five corners and the crossings (`sweeps/minload.toml`, `--at light=1`). It took 54 s. The table gives the outer-loop and every-loop margins in degrees on the extracted core.
 
 | Corner | 0 uA | 10 uA | 25 uA |
 |---|---|---|---|
-| tt | 38.9 / 44.2 | 44.5 / 49.0 | 50.9 / 53.6 |
-| ss_hot | 35.5 / 41.4 | 41.2 / 46.9 | 47.7 / 52.5 |
-| ss_cold | 38.8 / 41.9 | 46.8 / 47.7 | 54.9 / 52.2 |
-| ff_cold | 43.5 / 48.0 | 48.2 / 51.6 | 53.5 / 55.0 |
-| ff_hot | 41.5 / 48.3 | 44.6 / 51.3 | 48.4 / 54.8 |
-| ffw_cold_lo | 38.8 / 41.6 | 46.9 / 47.2 | 55.0 / 51.7 |
-| ffw_cold_hi | 39.0 / 42.0 | 47.0 / 47.6 | 55.2 / 52.1 |
-| ffw_hot_lo | 35.4 / 40.9 | 41.2 / 46.4 | 47.7 / 52.0 |
-| ffw_hot_hi | 35.7 / 41.3 | 41.4 / 46.7 | 47.9 / 52.2 |
-| ssb_cold_lo | 43.3 / 48.1 | 47.9 / 51.6 | 53.2 / 55.1 |
-| ssb_cold_hi | 43.4 / 48.5 | 48.0 / 52.0 | 53.4 / 55.5 |
-| ssb_hot_lo | 41.7 / 49.0 | 44.8 / 52.0 | 48.5 / 55.5 |
-| ssb_hot_hi | 41.8 / 49.2 | 44.9 / 52.2 | 48.6 / 55.7 |
-| sf_cold | 41.1 / 44.5 | 47.5 / 49.2 | 54.4 / 53.2 |
-| sf_hot | 38.3 / 44.5 | 42.8 / 48.7 | 48.0 / 53.3 |
-| fs_cold | 40.5 / 44.3 | 46.9 / 49.0 | 53.9 / 53.2 |
-| fs_hot | 37.9 / 44.2 | 42.3 / 48.5 | 47.5 / 53.2 |
+| tt | 37.1 / 43.2 | 42.7 / 48.4 | 49.0 / 53.5 |
+| ss_hot | 34.0 / 40.2 | 39.6 / 46.0 | 46.0 / 51.9 |
+| ss_cold | 36.9 / 41.5 | 45.0 / 48.0 | 53.3 / 53.3 |
+| ff_cold | 41.7 / 47.5 | 46.3 / 51.4 | 51.6 / 55.2 |
+| ff_hot | 40.2 / 47.5 | 43.3 / 50.6 | 47.1 / 54.3 |
+| ffw_cold_lo | 37.1 / 41.2 | 45.2 / 47.6 | 53.5 / 52.8 |
+| ffw_cold_hi | 37.2 / 41.6 | 45.3 / 48.0 | 53.7 / 53.2 |
+| ffw_hot_lo | 33.9 / 39.8 | 39.5 / 45.5 | 46.0 / 51.4 |
+| ffw_hot_hi | 34.1 / 40.1 | 39.7 / 45.8 | 46.1 / 51.7 |
+| ssb_cold_lo | 41.5 / 47.4 | 46.0 / 51.3 | 51.3 / 55.3 |
+| ssb_cold_hi | 41.6 / 47.8 | 46.2 / 51.7 | 51.4 / 55.7 |
+| ssb_hot_lo | 40.5 / 48.2 | 43.5 / 51.3 | 47.3 / 54.9 |
+| ssb_hot_hi | 40.6 / 48.4 | 43.6 / 51.5 | 47.4 / 55.1 |
+| sf_cold | 39.3 / 44.1 | 45.6 / 49.2 | 52.6 / 53.9 |
+| sf_hot | 36.9 / 43.4 | 41.3 / 47.9 | 46.4 / 52.7 |
+| fs_cold | 38.7 / 43.8 | 45.0 / 49.0 | 52.0 / 53.8 |
+| fs_hot | 36.5 / 43.2 | 40.8 / 47.7 | 46.0 / 52.6 |
 
-The loop stays stable down to zero load, with 35.4 deg at worst (ffw_hot_lo, outer loop). On the schematic (`make minload VIEW=--schematic`, before the M4/M5 change) the worst figures were 37.5 deg at 0 uA, 43.5 deg at 10 uA and 50.2 deg at 25 uA. No bleeder was added. A 25 uA bleeder would fit inside the 120 uA ground-current limit, but it would add a third to the quiescent current of an always-on domain at every load.
+The loop stays stable down to zero load, with 33.9 deg at worst (ffw_hot_lo, outer loop). The schematic was not run again. No bleeder was added. A 25 uA bleeder would fit inside the 120 uA ground-current limit, but it would add a third to the quiescent current of an always-on domain at every load.
 
 ## Loop model records
 
-`make records` runs the command bench `records` of `sweeps/records.toml` at the five corners. Like the `model` bench of CI, it simulates the blocks on the extracted core and builds the loop model from them, and then runs the records that are too long for CI. Then `model/plot_records.py` writes `doc/plots/model_psrr.png`, `doc/plots/model_margin.png` and the summary in `build/records/summary.txt`. Every figure below comes from the model.
+`make records` runs the command bench `records` of `sweeps/records.toml` at the five corners. Like the `model` bench of CI, it simulates the blocks on the extracted core and builds the loop model from them, and then runs the records that are too long for CI. Then `model/plot_records.py` writes `doc/plots/model_psrr.png`, `doc/plots/model_margin.png` and the summary in `build/records/summary.txt`. It took 104 s. Every figure below comes from the model, which does not hold the enable block (it adds nothing to the loop in regulation).
 
 | Corner | Output, 2.7 to 3.6 V, 50 uA to 5 mA | Line, worst load | Load, worst supply | Margin at 0 / 10 / 25 / 50 uA | Margin, 0 to 5 mA |
 |---|---|---|---|---|---|
-| tt | 1.20004 to 1.20007 V | 0.024 mV | 0.015 mV | 38.7 / 44.4 / 50.9 / 58.3 deg | 38.7 deg |
-| ss_hot | 1.20004 to 1.20008 V | 0.027 mV | 0.022 mV | 35.4 / 41.1 / 47.7 / 55.4 deg | 35.4 deg |
-| ss_cold | 1.20002 to 1.20005 V | 0.021 mV | 0.011 mV | 38.5 / 46.6 / 52.7 / 56.4 deg | 38.5 deg |
-| ff_cold | 1.20003 to 1.20007 V | 0.024 mV | 0.013 mV | 43.3 / 48.0 / 53.5 / 58.9 deg | 43.3 deg |
-| ff_hot | 1.20005 to 1.20010 V | 0.033 mV | 0.026 mV | 41.4 / 44.6 / 48.5 / 53.4 deg | 41.4 deg |
+| tt | 1.20004 to 1.20007 V | 0.024 mV | 0.015 mV | 36.2 / 41.8 / 48.2 / 55.7 deg | 36.2 deg |
+| ss_hot | 1.20004 to 1.20008 V | 0.026 mV | 0.022 mV | 33.3 / 39.0 / 45.5 / 53.1 deg | 33.3 deg |
+| ss_cold | 1.20002 to 1.20005 V | 0.021 mV | 0.011 mV | 35.4 / 43.6 / 52.0 / 56.8 deg | 35.4 deg |
+| ff_cold | 1.20003 to 1.20007 V | 0.024 mV | 0.013 mV | 40.6 / 45.3 / 50.7 / 57.1 deg | 40.6 deg |
+| ff_hot | 1.20005 to 1.20009 V | 0.029 mV | 0.026 mV | 39.9 / 43.0 / 46.8 / 51.8 deg | 39.9 deg |
 
-The margins are the worse of the outer loop and every loop. The model's static output has no mismatch, so the spread of the output comes from the mismatch runs above. Below 50 uA the model follows `make minload` within 0.5 deg at every corner, and from 50 uA to 5 mA the margin stays above its value at 50 uA.
+The margins are the worse of the outer loop and every loop. The model's static output has no mismatch, so the spread of the output comes from the mismatch runs above. Below 50 uA the model reads 0.03 to 1.5 deg below `make minload` (most at ss_cold), and from 50 uA to 5 mA the margin stays above its value at no load.
 
 PSRR of the model at 5 mA, in dB:
 
 | Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
-| tt | 86.4 | 63.3 | 26.0 | 3.8 |
-| ss_hot | 84.1 | 58.9 | 21.2 | 3.0 |
-| ss_cold | 85.9 | 63.3 | 26.2 | 5.1 |
-| ff_cold | 86.6 | 65.9 | 30.0 | 4.4 |
-| ff_hot | 85.1 | 62.2 | 25.0 | 2.5 |
+| tt | 87.8 | 66.5 | 30.3 | 6.9 |
+| ss_hot | 85.6 | 65.3 | 31.7 | 10.1 |
+| ss_cold | 87.3 | 62.7 | 24.4 | 2.2 |
+| ff_cold | 87.8 | 67.8 | 32.2 | 5.7 |
+| ff_hot | 86.6 | 67.9 | 43.7 | 16.3 |
 
-The model reads 1 to 2.6 dB below the `psrr` bench at 10 kHz (design note on the loop model), so these curves are a little pessimistic.
+The model reads 5.0 dB below to 0.8 dB above the `psrr` bench at 10 kHz (design note on the loop model), and well above it at 100 kHz and 1 MHz at the hot corners, so the `psrr` bench gives the datasheet's figures.
 
-The spread of Rf2 Cf2 from 0.54 to 1.60 of each corner's own value, the rest held, moves the worst margin at tt and 50 uA to 52.8, 58.3 and 54.9 deg, with p_f at 8.0, 4.0 and 2.2 times the crossover. On top of the slow corner's own passives the factor 1.60 goes past the real spread and puts p_f at 0.68 of the crossover at ss_cold and 5 mA. The real spread is covered by the corners and `make crossings`.
+The spread of Rf2 Cf2 from 0.54 to 1.60 of each corner's own value, the rest held, moves the worst margin at tt and 50 uA to 50.8, 55.7 and 55.8 deg, with p_f at 9.7, 5.0 and 2.8 times the crossover. On top of the slow corner's own passives the factor 1.60 goes past the real spread and puts p_f at 0.89 of the crossover at ss_cold and 5 mA. The real spread is covered by the corners and `make crossings`.
 
 ## Bias range
 
