@@ -119,7 +119,7 @@ IBIAS may lie anywhere from 1.5 to 2.5 uA. `make bias_range` runs `loop`, `load_
 | Start-up peak, four orders | 1.317 V (ff_hot) | 1.331 V (ff_hot) | at most 1.4 V |
 | Start-up error at 30 us | 0.0039 % (ss_hot) | 0.0002 % | at most 1 % |
 
-A lower bias current slows the loop (crossover 547 kHz at ss_hot, 50 uA, 1.5 uA), so the load step is the row that tightens there; a higher one speeds it up towards the doublet, so the margin and p_f tighten. The rows of the power-down were run at 2 uA only.
+A lower bias current slows the loop (crossover 547 kHz at ss_hot, 50 uA, 1.5 uA), so the load step is the row that tightens there; a higher one speeds it up towards the doublet, so the margin and p_f tighten. The wake-up was also run at both ends (`signoff sim signoff/ldo.toml wakeup --at ibias=1.5u,2.5u`, five corners): its settling takes 24.2 us at worst and READY 26.9 us (ss_hot, 1.5 uA, 3.6 V), against 25 and 30 us, since the soft-start and the wake-up delay run from copies of the bias current; the peak stays at 1.2010 V and the output error at READY at 0.072 %. The other rows of the power-down were run at 2 uA only.
 
 
 ## Beyond the specification

@@ -4,26 +4,26 @@ These runs are made with the make targets named below, from a checkout of this c
 
 ## Crossings
 
-`make crossings` runs every bench of `signoff/ldo.toml` at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). It took 6.0 min on 8 cores on the extracted core and 1.6 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row.
+`make crossings` runs the benches of the binding rows and of the first own rows (`function dc loop load_step psrr startup startup_nobias iq noise inner_step`) at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). The benches of the power-down are not in it; they run at the five corners in CI. It took 14.0 min on 8 cores on the extracted core, while other runs shared the machine, and 7.1 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
 | regulates | 1.164 to 1.236 V | 1.2001 V (ffw_hot_hi) | 1.2001 V (ffw_hot_hi) |
-| vout_accuracy, 20 samples | 1.164 to 1.236 V | 1.2107 V (tt, 3.6 V) | 1.2115 V (ff_hot, 3.6 V) |
-| phase_margin | at least 45 deg | 52.6 deg (ffw_cold_lo, every loop, 5 mA) | 53.3 deg (ff_hot, outer loop, 50 uA) |
-| phase_margin_60 (stretch) | at least 60 deg | 52.6 deg, missed | 53.3 deg, missed |
-| doublet_above_crossover | at least 1 | 1.274 (ffw_cold_lo, 5 mA) | 1.289 (ffw_cold_lo, 5 mA) |
-| undershoot | at most 200 mV | 145.3 mV (ss_hot) | 149.4 mV (ss_hot) |
-| load_settling | at most 5 us | 3.43 us (ss_hot) | 3.43 us (ss_hot) |
-| psrr | at least 40 dB | 60.0 dB (ss_hot, 2.7 V) | 59.9 dB (ss_hot, 2.7 V) |
-| startup_peak | at most 1.4 V | 1.336 V (ff_hot) | 1.351 V (ff_hot) |
-| startup_settling | at most 1 % | 0 % | 0 % |
-| startup_no_bias | at most 1.4 V | 0.645 V (sf_hot) | 0.639 V (sf_hot) |
-| ground_current | at most 120 uA | 77.4 uA (tt) | 77.4 uA (tt) |
-| noise | at most 200 nV/rtHz | 130.6 nV/rtHz (ss_hot) | 130.4 nV/rtHz (ss_hot) |
-| inner_loop_overshoot | at most 25 % | 3.3 % (ffw_hot_hi) | 3.3 % (ffw_hot_hi) |
+| vout_accuracy, 20 samples, five corners | 1.164 to 1.236 V | 1.1889 V (ff_hot, 3.6 V) | 1.1910 V (ff_cold, 3.6 V) |
+| phase_margin | at least 45 deg | 52.96 deg (ffw_cold_lo, every loop, 5 mA) | 51.93 deg (ff_hot, outer loop, 50 uA) |
+| phase_margin_60 (stretch) | at least 60 deg | 52.96 deg, missed | 51.93 deg, missed |
+| doublet_above_crossover | at least 1 | 1.761 (ffw_cold_lo, 5 mA) | 1.766 (ffw_cold_lo, 5 mA) |
+| undershoot | at most 200 mV | 149.5 mV (ss_hot) | 153.3 mV (ss_hot) |
+| load_settling | at most 5 us | 3.44 us (ss_hot) | 3.43 us (ss_hot) |
+| psrr | at least 40 dB | 62.0 dB (ss_cold, 3.6 V) | 61.8 dB (ss_cold, 3.6 V) |
+| startup_peak | at most 1.4 V | 1.321 V (ssb_hot_lo) | 1.341 V (ssb_hot_lo) |
+| startup_settling | at most 1 % | 0.0012 % (ssb_hot_lo) | 0.0002 % (ss_cold) |
+| startup_no_bias | at most 1.4 V | 0.072 V (sf_hot) | 0.072 V (sf_hot) |
+| ground_current | at most 120 uA | 78.6 uA (tt) | 78.6 uA (tt) |
+| noise | at most 200 nV/rtHz | 140.4 nV/rtHz (ss_hot) | 140.2 nV/rtHz (ss_hot) |
+| inner_loop_overshoot | at most 25 % | 3.3 % (ffw_hot_hi) | 3.2 % (ffw_hot_hi) |
 
-On the schematic with 100 fF added at EAOUT and at FB (`signoff sim sweeps/crossings.toml loop --at cextra=100f --schematic`), the worst margin is 54.9 deg (ffw_cold_lo, every loop, 5 mA) and 57.1 deg on the every-loop break at 50 uA. p_f over the crossover is at least 1.288, and the loop gain at 10 kHz at ss_hot is at least 59.9 dB.
+The `dc` bench carries its mismatch samples at the five corners only, so `vout_accuracy` is the same as in CI.
 
 ## Mismatch
 
@@ -116,5 +116,7 @@ The spread of Rf2 Cf2 from 0.54 to 1.60 of each corner's own value, the rest hel
 | ff_hot | 2.5 uA | 50.3 deg | 7.105 | 876 to 1081 kHz | 124.4 mV | 2.38 us | 104.8 mV | 1.331 V | 0.0001 % |
 
 The margin is the worse of the outer loop and every loop over the five loads, and the crossover spans the five loads. The start-up peak is over the four orders of `startup`, and the error at 30 us over the first two.
+
+The wake-up was run at both ends as well, with `signoff sim signoff/ldo.toml wakeup --at ibias=1.5u,2.5u` after the soft-start change (2.8 min): `wakeup_settling` 24.16 us and `ready_delay` 26.87 us at worst (ss_hot, 1.5 uA, 3.6 V), `wakeup_peak` 1.2010 V and `ready_error` 0.072 % at worst (ss_cold, 2.5 uA, 3.6 V). All four are met, the settling with 0.8 us of room.
 
 **Miss found and mended.** With the 5 pF soft-start capacitor, `startup_settling` was missed at ss_hot and 1.5 uA: 1.32 % at 30 us in order 2 (VREF and bias rising with the supply), at 50 uA and 5 mA. The soft-start current is a copy of the bias current, so it and the wake-up delay take a third longer at 1.5 uA. With 4 pF the same runs give 0.0039 % (design note on the power-down).
