@@ -3,7 +3,7 @@ LDO pass device in shutdown: its leakage with the gate held at VIN and the outpu
 
 * In shutdown the gate hold ties the pass gate to VIN and the discharge device keeps VOUT near 0 V,
 * so the pass device leaks from VIN into the output node and on through the discharge device to VSS.
-VSUP VIN 0 {vdd}   ; the corner's supply, then both ends of the range below
+VSUP VIN 0 {vdd}   ; set to each end of the supply range in turn below
 VOUTSRC VOUT 0 0
 XPASS VIN 0 VIN VOUT VOUT ldo_pass
 

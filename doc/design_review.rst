@@ -153,11 +153,11 @@ The drawn core was reviewed with fast supply edges, the bias current's spread an
      - With EN tied to VIN and the specification's 10 us ramp, a slow soft-start would pass its own row and fail ``startup_settling``, also at 1.5 uA of bias.
      - medium
      - The soft-start charges 4 pF with 0.25 uA (a copy of the bias current) and reaches VREF about 8 us after the hold lets go, 10.7 us at 1.5 uA; READY is timed from its end. With 5 pF, ``make bias_range`` found 1.32 % at 30 us at ss_hot and 1.5 uA (design note on the power-down).
-     - ``startup_settling``: 0.0002 % at 30 us at worst; ``wakeup_settling``: 18.9 us at worst (ss_hot), limit 25 us; ``ready_delay``: 21.0 us at worst (ss_hot), limit 30 us. At 1.5 and 2.5 uA (``make bias_range``): 0.0039 % at worst (ss_hot, 1.5 uA).
+     - ``startup_settling``: 0.0002 % at 30 us at worst; ``wakeup_settling``: 18.9 us at worst (ss_hot), limit 25 us; ``ready_delay``: 21.0 us at worst (ss_hot), limit 30 us. At 1.5 and 2.5 uA (``make bias_range``): 0.0039 % at worst (ss_hot, 1.5 uA); ``wakeup`` at 1.5 and 2.5 uA: settling 24.2 us and READY 26.9 us at worst (ss_hot, 1.5 uA).
    * - DR25
      - Fast edges: M7 lifts the gate at 1.25 V/us against the supply's 1.6 V/us, a capacitor from VIN to the gate does not help, and a gate hold released from EN would let a ramp through.
      - high
      - The hold is released from the wake-up delay, 7.2 to 7.7 us after EN at tt, not from EN itself; the edge pull-up of M7 through its lagging gate mends the dip.
      - As DR16: ``fast_ramp_peak`` 1.20076 V and ``dip_recovery_peak`` 1.326 V at worst. ``mode_change_peak`` (EN low for 2 us at 5 mA, and EN falling 10 us into a wake-up and rising 2 us later): 1.20076 V at worst (ss_cold).
 
-The planted fault ``soft_start_cap_shorted`` (the soft-start capacitor with both plates on SS) must fail ``ready_error``: in a schematic run at tt and ff_cold READY rose about 6 us after EN with the output 43 to 97 % short of its value.
+The planted fault ``soft_start_cap_shorted`` (the soft-start capacitor with both plates on SS) must fail ``ready_error``: in a run of ``wakeup`` at tt and ff_cold on the extracted core, with the patch applied to a copy, READY rose about 6 us after EN with the output 43 to 97 % short of its value.
