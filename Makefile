@@ -49,7 +49,7 @@ signoff: sizing layout
 # Every bench at the crossings of the ranges (sweeps/crossings.toml), one bench at a time.
 VIEW ?=
 TAG := $(if $(VIEW),_schematic,)
-BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner_step
+BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner_step line_step
 
 crossings: layout
 	@mkdir -p build/crossings

@@ -47,6 +47,12 @@ foreach case_load 50u 5m
   let fall = max(v_before_up - v_min_up, v_before_down - v_min_down)*1000
   echo "line_up_mv_$case_load = $&rise"
   echo "line_down_mv_$case_load = $&fall"
+
+  * Either way, one figure an edge
+  let edge_up = max(v_max_up - v_before_up, v_before_up - v_min_up)*1000
+  let edge_down = max(v_max_down - v_before_down, v_before_down - v_min_down)*1000
+  echo "line_edge_mv = $&edge_up"
+  echo "line_edge_mv = $&edge_down"
 end
 .endc
 .end

@@ -1,16 +1,18 @@
 * Common-source gain stage with the pass-gate hold
 .subckt ldo_gain VIN VSS PBIAS IN OUT HOLD_N
 XM6 OUT IN VSS VSS sg13_hv_nmos w=20u l=4u ng=10       ; 20 uA at the current per W/L of M4 for zero systematic offset, gm6 129 uS
-XM7 OUT PLOAD VIN VIN sg13_hv_pmos w=160u l=4u ng=20   ; ten mirror units, 20 uA lifts the gate through Cc1 at start-up
+XM7 OUT PLOAD VIN VIN sg13_hv_pmos w=160u l=4u ng=20   ; ten units of M18, 20 uA lifts the gate through Cc1 at start-up
 
-* LOAD WITH A LAGGING GATE
-* M7's gate PLOAD reaches PBIAS through Rl, so M7 still carries 20 uA in regulation. When VIN
-* rises fast, PLOAD lags and M7 lifts the pass gate with several times its bias, because 20 uA
-* into Cc1 cannot follow the return from a supply dip.
-XRL PBIAS PLOAD VSS rhigh w=0.5u l=34u b=0             ; 100 kohm; above it M7 outruns M6 at 5 mA and the output collapses
-XCL PLOAD ARM cap_cmim w=25.8u l=25.8u                  ; Cl 1 pF, grounded through M14
-XM14 ARM HOLD_N VSS VSS sg13_hv_nmos w=2u l=0.5u        ; Cl floats while the hold is on, so it cannot load PBIAS without bias
-XCB PBIAS VIN cap_cmim w=31.6u l=31.6u                  ; 1.5 pF, the coupling to VIN that M7's gate gave PBIAS before
+* SLOPE-FOLLOWING LOAD
+* M7 mirrors the diode M18, which carries the 2 uA of M17 plus Cd dVIN/dt. On a supply edge M7
+* therefore adds or takes off ten times Cd dVIN/dt, about what the pass gate's 16.5 pF (Cc1 and
+* the pass device's Cgd) needs to follow VIN, from the first millivolt of the edge. Cd and Cc1
+* are both MIM, so the match holds over the capacitor corners.
+XM15 NREF PBIAS VIN VIN sg13_hv_pmos w=4u l=4u         ; a quarter mirror unit, 0.5 uA
+XM16 NREF NREF VSS VSS sg13_hv_nmos w=2u l=4u
+XM17 PLOAD NREF VSS VSS sg13_hv_nmos w=7.6u l=4u ng=4  ; 3.8 times M16, which gives 2.0 uA with the drain 2 V higher
+XM18 PLOAD PLOAD VIN VIN sg13_hv_pmos w=16u l=4u ng=2  ; one mirror unit, so M7 carries 20 uA as before
+XCD PLOAD VSS cap_cmim w=31u l=31u                     ; 1.5 pF; the line step is least at this size, 1.4 to 1.7 pF tried
 
 * GATE HOLD WITHOUT BIAS
 * HOLD_N is low while no bias current flows, and M13 then holds the pass gate at VIN.
