@@ -13,10 +13,11 @@ M7 = dict(w="160u", l="4u", ng="20")
 M11 = dict(w="64u", l="4u", ng="8")
 M12 = dict(w="0.3u", l="40u", ng="1")  # M12A and M12B alike
 M13 = dict(w="2u", l="0.5u", ng="1")
-M14 = dict(w="2u", l="0.5u", ng="1")
-RL = dict(w="0.5u", l="34u", b="0")
-CL = dict(w="25.8u", l="25.8u")
-CB = dict(w="31.6u", l="31.6u")
+M15 = dict(w="4u", l="4u", ng="1")
+M16 = dict(w="2u", l="4u", ng="1")
+M17 = dict(w="7.6u", l="4u", ng="4")
+M18 = dict(w="16u", l="4u", ng="2")
+CD = dict(w="31u", l="31u")
 
 # LAYERS
 ACTIV = (1, 0)
@@ -158,7 +159,17 @@ pmos_top = pmos_y + m7_height
 m13 = Mos("pmosHV", M13, 0.5, pmos_top - m13_height)
 m7 = Mos("pmosHV", M7, m13.x1 + 4.0, pmos_y)
 m11 = Mos("pmosHV", M11, m7.x1 + GAP, pmos_y)
-right = max(m11.x1, m12a.x1)
+
+# SLOPE DETECTOR COLUMNS
+# M15 over M16 and M18 over M17, past the end of both rows, so that NREF and PLOAD each
+# drop straight down on Metal2.
+column = max(m11.x1, m12a.x1) + GAP
+m15 = Mos("pmosHV", M15, column, pmos_y)
+m16 = Mos("nmosHV", M16, column, 0)
+column = max(m15.x1, m16.x1) + GAP
+m18 = Mos("pmosHV", M18, column, pmos_y)
+m17 = Mos("nmosHV", M17, column, 0)
+right = max(m18.x1, m17.x1)
 
 # WELLS
 rect(NWELL, -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
@@ -168,13 +179,15 @@ rect(THICK_OXIDE, -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
 vss_y0, vss_y1 = -0.9, -0.5
 m6.to_bus(range(0, len(m6.strips), 2), "bottom", vss_y0, vss_y1)
 m12b.to_bus([0], "bottom", vss_y0, vss_y1)
+for mos in (m16, m17):
+    mos.to_bus(range(0, len(mos.strips), 2), "bottom", vss_y0, vss_y1)
 tap("ptap1", -0.5, right + 0.5, -2.4)
 rect(METAL1, -0.5, -2.3, right + 0.5, vss_y1)
 label("VSS", METAL1, 1.0, -1.5)
 
 # VIN BUS AND WELL TIE
 vin_y0, vin_y1 = pmos_top + 0.5, pmos_top + 0.9
-for mos in (m13, m7, m11):
+for mos in (m13, m7, m11, m15, m18):
     mos.to_bus(range(0, len(mos.strips), 2), "top", vin_y0, vin_y1)
 tap("ntap1", -0.5, right + 0.5, pmos_top + 1.2)
 rect(METAL1, -0.5, vin_y0, right + 0.5, pmos_top + 2.1)
@@ -232,59 +245,59 @@ rect(METAL2, drain - 0.15, m12a.middle, drain + 0.15, hold_y + 0.2)
 rect(METAL2, -1.5, hold_y - 0.2, max(drain, stub) + 0.15, hold_y + 0.2)
 label("HOLD_N", METAL2, hold_x + 2.0, hold_y)
 
-# LOAD GATE LAG
-# Cl and Cb hang below the VSS tie with Rl across their tops. PLOAD (M7's gate) and PBIAS
-# come down on Metal4 and reach the TopMetal1 plates beside the caps, because a via onto
-# a plate from below would land on the bottom plate. Cl's bottom plate is ARM, Cb's is VIN.
+# NREF
+# M16's drain rises on Metal1 into the bar that joins the gates of M16 and M17, and one
+# Metal2 run takes it up to M15's drain.
+m15_bar = m15.gate_bar("bottom")
+rect(METAL1, pbias_bar[2] - 0.1, pbias_bar[1], m15_bar[0] + 0.1, pbias_bar[3])
+m16_bar = m16.gate_bar("top")
+m17_bar = m17.gate_bar("top")
+nref_y0, nref_y1 = min(m16_bar[1], m17_bar[1]), max(m16_bar[3], m17_bar[3])
+rect(METAL1, m16_bar[2] - 0.1, nref_y0, m17_bar[0] + 0.1, nref_y1)
+(sx0, _), (sx1, sy1) = m16.strips[1]
+rect(METAL1, sx0, sy1 - 0.1, sx1, nref_y0 + 0.05)
+nref_x = m16.strip_x(1)
+nref_y = (nref_y0 + nref_y1) / 2
+via1(nref_x, nref_y, along="x")
+via1(m15.strip_x(1), m15.middle)
+rect(METAL2, nref_x - 0.15, nref_y, nref_x + 0.15, m15.middle - 1.0)
+rect(METAL2, min(nref_x, m15.strip_x(1)) - 0.15, m15.middle - 1.3,
+     max(nref_x, m15.strip_x(1)) + 0.15, m15.middle - 1.0)
+rect(METAL2, m15.strip_x(1) - 0.15, m15.middle - 1.3, m15.strip_x(1) + 0.15, m15.middle)
+
+# PLOAD
+# M17's drains, M18's drain and M18's gate bar meet on one Metal2 run. Metal4 carries PLOAD
+# along the channel between the rows to M7's gate, and down to Cd's top plate.
+m18_bar = m18.gate_bar("bottom")
+m17.drain_bus(range(1, len(m17.strips), 2), m17.middle)
+pload_x = m18.strip_x(1)
+rect(METAL2, min(pload_x, m17.strip_x(1)) - 0.15, m17.middle - 0.25,
+     max(pload_x, m17.strip_x(3)) + 0.15, m17.middle + 0.25)
+via1(pload_x, m18.middle)
+via1(pload_x, (m18_bar[1] + m18_bar[3]) / 2, along="x")
+rect(METAL2, pload_x - 0.15, m17.middle, pload_x + 0.15, m18.middle)
+channel_y = 3.4
+stack("Metal2", "Metal4", pload_x, channel_y)
+
 band_y = -3.3
-rl_y = -4.6
 cap_top = -6.2
-cl_x = 47.0
-cb_x = 78.0
-cl = device("cmim", **CL)
-cb = device("cmim", **CB)
-cl_side = float(CL["w"][:-1])
-cb_side = float(CB["w"][:-1])
-place(cl, cl_x, cap_top - cl_side)
-place(cb, cb_x, cap_top - cb_side)
+load_x = 75.0
+cd_side = float(CD["w"][:-1])
+cd_x = load_x - 2.0 - cd_side
+place(device("cmim", **CD), cd_x, cap_top - cd_side)
 
-resistor = device("rhigh", **RL)
-rl_length = float(RL["l"][:-1])
-rl_x0 = 76.5
-place(resistor, rl_x0 + rl_length, rl_y - 0.25, rotation=1.5707963267948966)
-rl_heads = (rl_x0 - 0.28, rl_x0 + rl_length + 0.28)
+bar_y = (load_bar[1] + load_bar[3]) / 2
+rect(METAL1, load_x - 0.35, bar_y - 1.1, load_x + 0.35, bar_y)
+stack("Metal1", "Metal4", load_x, bar_y - 0.8)
+rect(METAL4, load_x - 0.25, band_y - 0.3, load_x + 0.25, bar_y - 0.8)
+rect(METAL4, load_x - 0.25, channel_y - 0.3, pload_x + 0.25, channel_y + 0.3)
+stack("Metal4", "TopMetal1", load_x, band_y)
+rect(TOP_METAL1, cd_x + cd_side - 2.0, cap_top - 1.0, load_x - 0.5, band_y + 0.8)
 
-load_x, pbias_x = 75.0, 113.0
-for x, bar, head, strap in ((load_x, load_bar, rl_heads[0], (cl_x + cl_side - 2.0, load_x - 0.5)),
-                            (pbias_x, pbias_bar, rl_heads[1], (cb_x + cb_side - 2.0, pbias_x - 0.5))):
-    bar_y = (bar[1] + bar[3]) / 2
-    rect(METAL1, x - 0.35, bar_y - 1.1, x + 0.35, bar_y)
-    stack("Metal1", "Metal4", x, bar_y - 0.8)
-    rect(METAL4, x - 0.25, rl_y, x + 0.25, bar_y - 0.8)
-    stack("Metal4", "TopMetal1", x, band_y)
-    rect(TOP_METAL1, strap[0], cap_top - 1.0, strap[1], band_y + 0.8)
-    stack("Metal1", "Metal4", head, rl_y)
-    rect(METAL4, min(x, head) - 0.25, rl_y - 0.3, max(x, head) + 0.25, rl_y + 0.3)
-
-# Cb's bottom plate reaches the VIN bus on Metal5.
-vin_x = 95.0
-stack("Metal1", "Metal5", vin_x, pmos_top + 1.5)
-rect(METAL5, vin_x - 0.3, cap_top + 0.3, vin_x + 0.3, pmos_top + 1.8)
-
-# CL SWITCH
-# M14 sits under the VSS tie at the left edge; its gate joins the HOLD_N run on Metal2.
-m14 = Mos("nmosHV", M14, 0.5, -6.5)
-m14.to_bus([0], "top", -2.3, -2.3)
-arm_bar = m14.gate_bar("bottom")
-arm_y = (arm_bar[1] + arm_bar[3]) / 2
-arm_gate_x = (arm_bar[0] + arm_bar[2]) / 2
-via1(arm_gate_x, arm_y, along="x")
-rect(METAL2, -1.5, arm_y - 0.15, arm_gate_x, arm_y + 0.15)
-rect(METAL2, -1.5, arm_y - 0.15, -1.2, hold_y + 0.2)
-arm_x = m14.strip_x(1) + 1.2
-rect(METAL1, m14.strip_x(1) - 0.13, m14.middle - 0.31, arm_x, m14.middle + 0.31)
-stack("Metal1", "Metal5", arm_x, m14.middle)
-rect(METAL5, arm_x - 0.3, m14.middle - 0.3, cl_x, m14.middle + 0.3)
+# Cd's bottom plate reaches the VSS tie on Metal5.
+vss_x = cd_x + 10.0
+stack("Metal1", "Metal5", vss_x, -1.4)
+rect(METAL5, vss_x - 0.3, cap_top + 0.3, vss_x + 0.3, -1.1)
 
 library = gdstk.Library("ldo_gain")
 library.add(top)
