@@ -57,7 +57,7 @@ Each figure below comes from the extracted core, that is the `signoff run signof
 | PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 61.8 dB (ss_cold) | 68.2 dB | 72.9 dB | at least 40 dB |
 | Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.276 V | 1.296 V | 1.330 V (ff_hot) | at most 1.4 V |
 | Start-up error at 30 us | first two orders | 0.0001 % | 0.0002 % | 0.0002 % | at most 1 % |
-| Ground current | 50 uA and 5 mA, divider and EN pull-down included, tt only | | 78.6 uA | | at most 120 uA |
+| Ground current | 50 uA and 5 mA, divider and EN pull-down included, tt only | | 81.2 uA | | at most 120 uA |
 | Output noise at 100 kHz | 5 mA, estimate from .noise | 83.6 nV/rtHz | 106.1 nV/rtHz | 140.2 nV/rtHz (ss_hot) | stretch, at most 200 |
 | Phase margin, stretch | as above | 51.9 deg | 56.3 deg | | stretch, at least 60 deg, missed |
 | Model against transistors | static output, no mismatch | 0.00002 mV | 0.00008 mV | 0.0021 mV | at most 3 mV |
@@ -144,13 +144,13 @@ A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A d
 
 | Corner | 50 uA, up / down | 5 mA, up / down |
 |---|---|---|
-| tt | 88 / 166 mV | 69 / 122 mV |
-| ss_hot | 100 / 204 mV | 76 / 138 mV |
-| ss_cold | 87 / 272 mV | 66 / 171 mV |
-| ff_cold | 76 / 94 mV | 62 / 87 mV |
-| ff_hot | 91 / 114 mV | 70 / 93 mV |
+| tt | 74 / 66 mV | 59 / 53 mV |
+| ss_hot | 97 / 96 mV | 74 / 72 mV |
+| ss_cold | 62 / 57 mV | 49 / 44 mV |
+| ff_cold | 58 / 52 mV | 48 / 42 mV |
+| ff_hot | 90 / 80 mV | 73 / 67 mV |
 
-The largest dip comes on the rising edge: the output sags to 0.93 V for a moment at ss_cold and 50 uA. In the last datasheet before the power-down the worst figure was 207 mV (ss_hot) and ss_cold gave 138 mV. Among the changes since then, two act directly on a fast supply edge: the lagging gate of the gain-stage load M7, which lifts the pass gate harder while VIN rises (design note on the supply dip), and Cf2 at 5 pF. Which of them sets the larger dip has not been traced.
+The own row `line_transient` judges each edge alone, the larger excursion either way from the output settled before that edge, and allows 150 mV. Its worst is 96.7 mV at ss_hot and 50 uA, where the output first rises early in the rising edge and dips just after it. The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner.
 
 **PSRR at 5 mA** (`psrr` in the CI run, worst of 2.7 and 3.6 V):
 
@@ -178,7 +178,7 @@ With EN tied to VIN the wake-up delay holds the pass gate at VIN until the suppl
 
 **Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
 
-**Area.** The drawn core is 45 546 um2: the error amplifier 32 390 um2, the gain stage 7 447 um2 (with the 1 pF and 1.5 pF of its lagging load gate) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
+**Area.** The drawn core is 46 972 um2: the error amplifier 32 390 um2, the gain stage 8 873 um2 (with the 1.45 pF of its slope detector) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
 
 ## Curves
 

@@ -57,3 +57,5 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts), at t
 `signoff run signoff/ldo_gain.toml` passes, with a gain of 50.2 dB and 48.2 dB at ff_hot with OUT 0.437 V below VIN (extracted).
 
 The 1 us supply ramp from 0 V is not mended here. The same bench prints `fast_ramp_peak_v`: 1.88 V at ff_hot and 1.70 V at tt on a ramp to 3.6 V (extracted). This is mended together with the hold release of the enable block.
+
+The lagging gate over-drove the pass gate on every rising supply edge and was later replaced by a biased slope detector, which keeps this row met (design note on the line transient).

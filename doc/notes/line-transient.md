@@ -1,0 +1,40 @@
+# Line transient
+
+## Failure
+
+With VIN stepping from 2.7 to 3.6 V in 1 us at 50 uA, the output fell by up to 272 mV at ss_cold on the extracted core (166 mV at tt, 204 mV at ss_hot), finding DR26 of the review after the power-down. The own row `line_transient` now judges the `line_step` bench: VIN from 2.7 to 3.6 V and back with 1 us edges, at 50 uA and 5 mA, and on each edge the largest excursion of the output either way from its value settled before that edge. The limit is 150 mV at every corner.
+
+## Cause
+
+M7's gate PLOAD used to reach PBIAS through Rl (100 kohm of rhigh) with Cl (1 pF) to VSS, a fix for the return from a supply dip (design note on the supply dip). On a rising edge PLOAD lagged PBIAS, so M7 sourced several times its 20 uA and lifted the pass gate faster than VIN. The pass device turned off for about a microsecond and the 50 uA load drained the output capacitor. The overdrive was set by the Rl Cl time constant, so it followed the resistor's corner and temperature. On a falling edge Cl held PLOAD up and starved M7, which helped there.
+
+What the gate needs is a pull-up that follows the supply's slope by C_gate dVIN/dt, with C_gate about 16.5 pF (Cc1 and the pass device's Cgd), on both edges. A detector with no standing current waits for its own threshold and brings back the overshoot on the return from a dip (DR29), and one that acts on rising edges only leaves the falling edge to the loop (DR30).
+
+## Fix
+
+M7 now mirrors a diode M18 of one mirror unit, whose current is a copy of the bias current plus Cd dVIN/dt:
+
+- M15 (a quarter mirror unit from PBIAS) feeds the NMOS diode M16, and M17 sinks about 2 uA from PLOAD.
+- M18 carries that 2 uA in regulation, so M7, ten units of M18, still carries 20 uA.
+- Cd (1.45 pF of cap_cmim) from PLOAD to VSS has to follow VIN through M18. M7 therefore adds ten times Cd dVIN/dt on a rising edge and takes it off on a falling one, from the first millivolt of the edge. On the 0.9 V/us falling edge Cd needs 1.3 uA, which M17's 2 uA can take.
+- Rl, Cl, M14 and Cb are gone. Cb was there to keep PBIAS at VIN during a ramp with no bias current. `startup_no_bias` stays at 0.055 V without it, because the enable block's hold now keeps the gate at VIN until its wake-up delay, which runs from the bias current, has passed.
+
+Cd and Cc1 are both MIM, so ten times Cd tracks the gate's capacitance over the capacitor corners. The layout places M15 over M16 and M18 over M17 at the end of the two rows, and Cd below the ties where Cl was.
+
+## Attempts
+
+Schematic figures are from `signoff sim signoff/ldo.toml BENCH --schematic` and extracted ones from the same command without `--schematic`, at the corners named. Ground current is at tt against 78.6 uA before the change (both views).
+
+| Attempt | Line transient, worst | Ground current, tt | Outcome |
+|---|---|---|---|
+| Lagging gate, as before (extracted) | 272 mV (ss_cold, 50 uA, rising edge) | 78.6 uA | missed |
+| M15 a quarter unit, M17 four units of M16 (8 um), Cd 1.45 pF (schematic) | 89 mV (ss_hot, 50 uA) | 82.4 uA | 3.8 uA added, above the 3.5 uA budget |
+| M15 an eighth unit (2 um wide), M17 eight units (operating point only) | not run | 83.7 uA at 3.6 V | the narrow M15 carries more per um, worse |
+| M17 trimmed to 7.6 um, Cd 1.2 pF (schematic) | 100 mV (ss_hot, 50 uA) | 81.0 uA | met, Cd too small |
+| M17 7.6 um, Cd 1.74 pF (schematic) | 104 mV (ss_hot, 50 uA) | 81.0 uA | met, Cd too large |
+| M17 7.6 um, Cd 1.45 pF (schematic) | 89 mV (ss_hot, 50 uA) | 81.0 uA | kept |
+| The same, extracted | 96.7 mV (ss_hot, 50 uA, rising edge) | 81.2 uA | kept |
+
+The first cut drew 3.8 uA more because M18 carried 2.14 uA and M7 21.4 uA. The drains of M15 and M17 sit about 2 V further from their sources than those of M1 and M16, and channel-length modulation adds about 6 % to the copy. M17 at 7.6 um (3.8 units) brings M18 to 2.00 to 2.08 uA and M7 to 19.8 to 20.8 uA over the corners and 2.7 to 3.6 V, against 20.2 uA before.
+
+At ss_hot and 50 uA the output first rises by about 69 mV early in the rising edge and then dips by 97 mV just after it. We take this for the detector's own delay, because PLOAD settles with (Cd plus the gates of M7 and M18) over gm18, on the order of 0.1 us. A larger current in M18 would shorten it at the cost of ground current.
