@@ -54,7 +54,7 @@ Each figure below comes from the extracted core, that is the `signoff run signof
 | Undershoot | 50 uA to 5 mA in 1 us | 80.4 mV | 106.1 mV | 153.3 mV (ss_hot) | at most 200 mV |
 | Settling to 1 % | same step, from the start of the edge | 1.94 us | 2.48 us | 3.43 us (ss_hot) | at most 5 us |
 | Overshoot on release | 5 mA to 50 uA in 1 us | 70.2 mV | 95.8 mV | 139.4 mV (ss_hot) | none, datasheet figure |
-| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 61.8 dB (ss_cold) | 68.2 dB | 72.9 dB | at least 40 dB |
+| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.0 dB (ss_hot) | 76.2 dB | 86.3 dB | at least 40 dB |
 | Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.276 V | 1.296 V | 1.330 V (ff_hot) | at most 1.4 V |
 | Start-up error at 30 us | first two orders | 0.0001 % | 0.0002 % | 0.0002 % | at most 1 % |
 | Ground current | 50 uA and 5 mA, divider and EN pull-down included, tt only | | 81.2 uA | | at most 120 uA |
@@ -152,17 +152,17 @@ A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A d
 
 The own row `line_transient` judges each edge alone, the larger excursion either way from the output settled before that edge, and allows 150 mV. Its worst is 96.7 mV at ss_hot and 50 uA, where the output first rises early in the rising edge and dips just after it. The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner.
 
-**PSRR at 5 mA** (`psrr` in the CI run, worst of 2.7 and 3.6 V):
+**PSRR at 5 mA** (`signoff sim signoff/ldo.toml psrr` on the extracted core, worst of 2.7 and 3.6 V):
 
 | Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
-| tt | 89.8 dB | 68.2 dB | 29.8 dB | 5.0 dB |
-| ss_hot | 88.8 dB | 67.6 dB | 28.3 dB | 4.2 dB |
-| ss_cold | 89.8 dB | 61.8 dB | 23.1 dB | 5.6 dB |
-| ff_cold | 90.1 dB | 70.9 dB | 33.3 dB | 5.5 dB |
-| ff_hot | 88.4 dB | 71.7 dB | 37.5 dB | 3.9 dB |
+| tt | 92.8 dB | 76.2 dB | 42.2 dB | 6.5 dB |
+| ss_hot | 88.7 dB | 71.0 dB | 36.0 dB | 5.0 dB |
+| ss_cold | 93.6 dB | 75.6 dB | 43.0 dB | 8.5 dB |
+| ff_cold | 94.7 dB | 80.7 dB | 47.3 dB | 7.8 dB |
+| ff_hot | 88.0 dB | 74.0 dB | 39.9 dB | 4.5 dB |
 
-Near 1 MHz the output follows the supply almost fully, so a supply with fast edges should be filtered before VIN.
+The slope detector of the gain stage makes the pass gate follow the supply's ripple as well as its edges, which lifts the rejection at 10 and 100 kHz by 2 to 20 dB against the lagging load gate before it. Near 1 MHz the output follows the supply almost fully, so a supply with fast edges should be filtered before VIN.
 
 **Start-up in every bias order** (`startup` and `startup_nobias` in the CI run, 10 us ramp to 3.3 V, EN tied to VIN). Each figure is the peak output, worst of 50 uA and 5 mA.
 
@@ -198,4 +198,4 @@ The drawn core (`make plots`):
 
 ## How far the model is trusted
 
-The loop model takes its parameters from simulations of the blocks at each corner and is compared with the transistors in every sign-off run (design note on the loop model). Its static output agrees within a few microvolts. Its margins agree within 3.3 degrees at 50 uA and 5 mA and read low, and its crossover within 3.5 %. Its PSRR at 10 kHz reads 5.0 dB low to 0.8 dB high. Its noise at 100 kHz reads 1.5 to 2.9 % high (85 to 144 nV/rtHz). The enable block is not in the model, and in regulation it moves the transistors' margins by 0.06 degrees at most. The model is used for the records too long for CI (`make records`): output over the whole input and load range, PSRR from 100 Hz to 10 MHz, and the margin from no load to 5 mA (notes on the runs outside CI).
+The loop model takes its parameters from simulations of the blocks at each corner and is compared with the transistors in every sign-off run (design note on the loop model). Its static output agrees within a few microvolts. Its margins agree within 3.3 degrees at 50 uA and 5 mA and read low, and its crossover within 3.5 %. Its PSRR at 10 kHz and 5 mA reads 1.8 to 8.3 dB low. Its noise at 100 kHz reads 1.5 to 2.9 % high (85 to 144 nV/rtHz). The enable block is not in the model, and in regulation it moves the transistors' margins by 0.06 degrees at most. The model is used for the records too long for CI (`make records`): output over the whole input and load range, PSRR from 100 Hz to 10 MHz, and the margin from no load to 5 mA (notes on the runs outside CI).

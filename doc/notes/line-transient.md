@@ -37,4 +37,25 @@ Schematic figures are from `signoff sim signoff/ldo.toml BENCH --schematic` and 
 
 The first cut drew 3.8 uA more because M18 carried 2.14 uA and M7 21.4 uA. The drains of M15 and M17 sit about 2 V further from their sources than those of M1 and M16, and channel-length modulation adds about 6 % to the copy. M17 at 7.6 um (3.8 units) brings M18 to 2.00 to 2.08 uA and M7 to 19.8 to 20.8 uA over the corners and 2.7 to 3.6 V, against 20.2 uA before.
 
-At ss_hot and 50 uA the output first rises by about 69 mV early in the rising edge and then dips by 97 mV just after it. We take this for the detector's own delay, because PLOAD settles with (Cd plus the gates of M7 and M18) over gm18, on the order of 0.1 us. A larger current in M18 would shorten it at the cost of ground current.
+## Figures after the fix
+
+Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts, the other blocks as schematics) at the five corners, from `signoff sim signoff/ldo.toml BENCH -j 2`. The margin is the worst of the outer loop and every loop over the five loads, against the same run on the core before the change.
+
+| Corner | `line_transient`, worst edge | Margin, before and after |
+|---|---|---|
+| tt | 73.7 mV | 56.32 and 56.22 deg |
+| ss_hot | 96.7 mV | 53.52 and 53.49 deg |
+| ss_cold | 62.0 mV | 57.45 and 57.41 deg |
+| ff_cold | 57.7 mV | 57.87 and 57.75 deg |
+| ff_hot | 89.8 mV | 51.93 and 51.96 deg |
+
+- At 1.5 and 2.5 uA of bias (`--at ibias=1.5u,2.5u`), `line_transient` is at most 115.5 mV (ss_hot, 1.5 uA).
+- At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step -j 2`), no crossing is worse than the five corners: 95.4 mV at fs_hot and 94.4 mV at ssb_hot, with wcs passives at most 92.5 mV (ffw_hot).
+- Ground current at tt is 81.2 uA, 2.6 uA more than before.
+- `dip_recovery_peak` is 1.313 V at worst (ss_hot, from 3.6 V) and `fast_ramp_peak` 1.2007 V (ss_cold).
+- `doublet_above_crossover` is 1.959 at worst (ss_cold).
+- PSRR at 10 kHz and 5 mA rose from 61.8 to 71.0 dB at worst, because M7 now also carries the gate's share of the supply's ripple.
+- Every other row that `function`, `dc`, `load_step`, `startup`, `startup_nobias`, `wakeup`, `enable`, `shutdown`, `mode_change`, `off_ramp`, `inner_step` and `psrr` judge is met at the five corners.
+- `signoff run signoff/ldo_gain.toml` passes (DRC, LVS, and 50.2 dB of gain, 48.2 dB at ff_hot with OUT 0.437 V below VIN). The block grew from 7 447 to 8 873 um2.
+
+At ss_hot and 50 uA the output first rises by about 69 mV early in the rising edge and then dips by 97 mV just after it. This was not traced further. The likely cause is the detector's own settling time, (Cd plus the gates of M7 and M18) over gm18, on the order of 0.1 us. A larger current in M18 would shorten it, at the cost of ground current.
