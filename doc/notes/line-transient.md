@@ -16,7 +16,7 @@ M7 now mirrors a diode M18 of one mirror unit, whose current is a copy of the bi
 
 - M15 (a quarter mirror unit from PBIAS) feeds the NMOS diode M16, and M17 sinks about 2 uA from PLOAD.
 - M18 carries that 2 uA in regulation, so M7, ten units of M18, still carries 20 uA.
-- Cd (1.45 pF of cap_cmim) from PLOAD to VSS has to follow VIN through M18. M7 therefore adds ten times Cd dVIN/dt on a rising edge and takes it off on a falling one, from the first millivolt of the edge. On the 0.9 V/us falling edge Cd needs 1.3 uA, which M17's 2 uA can take.
+- Cd (1.45 pF of cap_cmim) from PLOAD to VSS has to follow VIN through M18. M7 therefore adds ten times Cd dVIN/dt on a rising edge and takes it off on a falling one, from the first millivolt of the edge. On the 0.9 V/us falling edge Cd needs 1.3 uA, which M17 can take (2 uA, and 1.5 uA at the low end of the bias range).
 - Rl, Cl, M14 and Cb are gone. Cb was there to keep PBIAS at VIN during a ramp with no bias current. `startup_no_bias` stays at 0.055 V without it, because the enable block's hold now keeps the gate at VIN until its wake-up delay, which runs from the bias current, has passed.
 
 Cd and Cc1 are both MIM, so ten times Cd tracks the gate's capacitance over the capacitor corners. The layout places M15 over M16 and M18 over M17 at the end of the two rows, and Cd below the ties where Cl was.
@@ -28,11 +28,11 @@ Schematic figures are from `signoff sim signoff/ldo.toml BENCH --schematic` and 
 | Attempt | Line transient, worst | Ground current, tt | Outcome |
 |---|---|---|---|
 | Lagging gate, as before (extracted) | 272 mV (ss_cold, 50 uA, rising edge) | 78.6 uA | missed |
-| M15 a quarter unit, M17 four units of M16 (8 um), Cd 1.45 pF (schematic) | 89 mV (ss_hot, 50 uA) | 82.4 uA | 3.8 uA added, above the 3.5 uA budget |
+| M15 a quarter unit, M17 four units of M16 (8 um), Cd 1.45 pF (schematic) | 89.3 mV (ss_hot, 50 uA) | 82.4 uA | 3.8 uA added, above the 3.5 uA budget |
 | M15 an eighth unit (2 um wide), M17 eight units (operating point only) | not run | 83.7 uA at 3.6 V | the narrow M15 carries more per um, worse |
-| M17 trimmed to 7.6 um, Cd 1.2 pF (schematic) | 100 mV (ss_hot, 50 uA) | 81.0 uA | met, Cd too small |
-| M17 7.6 um, Cd 1.74 pF (schematic) | 104 mV (ss_hot, 50 uA) | 81.0 uA | met, Cd too large |
-| M17 7.6 um, Cd 1.45 pF (schematic) | 89 mV (ss_hot, 50 uA) | 81.0 uA | kept |
+| M17 trimmed to 7.6 um, Cd 1.2 pF (schematic) | 100.3 mV (ss_hot, 50 uA) | 81.2 uA | met, Cd too small |
+| M17 7.6 um, Cd 1.74 pF (schematic) | 104.2 mV (ss_hot, 50 uA) | 81.2 uA | met, Cd too large |
+| M17 7.6 um, Cd 1.45 pF (schematic) | 92.6 mV (ss_hot, 50 uA) | 81.2 uA | kept |
 | The same, extracted | 96.7 mV (ss_hot, 50 uA, rising edge) | 81.2 uA | kept |
 
 The first cut drew 3.8 uA more because M18 carried 2.14 uA and M7 21.4 uA. The drains of M15 and M17 sit about 2 V further from their sources than those of M1 and M16, and channel-length modulation adds about 6 % to the copy. M17 at 7.6 um (3.8 units) brings M18 to 2.00 to 2.08 uA and M7 to 19.8 to 20.8 uA over the corners and 2.7 to 3.6 V, against 20.2 uA before.
@@ -49,7 +49,7 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts, the o
 | ff_cold | 57.7 mV | 57.87 and 57.75 deg |
 | ff_hot | 89.8 mV | 51.93 and 51.96 deg |
 
-- At 1.5 and 2.5 uA of bias (`--at ibias=1.5u,2.5u`), `line_transient` is at most 115.5 mV (ss_hot, 1.5 uA).
+- At 1.5 and 2.5 uA of bias (`--at ibias=1.5u,2.5u`), `line_transient` is at most 115.5 mV and `dip_recovery_peak` at most 1.333 V (both ss_hot, 1.5 uA).
 - At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step -j 2`), no crossing is worse than the five corners: 95.4 mV at fs_hot and 94.4 mV at ssb_hot, with wcs passives at most 92.5 mV (ffw_hot).
 - Ground current at tt is 81.2 uA, 2.6 uA more than before.
 - `dip_recovery_peak` is 1.313 V at worst (ss_hot, from 3.6 V) and `fast_ramp_peak` 1.2007 V (ss_cold).
@@ -58,4 +58,4 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts, the o
 - Every other row that `function`, `dc`, `load_step`, `startup`, `startup_nobias`, `wakeup`, `enable`, `shutdown`, `mode_change`, `off_ramp`, `inner_step` and `psrr` judge is met at the five corners.
 - `signoff run signoff/ldo_gain.toml` passes (DRC, LVS, and 50.2 dB of gain, 48.2 dB at ff_hot with OUT 0.437 V below VIN). The block grew from 7 447 to 8 873 um2.
 
-At ss_hot and 50 uA the output first rises by about 69 mV early in the rising edge and then dips by 97 mV just after it. This was not traced further. The likely cause is the detector's own settling time, (Cd plus the gates of M7 and M18) over gm18, on the order of 0.1 us. A larger current in M18 would shorten it, at the cost of ground current.
+At ss_hot and 50 uA the output first rises by about 69 mV early in the rising edge and then dips by 97 mV just after it. The detector is slow to settle. On the schematic at ss_hot, M18's current rises from 2.0 uA to 3.1 uA in the first 0.3 us of the edge and reaches its final 3.5 uA only near the end, so the gate lags VIN early in the edge. After the edge it decays as slowly, and M7 keeps lifting the gate for about 0.3 us (VIN less GATE falls from 0.54 to 0.46 V). The time constant is (Cd plus the gates of M7 and M18) over gm18. A larger current in M18 would shorten it, at the cost of ground current, and at 1.5 uA of bias the figure is 19 mV higher.
