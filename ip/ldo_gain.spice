@@ -8,9 +8,9 @@ XM7 OUT PLOAD VIN VIN sg13_hv_pmos w=160u l=4u ng=20   ; ten units of M18, 20 uA
 * therefore adds or takes off ten times Cd dVIN/dt, about what the pass gate's 16.5 pF (Cc1 and
 * the pass device's Cgd) needs to follow VIN, from the first millivolt of the edge. Cd and Cc1
 * are both MIM, so the match holds over the capacitor corners.
-XM15 NREF PBIAS VIN VIN sg13_hv_pmos w=4u l=4u         ; a quarter mirror unit, 0.5 uA
-XM16 NREF NREF VSS VSS sg13_hv_nmos w=2u l=4u
-XM17 PLOAD NREF VSS VSS sg13_hv_nmos w=7.6u l=4u ng=4  ; 3.8 times M16, which gives 2.0 uA with the drain 2 V higher
+XM15 NREF PBIAS VIN VIN sg13_hv_pmos w=8u l=4u         ; half a mirror unit, 1 uA, because a quarter unit copied four times raised the output noise by a third
+XM16 NREF NREF VSS VSS sg13_hv_nmos w=4u l=4u ng=2
+XM17 PLOAD NREF VSS VSS sg13_hv_nmos w=7.6u l=4u ng=4  ; 1.9 times M16, which gives 2.0 uA with the drain 2 V higher
 XM18 PLOAD PLOAD VIN VIN sg13_hv_pmos w=16u l=4u ng=2  ; one mirror unit, so M7 carries 20 uA as before
 XCD PLOAD VSS cap_cmim w=31u l=31u                     ; 1.45 pF; the line step is least near this size, 1.2 and 1.7 pF tried
 
