@@ -54,11 +54,11 @@ Each figure below comes from the extracted core, that is the `signoff run signof
 | Undershoot | 50 uA to 5 mA in 1 us | 80.4 mV | 106.1 mV | 153.3 mV (ss_hot) | at most 200 mV |
 | Settling to 1 % | same step, from the start of the edge | 1.94 us | 2.48 us | 3.43 us (ss_hot) | at most 5 us |
 | Overshoot on release | 5 mA to 50 uA in 1 us | 70.2 mV | 95.8 mV | 139.4 mV (ss_hot) | none, datasheet figure |
-| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.0 dB (ss_hot) | 76.2 dB | 86.3 dB | at least 40 dB |
+| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.0 dB (ss_hot) | 76.2 dB | 86.2 dB | at least 40 dB |
 | Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.276 V | 1.296 V | 1.330 V (ff_hot) | at most 1.4 V |
 | Start-up error at 30 us | first two orders | 0.0001 % | 0.0002 % | 0.0002 % | at most 1 % |
-| Ground current | 50 uA and 5 mA, divider and EN pull-down included, tt only | | 81.2 uA | | at most 120 uA |
-| Output noise at 100 kHz | 5 mA, estimate from .noise | 83.6 nV/rtHz | 106.1 nV/rtHz | 140.2 nV/rtHz (ss_hot) | stretch, at most 200 |
+| Ground current | 50 uA and 5 mA, divider and EN pull-down included, tt only | | 81.5 uA | | at most 120 uA |
+| Output noise at 100 kHz | 5 mA, estimate from .noise | 91.2 nV/rtHz | 120.1 nV/rtHz | 170.1 nV/rtHz (ss_hot) | stretch, at most 200 |
 | Phase margin, stretch | as above | 51.9 deg | 56.3 deg | | stretch, at least 60 deg, missed |
 | Model against transistors | static output, no mismatch | 0.00002 mV | 0.00008 mV | 0.0021 mV | at most 3 mV |
 | Inner loop overshoot | EA input held, small load steps | 1.71 % | 2.29 % | 3.21 % | own row, at most 25 % |
@@ -144,23 +144,23 @@ A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A d
 
 | Corner | 50 uA, up / down | 5 mA, up / down |
 |---|---|---|
-| tt | 74 / 66 mV | 59 / 53 mV |
+| tt | 74 / 67 mV | 59 / 53 mV |
 | ss_hot | 97 / 96 mV | 74 / 72 mV |
-| ss_cold | 62 / 57 mV | 49 / 44 mV |
-| ff_cold | 58 / 52 mV | 48 / 42 mV |
+| ss_cold | 62 / 57 mV | 49 / 45 mV |
+| ff_cold | 58 / 53 mV | 48 / 42 mV |
 | ff_hot | 90 / 80 mV | 73 / 67 mV |
 
-The own row `line_transient` judges each edge alone, the larger excursion either way from the output settled before that edge, and allows 150 mV. Its worst is 96.7 mV at ss_hot and 50 uA, where the output first rises early in the rising edge and dips just after it. The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner.
+The own row `line_transient` judges each edge alone, the larger excursion either way from the output settled before that edge, and allows 150 mV. Its worst is 96.6 mV at ss_hot and 50 uA, where the output first rises early in the rising edge and dips just after it. The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner.
 
 **PSRR at 5 mA** (`signoff sim signoff/ldo.toml psrr` on the extracted core, worst of 2.7 and 3.6 V):
 
 | Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
-| tt | 92.8 dB | 76.2 dB | 42.2 dB | 6.5 dB |
+| tt | 92.8 dB | 76.2 dB | 42.0 dB | 6.5 dB |
 | ss_hot | 88.7 dB | 71.0 dB | 36.0 dB | 5.0 dB |
-| ss_cold | 93.6 dB | 75.6 dB | 43.0 dB | 8.5 dB |
-| ff_cold | 94.7 dB | 80.7 dB | 47.3 dB | 7.8 dB |
-| ff_hot | 88.0 dB | 74.0 dB | 39.9 dB | 4.5 dB |
+| ss_cold | 93.7 dB | 75.6 dB | 42.8 dB | 8.4 dB |
+| ff_cold | 94.9 dB | 80.7 dB | 47.0 dB | 7.8 dB |
+| ff_hot | 88.0 dB | 74.0 dB | 39.8 dB | 4.5 dB |
 
 The slope detector of the gain stage makes the pass gate follow the supply's ripple as well as its edges, which lifts the rejection at 10 and 100 kHz by 2 to 20 dB against the lagging load gate before it. Near 1 MHz the output follows the supply almost fully, so a supply with fast edges should be filtered before VIN.
 
@@ -178,7 +178,7 @@ With EN tied to VIN the wake-up delay holds the pass gate at VIN until the suppl
 
 **Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
 
-**Area.** The drawn core is 46 972 um2: the error amplifier 32 390 um2, the gain stage 8 873 um2 (with the 1.45 pF of its slope detector) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
+**Area.** The drawn core is 47 212 um2: the error amplifier 32 390 um2, the gain stage 9 113 um2 (with the 1.45 pF of its slope detector) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
 
 ## Curves
 
