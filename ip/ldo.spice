@@ -10,6 +10,7 @@ XPASS VIN VSS GATE PASSOUT VOUT ldo_pass
 XDIV SENSE FB VSS ldo_divider
 XCOUT VOUT VSS ldo_cout
 XEN VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY ldo_enable
+XLIM VIN VSS IBIAS GATE EAOUT ISENSE ldo_limit
 
 * ESTIMATED WIRE LOADS
 * Only wires that no layout draws: the drawn blocks bring their own wiring in the extracted netlists,
@@ -23,6 +24,8 @@ XWSS SS VSS cparasitic c=30f       ; soft-start ramp to the EA
 XWHOLD HOLD_N VSS cparasitic c=20f  ; hold line to the gain stage
 XWEN EN VSS cparasitic c=20f
 XWREADY READY VSS cparasitic c=20f
+XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass array to the limit
+XWLIMEA EAOUT VSS cparasitic c=20f    ; EA output on to the limit
 .ends ldo_open
 
 .subckt ldo VIN VSS VREF IBIAS EN VOUT READY

@@ -1,0 +1,19 @@
+* Output current limit acting through the EA output
+.subckt ldo_limit VIN VSS PBIAS GATE EAOUT ISENSE
+* SENSE DEVICE
+* One narrow finger beside the pass array, at the pass gate and source. A 0.8 um finger carries more
+* current per width than the 10 um fingers of MP, so the ratio at 5 mA is nearer 1:850 than 1:1000.
+XMS ISENSE GATE VIN VIN sg13_hv_pmos w=0.8u l=0.5u ng=1     ; 5.9 uA at 5 mA, tt
+
+* THRESHOLD FROM THE BIAS LINE
+XMB NREF PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=1         ; one finger of a mirror unit, 1 uA
+XMRD NREF NREF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMR ISENSE NREF VSS VSS sg13_hv_nmos w=24u l=4u ng=12       ; 12 uA threshold, onset 10.2 to 11.3 mA at 2 uA of bias
+
+* EXCESS TO THE EA OUTPUT
+* Below the threshold MR is in triode and holds ISENSE near VSS, so MD and MPD are off. Above it
+* MD takes the excess and MPD sinks four times that from EAOUT against the EA's 12 uA tail, so M6
+* lets go and M7 lifts the pass gate.
+XMD ISENSE ISENSE VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMPD EAOUT ISENSE VSS VSS sg13_hv_nmos w=8u l=4u ng=4       ; 3 uA of excess outruns the tail, a short holds at 12.6 to 14.5 mA
+.ends ldo_limit
