@@ -18,7 +18,8 @@ from measure.margins import MeasureError, read_columns, read_response, unwrapped
 
 CONFIG = "signoff/ldo.toml"
 CORNER = "tt"
-BENCHES = ("loop", "load_step", "load_step_fast", "line_step", "psrr", "startup", "noise", "wakeup")
+BENCHES = ("loop", "load_step", "load_step_fast", "line_step", "psrr", "startup", "noise", "wakeup",
+           "limit")
 LOADS = (("50u", "50 uA"), ("5m", "5 mA"))
 STARTUP_ORDERS = {
     1: "VREF and IBIAS present",
@@ -29,6 +30,8 @@ STARTUP_ORDERS = {
 # The wakeup bench holds EN high from the start, low from 5 to 55 us, then high again.
 EN_FALL = 5e-6
 EN_RISE = 55e-6
+# The limit bench holds 5 mA until 40 us, then ramps the load to 30 mA.
+RAMP_START = 40e-6
 SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -262,6 +265,23 @@ def plot_mode_timing(runs, out, since=None):
     return finish(figure, "Shutdown and wake-up", "wakeup", out / "mode_timing.png", note)
 
 
+def plot_limit(runs, out, since=None):
+    figure, axes = new_figure()
+    for folder in run_folders(runs, "limit"):
+        path = folder / "limit_ramp.dat"
+        check_fresh(path, since)
+        t, vout, load = read_waveforms(path, 3)
+        ramp = t >= RAMP_START
+        axes.plot(load[ramp] * 1e3, vout[ramp], linewidth=1, label=f"VIN {supply_label(folder)}")
+    axes.axvline(5, color="0.6", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("load current (mA)")
+    axes.set_ylabel("VOUT (V)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    return finish(figure, "Output against load current", "limit", out / "current_limit.png",
+                  "load ramped from 5 to 30 mA in 100 us")
+
+
 def plot_all(runs, out, since=None):
     out.mkdir(parents=True, exist_ok=True)
     return [
@@ -274,6 +294,7 @@ def plot_all(runs, out, since=None):
         plot_noise(runs, out, since),
         plot_wakeup(runs, out, since),
         plot_mode_timing(runs, out, since),
+        plot_limit(runs, out, since),
     ]
 
 

@@ -64,6 +64,13 @@ def write_runs(runs):
             write_table(folder("wakeup", f"tt_vdd_{vdd}") / f"wakeup_{load}.dat",
                         ("time", "v(VOUT)", "v(READY)", "v(EN)"), time, vout, ready, en)
 
+    time = np.linspace(0, 140e-6, 1401)
+    load = np.where(time < 40e-6, 5e-3, 5e-3 + 25e-3 * (time - 40e-6) / 100e-6)
+    vout = 1.2 * np.minimum(1, 12e-3 / load)
+    for vdd in ("2.7", "3.6"):
+        write_table(folder("limit", f"tt_vdd_{vdd}") / "limit_ramp.dat",
+                    ("time", "v(VOUT)", "i(VLOADMETER)"), time, vout, load)
+
     f = np.logspace(2, 8, 61)
     write_table(folder("noise") / "noise_density.dat", ("frequency", "onoise_spectrum"),
                 f, 1e-7 * (1 + 1e4 / f) / (1 + f / 1e6))
@@ -178,7 +185,7 @@ def test_all_figures(tmp_path):
     pngs = sorted(p.name for p in out.glob("*.png"))
     assert pngs == sorted(["loop_gain.png", "load_step.png", "load_step_fast.png", "psrr.png",
                            "startup.png", "line_step.png", "noise.png", "wakeup.png",
-                           "mode_timing.png"])
+                           "mode_timing.png", "current_limit.png"])
     for name in pngs:
         assert png_size(out / name) == (640, 400)
         assert (out / name).stat().st_size < 100_000
@@ -189,6 +196,8 @@ def test_all_figures(tmp_path):
     ("ldo.sim.noise/spec/noise/tt/noise_density.dat", "noise_density.dat:5: expected 2 numbers"),
     ("ldo.sim.wakeup/spec/wakeup/tt_vdd_3.6/wakeup_5m.dat", "wakeup_5m.dat: file missing"),
     ("ldo.sim.wakeup/spec/wakeup/tt_vdd_2.7/wakeup_50u.dat", "wakeup_50u.dat:5: expected 4 numbers"),
+    ("ldo.sim.limit/spec/limit/tt_vdd_3.6/limit_ramp.dat", "limit_ramp.dat: file missing"),
+    ("ldo.sim.limit/spec/limit/tt_vdd_2.7/limit_ramp.dat", "limit_ramp.dat:5: expected 3 numbers"),
 ])
 def test_missing_or_garbled_run_fails(tmp_path, capsys, broken, message):
     runs = write_runs(tmp_path / "runs")
