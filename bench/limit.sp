@@ -1,7 +1,7 @@
 LDO current limit: output shorted through 1 ohm for 10 us, and a slow load ramp to 30 mA
 .include ../ip/ldo.spice
 
-.param ibias=2u load=50u short=1 ramp=0
+.param ibias=2u load=50u short=0 ramp=1
 
 * SUPPLY AND REFERENCES
 VSUP SUP 0 {vdd}
@@ -33,27 +33,8 @@ set wr_vecnames
 save v(VOUT) i(VSHORTMETER) i(VLOADMETER)
 save @n.xdut.xldo.xlim.xms.nsg13_hv_pmos[ids] @n.xdut.xldo.xlim.xmb.nsg13_hv_pmos[ids]
 
-* SHORT AND RECOVERY
-* The short current is the mean over its last 2 us, the peak is read until 20 us after release.
-foreach case_load 50u 5m
-  alterparam load=$case_load
-  alterparam short=1
-  alterparam ramp=0
-  reset
-  tran 10n 70u
-  wrdata limit_short_{$case_load}.dat v(VOUT) i(VSHORTMETER)
-  meas tran i_short avg i(VSHORTMETER) from=48u to=50u
-  let short_ma = i_short*1000
-  echo "short_current_ma = $&short_ma"
-  meas tran v_recovery max v(VOUT) from=50u to=70u
-  echo "short_recovery_peak_v = $&v_recovery"
-end
-
 * ONSET
 * Load at which the output has fallen 1 % below its value at 5 mA
-alterparam short=0
-alterparam ramp=1
-reset
 tran 10n 140u
 wrdata limit_ramp.dat v(VOUT) i(VLOADMETER)
 meas tran v_rated avg v(VOUT) from=35u to=40u
@@ -72,5 +53,21 @@ let standing_ua = i_standing*1e6
 let sense_ua = i_sense*1e6
 echo "limit_standing_ua = $&standing_ua"
 echo "sense_ua = $&sense_ua"
+
+* SHORT AND RECOVERY
+* The short current is the mean over its last 2 us, the peak is read until 20 us after release.
+alterparam short=1
+alterparam ramp=0
+foreach case_load 50u 5m
+  alterparam load=$case_load
+  reset
+  tran 10n 70u
+  wrdata limit_short_{$case_load}.dat v(VOUT) i(VSHORTMETER)
+  meas tran i_short avg i(VSHORTMETER) from=48u to=50u
+  let short_ma = i_short*1000
+  echo "short_current_ma = $&short_ma"
+  meas tran v_recovery max v(VOUT) from=50u to=70u
+  echo "short_recovery_peak_v = $&v_recovery"
+end
 .endc
 .end
