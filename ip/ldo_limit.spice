@@ -2,7 +2,7 @@
 .subckt ldo_limit VIN VSS PBIAS GATE EAOUT ISENSE
 * SENSE DEVICE
 * One narrow finger beside the pass array, at the pass gate and source. A 0.8 um finger carries more
-* current per width than the 10 um fingers of MP, so the ratio at 5 mA is nearer 1:850 than 1:1000.
+* current per width than the 10 um fingers of MP, so the ratio at 5 mA is 1:800 to 1:900, not 1:1000.
 XMS ISENSE GATE VIN VIN sg13_hv_pmos w=0.8u l=0.5u ng=1     ; 5.9 uA at 5 mA, tt
 
 * THRESHOLD FROM THE BIAS LINE
