@@ -17,7 +17,7 @@ XLIM VIN VSS IBIAS GATE EAOUT ISENSE ldo_limit
 * but the runs between blocks, the gate bus and the output bus stay estimates.
 XWBIAS IBIAS VSS cparasitic c=40f    ; bias line between the blocks
 XWFB FB VSS cparasitic c={20f+cextra}   ; divider to EA input
-XWEAOUT EAOUT VSS cparasitic c={20f+cextra}   ; EA output to the gain stage
+XWEAOUT EAOUT VSS cparasitic c={40f+cextra}   ; EA output to the gain stage and on to the limit
 XWGATE GATE VSS cparasitic c=100f   ; gate bus along the 80 pass fingers
 XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
 XWSS SS VSS cparasitic c=30f       ; soft-start ramp to the EA
@@ -25,7 +25,6 @@ XWHOLD HOLD_N VSS cparasitic c=20f  ; hold line to the gain stage
 XWEN EN VSS cparasitic c=20f
 XWREADY READY VSS cparasitic c=20f
 XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass array to the limit
-XWLIMEA EAOUT VSS cparasitic c=20f    ; EA output on to the limit
 .ends ldo_open
 
 .subckt ldo VIN VSS VREF IBIAS EN VOUT READY
