@@ -49,7 +49,7 @@ The threshold is a copy of the bias current, so the onset and the limited curren
 | `short_recovery_peak` | 1.280 V (ff_hot, 3.6 V) | 1.269 V (ff_hot, 3.6 V) | at most 1.4 V |
 | `limit_step_settling` | 1.43 us (ss_cold) | 1.04 us (ss_hot) | at most 10 us |
 
-The onset at 1.5 uA keeps only 0.13 mA of room at ff_cold, while the short current at 2.5 uA keeps 1.85 mA. A threshold of 13 units in MR with six units in MPD would move the onset up by about 8 % and leave the short current where it is, because a larger gain in MPD needs less excess to outrun the tail. It was not tried, because it changes the load on EAOUT and every row of the loop would have to be run again.
+The onset at 1.5 uA keeps only 0.13 mA of room at ff_cold, while the short current at 2.5 uA keeps 1.85 mA. By estimate, a threshold of 13 units in MR with six units in MPD would raise the onset by about 8 % and leave the short current at 2.5 uA where it is, because a larger gain in MPD needs less excess to outrun the tail. It was not simulated, because it changes the load on EAOUT and every row of the loop would have to be run again.
 
 ## Failures on the way
 
