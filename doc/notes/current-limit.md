@@ -35,7 +35,7 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` extracted, the limit and 
 
 In the step from 5 to 30 mA the output falls to 0.52 to 0.56 V, where the 40 ohm load takes the limited 13.0 to 13.9 mA, It dips 5 to 8 mV below that value at the end of the edge and then rises to it without overshoot within about 2 us. In the short the current peaks at 33 to 51 mA (tt, ss_hot and ff_cold looked at) for about 0.3 us while the output capacitor discharges and the EA output swings, and then holds at the figures above.
 
-**Cost in regulation.** The sense device adds its gate to GATE and MPD its drain to EAOUT. Against runs of the unmodified core (`loop` at the five corners, `iq` at tt), the worst margin of each corner falls by 0.20 to 0.23 deg (51.93 to 51.71 deg at ff_hot, outer loop, 50 uA), and the ground current at tt rises from 78.59 to 85.50 uA at 5 mA (from 78.56 to 79.71 uA at 50 uA). The worst ground current is 111.1 uA (ff_hot, 5 mA), against 120 uA. `undershoot` (153.7 mV, ss_hot), `load_settling` (3.43 us), `startup_peak` (1.332 V, ff_hot), `wakeup_settling` (18.9 us), `fast_ramp_peak` (1.2008 V) and `dip_recovery_peak` (1.326 V) are within a few tenths of a percent of the last sign-off run of the core without the limit.
+**Cost in regulation.** The sense device adds its gate to GATE and MPD its drain to EAOUT. Against runs of the unmodified core (`loop` at the five corners, `iq` at tt), the worst margin of each corner falls by 0.20 to 0.23 deg (51.93 to 51.71 deg at ff_hot, outer loop, 50 uA), and the ground current at tt rises from 78.59 to 85.50 uA at 5 mA (from 78.56 to 79.71 uA at 50 uA). The worst ground current is 111.1 uA (ff_hot, 5 mA), against 120 uA. `undershoot` (153.7 mV, ss_hot), `load_settling` (3.43 us), `startup_peak` (1.332 V, ff_hot), `wakeup_settling` (18.9 us), `fast_ramp_peak` (1.2008 V) and `dip_recovery_peak` (1.326 V) are within a few tenths of a percent of the last sign-off run of the core without the limit. With the limit in place `vout_accuracy` spans 1.1910 to 1.2082 V over its 200 runs, `psrr` is 61.8 dB at worst (ss_cold, 3.6 V) and the model agrees with the transistors to 0.0025 mV (ss_hot; ff_hot not run).
 
 ## Bias range
 
@@ -50,6 +50,10 @@ The threshold is a copy of the bias current, so the onset and the limited curren
 | `limit_step_settling` | 1.43 us (ss_cold) | 1.04 us (ss_hot) | at most 10 us |
 
 The onset at 1.5 uA keeps only 0.13 mA of room at ff_cold, while the short current at 2.5 uA keeps 1.85 mA. By estimate, a threshold of 13 units in MR with six units in MPD would raise the onset by about 8 % and leave the short current at 2.5 uA where it is, because a larger gain in MPD needs less excess to outrun the tail. It was not simulated, because it changes the load on EAOUT and every row of the loop would have to be run again.
+
+## Planted fault
+
+`tests/faults/sense_device_doubled.patch` gives MS two fingers. In a run of `limit` at ff_cold on a copy with the patch, the output was already 2 % low at 5 mA, `limit_onset` read 5.09 mA and `limit_standing_current` 13.3 uA, so `limit_onset` fails.
 
 ## Failures on the way
 
