@@ -12,28 +12,59 @@ XMPD6 PD5 VIN VSS VSS sg13_hv_nmos w=0.3u l=40u
 * EN RECEIVER
 * The trip point is where the input devices sink the load MLA. In the on state MI2 joins MI, so EN
 * must fall further to turn off than it rose to turn on, which gives the hysteresis with no current
-* while EN is low.
-XMI X EN VSS VSS sg13_hv_nmos w=1u l=7u            ; W/L 0.14 puts the on trip below 1.0 V at ss_cold
-XMIS X ON XN VSS sg13_hv_nmos w=1u l=0.5u          ; on-state switch on the X side, so no charge is dumped into X
-XMI2 XN EN VSS VSS sg13_hv_nmos w=1.5u l=6u        ; with MI, W/L 0.39 keeps the off trip above 0.4 V at ff_hot
-XMLA2 XA VSS VIN VIN sg13_hv_pmos w=0.5u l=100u    ; load, 0.1 to 0.36 uA
-XMLA1 X VSS XA VIN sg13_hv_pmos w=0.5u l=100u
+* while EN is low. The receiver is fast, and the EN filter below sets the delay.
+XMI X EN VSS VSS sg13_hv_nmos w=1u l=1.4u          ; W/L 0.71 puts the on trip below 1.0 V at ss_cold
+XMIS X ON XN VSS sg13_hv_nmos w=2u l=0.5u          ; on-state switch on the X side, so no charge is dumped into X
+XMI2 XN EN VSS VSS sg13_hv_nmos w=1.5u l=1.2u      ; with MI, W/L 1.96 keeps the off trip above 0.4 V at ff_hot
+XMLA2 XA VSS VIN VIN sg13_hv_pmos w=0.5u l=20u     ; load, 0.5 to 1.8 uA, so X rises in tens of ns
+XMLA1 X VSS XA VIN sg13_hv_pmos w=0.5u l=20u
 XCX X VIN cap_cmim w=5u l=5u                      ; X follows a supply ramp while EN is low
-XMN1 ON X VSS VSS sg13_hv_nmos w=2u l=0.5u         ; low threshold, so ON falls early on a falling EN
-XMP1 ON X VIN VIN sg13_hv_pmos w=0.5u l=4u
-XCON ON VSS cap_cmim w=5u l=5u                    ; slows the receiver snap to tens of ns, so a glitch on EN is not passed on
-XMN2 OFF ON VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMP2 OFF ON VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMN1 ON X VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMP1 ON X VIN VIN sg13_hv_pmos w=0.5u l=2u
+XCON ON VSS cap_cmim w=4u l=4u                    ; gives the regenerative snap a capacitance of its own
+
+* EN FILTER
+* While ON is low, a bias copy charges CF, and FO rises once CF passes VREF. ON high empties CF and
+* holds FO low, also while the bias is cut.
+XMFC FC IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 1/8 of a mirror unit, 0.25 uA
+XMFR FC ON VSS VSS sg13_hv_nmos w=1u l=0.5u
+XCF FC VSS cap_cmim w=11u l=11u                   ; 180 fF, VREF in 0.36 us at 2 uA of bias
+XMFT FT IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA
+XMFA FO VREF FT VIN sg13_hv_pmos w=1u l=2u
+XMFB FD FC FT VIN sg13_hv_pmos w=1u l=2u
+XMFD FD FD VSS VSS sg13_hv_nmos w=2u l=2u
+XMFM FO FD VSS VSS sg13_hv_nmos w=2u l=2u
+XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* SHUTDOWN LATCH
+* SD high is the shutdown. FO sets it, and RD, which follows ON about 0.1 us late, resets it. A set
+* therefore lasts long enough to empty DLY, and an off that has begun always completes.
+* The reset is not taken from the hold, because that loop through SD left the operating point
+* unsolved in some runs. The same holds for a symmetric latch, so the latch leans towards SD low.
+XMSET SDB FO VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMPB SDB SD VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMNB SDB SD VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMPA SD SDB VIN VIN sg13_hv_pmos w=0.5u l=2u
+XMNA SD SDB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMRS SD RD VSS VSS sg13_hv_nmos w=4u l=0.5u
+XCSD SD VIN cap_cmim w=5u l=5u                    ; with XCSDB, starts the latch in shutdown on a supply ramp
+XCSDB SDB VSS cap_cmim w=5u l=5u
+XMN6 ONB ON VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP6 ONB ON VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMN7 RD ONB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP7 RD ONB VIN VIN sg13_hv_pmos w=0.5u l=20u      ; weak, sets the reset delay with XCRD
+XCRD RD VSS cap_cmim w=10u l=10u
+XMN2 RUN SD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP2 RUN SD VIN VIN sg13_hv_pmos w=2u l=0.5u
 
 * BIAS LINE CUT
-XMBC IBIAS ON VIN VIN sg13_hv_pmos w=2u l=0.5u     ; lifts the bias line to VIN when off, the sink's current then flows here
+XMBC IBIAS RUN VIN VIN sg13_hv_pmos w=2u l=0.5u    ; lifts the bias line to VIN when off, the sink's current then flows here
 
 * WAKE-UP DELAY
 * The gate hold stays on until DLY crosses the threshold of MND, about 3 us after EN, so that
 * a supply still ramping when EN is asserted cannot pull the output up.
 XMDC DLY IBIAS VIN VIN sg13_hv_pmos w=2u l=4u      ; 1/8 of a mirror unit, 0.25 uA
-XMDR DLY X VSS VSS sg13_hv_nmos w=1u l=0.5u         ; resets DLY while a supply ramps with EN low
-XMDR2 DLY OFF VSS VSS sg13_hv_nmos w=2u l=0.5u      ; fast reset once the logic has a supply
+XMDR DLY SD VSS VSS sg13_hv_nmos w=2u l=0.5u       ; SD follows a supply ramp with EN low, so DLY is reset then too
 XCD DLY VSS cap_cmim w=25.8u l=25.8u              ; 1 pF
 XMNL DLYB DLY VSS VSS sg13_hv_nmos w=1u l=1u
 XMPL DLYB DLY VIN VIN sg13_hv_pmos w=0.5u l=20u    ; weak, so the trip is near the NMOS threshold
@@ -64,7 +95,7 @@ XMCA CA VREF CT VIN sg13_hv_pmos w=1u l=2u
 XMCB CB SS CT VIN sg13_hv_pmos w=1u l=2u
 XMCD CA CA VSS VSS sg13_hv_nmos w=8u l=2u
 XMCM CB CA VSS VSS sg13_hv_nmos w=0.5u l=4u        ; 1/32 of MCD
-XMCBR CB OFF VSS VSS sg13_hv_nmos w=1u l=0.5u      ; defines the comparator while its tail is cut
+XMCBR CB SD VSS VSS sg13_hv_nmos w=1u l=0.5u      ; defines the comparator while its tail is cut
 XMNR NR CB VSS VSS sg13_hv_nmos w=1u l=1u
 XMPR1 NRP HOLD VIN VIN sg13_hv_pmos w=1u l=1u
 XMPR2 NR VSS NRP VIN sg13_hv_pmos w=0.5u l=20u
@@ -73,8 +104,11 @@ XMN5 NRB NR VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP5 NRB NR VIN VIN sg13_hv_pmos w=2u l=0.5u
 
 * READY DRIVER
-XMRP1 RP HOLD VIN VIN sg13_hv_pmos w=4u l=0.5u
+* SD pulls READY low at once, ahead of the hold, to keep the delay from EN short.
+XMRP0 RQ SD VIN VIN sg13_hv_pmos w=4u l=0.5u
+XMRP1 RP HOLD RQ VIN sg13_hv_pmos w=4u l=0.5u
 XMRP2 READY NRB RP VIN sg13_hv_pmos w=4u l=0.5u
 XMRN1 READY HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMRN2 READY NRB VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMRN3 READY SD VSS VSS sg13_hv_nmos w=2u l=0.5u
 .ends ldo_enable
