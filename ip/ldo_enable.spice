@@ -29,31 +29,31 @@ XCON ON VSS cap_cmim w=4u l=4u                    ; gives the regenerative snap 
 XMFC FC IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 1/8 of a mirror unit, 0.25 uA
 XMFR FC ON VSS VSS sg13_hv_nmos w=1u l=0.5u
 XCF FC VSS cap_cmim w=11u l=11u                   ; 180 fF, VREF in 0.36 us at 2 uA of bias
-XMFT FT IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA
-XMFA FO VREF FT VIN sg13_hv_pmos w=1u l=2u
+XMFT FT IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; comparator tail, 0.25 uA
+XMFA FO VREF FT VIN sg13_hv_pmos w=1u l=2u         ; long for a low offset against VREF
 XMFB FD FC FT VIN sg13_hv_pmos w=1u l=2u
 XMFD FD FD VSS VSS sg13_hv_nmos w=2u l=2u
-XMFM FO FD VSS VSS sg13_hv_nmos w=2u l=2u
-XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMFM FO FD VSS VSS sg13_hv_nmos w=2u l=2u          ; FO low while CF is below VREF
+XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u        ; clears FO as soon as EN returns
 
 * SHUTDOWN LATCH
 * SD high is the shutdown. FO sets it, and RD, which follows ON about 0.1 us late, resets it. A set
 * therefore lasts long enough to empty DLY, and an off that has begun always completes.
 * The reset is not taken from the hold, because that loop through SD left the operating point
 * unsolved in some runs. The same holds for a symmetric latch, so the latch leans towards SD low.
-XMSET SDB FO VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMSET SDB FO VSS VSS sg13_hv_nmos w=2u l=0.5u      ; overrides XMPB
 XMPB SDB SD VIN VIN sg13_hv_pmos w=1u l=0.5u
-XMNB SDB SD VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMNB SDB SD VSS VSS sg13_hv_nmos w=0.5u l=2u       ; weak, as is XMPA
 XMPA SD SDB VIN VIN sg13_hv_pmos w=0.5u l=2u
 XMNA SD SDB VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMRS SD RD VSS VSS sg13_hv_nmos w=4u l=0.5u
+XMRS SD RD VSS VSS sg13_hv_nmos w=4u l=0.5u        ; overrides XMPA
 XCSD SD VIN cap_cmim w=5u l=5u                    ; with XCSDB, starts the latch in shutdown on a supply ramp
 XCSDB SDB VSS cap_cmim w=5u l=5u
 XMN6 ONB ON VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP6 ONB ON VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMN7 RD ONB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP7 RD ONB VIN VIN sg13_hv_pmos w=0.5u l=20u      ; weak, sets the reset delay with XCRD
-XCRD RD VSS cap_cmim w=10u l=10u
+XCRD RD VSS cap_cmim w=10u l=10u                  ; 150 fF
 XMN2 RUN SD VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP2 RUN SD VIN VIN sg13_hv_pmos w=2u l=0.5u
 
