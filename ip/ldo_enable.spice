@@ -37,7 +37,7 @@ XMFM FO FD VSS VSS sg13_hv_nmos w=2u l=2u          ; FO low while CF is below VR
 XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u        ; clears FO as soon as EN returns
 
 * SHUTDOWN LATCH
-* SD high is the shutdown. FO sets it, and RD, which follows ON about 0.1 us late, resets it. A set
+* SD high is the shutdown. FO sets it, and RD, which follows ON 60 to 260 ns late, resets it. A set
 * therefore lasts long enough to empty DLY, and an off that has begun always completes.
 * The reset is not taken from the hold, because that loop through SD left the operating point
 * unsolved in some runs. The same holds for a symmetric latch, so the latch leans towards SD low.
