@@ -70,4 +70,4 @@ Widths of the EN low pulse at the source, on the extracted core (`signoff sim si
 
 ## Open finding
 
-At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It is the only partial response among the widths tried. The cause has not been traced on the waveforms. The width lies where FO has only just risen as ON returns, so XMFO ends the set after a few nanoseconds. The likely cause is that a latch leaning towards SD low regenerates slowly in the set direction, so SD rises only part of the way and reaches the bias cut and READY before it falls back. The likely fix is a latch that regenerates fast in both directions, with the lean that the operating point needs taken from the reset side, or SD buffered by a stage with hysteresis before the bias cut and READY. Either must pass the operating-point check again.
+At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It is the only partial response among the widths tried. A scratch run of the same case with the internal nodes saved gave the same response (the output down to 1.1816 V). FO only reached 1.53 V before ON returned and XMFO cleared it. SD then stopped at 1.83 V, about half the supply, and fell back, but RUN fell to 0.26 V and cut the bias for a moment, while DLY only fell to 2.49 V, so the hold never came. The latch leans towards SD low and so regenerates slowly in the set direction, and it stayed near its balance point long enough for the inverter to RUN to act on it. The likely fix is a latch that regenerates fast in both directions, with the lean that the operating point needs taken from the reset side, or SD buffered by a stage with hysteresis before the bias cut and READY. Either must pass the operating-point check again.
