@@ -1,6 +1,10 @@
 LDO DC, output at 50 uA and 5 mA by operating points
 .include ../ip/ldo.spice
 
+* The 5 mA operating point of one mismatch sample at ff_cold, 3.6 V found no solution through
+* gmin or source stepping. 1e12 ohm from every node to ground (3.6 pA at most) lets it converge.
+.option rshunt=1e12
+
 * SUPPLY AND REFERENCES
 VSUP SUP 0 {vdd}
 RSUP SUP VIN 0.5
