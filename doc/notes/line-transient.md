@@ -52,13 +52,14 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts, the o
 | ff_cold | 58.2 mV | 57.87 and 57.77 deg |
 | ff_hot | 89.9 mV | 51.93 and 51.98 deg |
 
-- At 1.5 and 2.5 uA of bias (`--at ibias=1.5u,2.5u`), `line_transient` is at most 115.5 mV and `dip_recovery_peak` at most 1.333 V (both ss_hot, 1.5 uA).
+- At 1.5 and 2.5 uA of bias (`--at ibias=1.5u,2.5u`), `line_transient` is at most 115.9 mV (ss_hot, 1.5 uA). `dip_recovery_peak` was at most 1.333 V there (ss_hot, 1.5 uA), run with M15 at a quarter unit.
 - At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step -j 2`), no crossing is worse than the five corners: 95.4 mV at fs_hot and 94.4 mV at ssb_hot, with wcs passives at most 92.5 mV (ffw_hot).
 - Ground current at tt is 81.5 uA, 2.9 uA more than before.
 - Output noise at 100 kHz and 5 mA is 91.2 to 170.1 nV/rtHz (ss_hot), against 83.6 to 140.2 before.
-- `dip_recovery_peak` is 1.313 V at worst (ss_hot, from 3.6 V) and `fast_ramp_peak` 1.2007 V (ss_cold).
+- `dip_recovery_peak` is 1.3133 V at worst (ss_hot, from 3.6 V) and `fast_ramp_peak` 1.2007 V (ss_cold).
 - `doublet_above_crossover` is 1.985 at worst (ss_cold).
 - PSRR at 10 kHz and 5 mA rose from 61.8 to 71.0 dB at worst, because M7 now also carries the gate's share of the supply's ripple.
+- With the final sizes, the 5 mA operating point of `dc` at ff_cold, 3.6 V and mismatch sample 9 found no solution (gmin and source stepping both failed), so `vout_accuracy` had a run without a figure. The `dc` deck now sets `rshunt=1e12`, 3.6 pA at most, and the sample converges.
 - Every other row that `dc`, `load_step`, `startup_nobias` and `psrr` judge is met at the five corners. `function`, `startup`, `wakeup`, `enable`, `shutdown`, `mode_change`, `off_ramp` and `inner_step` were run with M15 at a quarter unit and met every row there.
 - `signoff run signoff/ldo_gain.toml` passes (DRC, LVS, and 50.2 dB of gain, 48.2 dB at ff_hot with OUT 0.437 V below VIN). The block grew from 7 447 to 9 113 um2.
 
