@@ -12,7 +12,7 @@ XM15 NREF PBIAS VIN VIN sg13_hv_pmos w=8u l=4u         ; half a mirror unit, 1 u
 XM16 NREF NREF VSS VSS sg13_hv_nmos w=4u l=4u ng=2
 XM17 PLOAD NREF VSS VSS sg13_hv_nmos w=7.6u l=4u ng=4  ; 1.9 times M16, which gives 2.0 uA with the drain 2 V higher
 XM18 PLOAD PLOAD VIN VIN sg13_hv_pmos w=16u l=4u ng=2  ; one mirror unit, so M7 carries 20 uA as before
-XCD PLOAD VSS cap_cmim w=31u l=31u                     ; 1.45 pF; the line step is least near this size, 1.2 and 1.7 pF tried
+XCD PLOAD VSS cap_cmim w=31u l=31u                     ; 1.45 pF, the size with the least line step (1.2 and 1.7 pF tried)
 
 * GATE HOLD WITHOUT BIAS
 * HOLD_N is low while no bias current flows, and M13 then holds the pass gate at VIN.
