@@ -198,4 +198,4 @@ The drawn core (`make plots`):
 
 ## How far the model is trusted
 
-The loop model takes its parameters from simulations of the blocks at each corner and is compared with the transistors in every sign-off run (design note on the loop model). Its static output agrees within a few microvolts. Its margins agree within 3.3 degrees at 50 uA and 5 mA and read low, and its crossover within 3.5 %. Its PSRR at 10 kHz and 5 mA reads 1.8 to 8.3 dB low. Its noise at 100 kHz reads 1.5 to 2.9 % high (85 to 144 nV/rtHz). The enable block is not in the model, and in regulation it moves the transistors' margins by 0.06 degrees at most. The model is used for the records too long for CI (`make records`): output over the whole input and load range, PSRR from 100 Hz to 10 MHz, and the margin from no load to 5 mA (notes on the runs outside CI).
+The loop model takes its parameters from simulations of the blocks at each corner and is compared with the transistors in every sign-off run (design note on the loop model). Its static output agrees within a few microvolts. Its margins agree within 3.3 degrees at 50 uA and 5 mA and read low, and its crossover within 3.5 %. Its PSRR at 10 kHz and 5 mA reads 1.9 to 8.2 dB low. Its noise at 100 kHz reads 1.5 to 2.9 % high (85 to 144 nV/rtHz). The enable block is not in the model, and in regulation it moves the transistors' margins by 0.06 degrees at most. The model is used for the records too long for CI (`make records`): output over the whole input and load range, PSRR from 100 Hz to 10 MHz, and the margin from no load to 5 mA (notes on the runs outside CI).

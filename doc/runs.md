@@ -4,7 +4,7 @@ These runs are made with the make targets named below, from a checkout of this c
 
 ## Crossings
 
-`make crossings` runs the benches of the binding rows and of the first own rows (`function dc loop load_step psrr startup startup_nobias iq noise inner_step`) at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). The benches of the power-down are not in it; they run at the five corners in CI. It took 14.0 min on 8 cores on the extracted core, while other runs shared the machine, and 7.1 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row. The bench `line_step` joined the list later with its row `line_transient`, and on the extracted core it gives at most 96.7 mV over the corners and crossings (design note on the line transient).
+`make crossings` runs the benches of the binding rows and of the first own rows (`function dc loop load_step psrr startup startup_nobias iq noise inner_step`) at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). The benches of the power-down are not in it; they run at the five corners in CI. It took 14.0 min on 8 cores on the extracted core, while other runs shared the machine, and 7.1 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row. The bench `line_step` joined the list later with its row `line_transient`, and on the extracted core it gives at most 96.6 mV over the corners and crossings (design note on the line transient).
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|

@@ -53,7 +53,7 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts, the o
 | ff_hot | 89.9 mV | 51.93 and 51.98 deg |
 
 - At 1.5 and 2.5 uA of bias (`--at ibias=1.5u,2.5u`), `line_transient` is at most 115.9 mV (ss_hot, 1.5 uA). `dip_recovery_peak` was at most 1.333 V there (ss_hot, 1.5 uA), run with M15 at a quarter unit.
-- At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step -j 2`), no crossing is worse than the five corners: 95.4 mV at fs_hot and 94.4 mV at ssb_hot, with wcs passives at most 92.5 mV (ffw_hot).
+- At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step -j 2`), no crossing is worse than the five corners: 95.5 mV at fs_hot and 94.4 mV at ssb_hot, with wcs passives at most 92.5 mV (ffw_hot).
 - Ground current at tt is 81.5 uA, 2.9 uA more than before.
 - Output noise at 100 kHz and 5 mA is 91.2 to 170.1 nV/rtHz (ss_hot), against 83.6 to 140.2 before.
 - `dip_recovery_peak` is 1.3133 V at worst (ss_hot, from 3.6 V) and `fast_ramp_peak` 1.2007 V (ss_cold).

@@ -24,7 +24,7 @@ From the `model` bench of the `signoff run signoff/ldo.toml` of `.ci/run` on the
 - The static output agrees to a few microvolts at most (2.1 uV at ff_hot), because the model solves the same block curves that the whole circuit settles on. The row's 3 mV is far away.
 - The margins agree within 3.3 degrees (every loop, 5 mA, ss_cold), and the model reads low at all but one point, so it is pessimistic. The outer crossover agrees within 3.5 %. Before the supply-dip fix of the gain stage and the move of Cf2 to 5 pF, the margins agreed within 1.1 degrees and the crossover within 2 %. A likely cause is the new RC at M7's gate (100 kohm and 1 pF, a pole near 1.6 MHz), which the gain stage's admittances, read at 10 Hz and 100 kHz, do not hold; this has not been traced.
 - The model's PSRR at 10 kHz is 5.0 dB lower to 0.8 dB higher than the transistors'. The datasheet's PSRR figures come from the `psrr` bench.
-- With the slope detector in place of the RC at M7's gate (design note on the line transient), `signoff sim signoff/ldo.toml model -j 2` on the extracted core gives margins within 0.84 degrees of the transistors' at every corner (outer loop, 5 mA, ff_cold), a static error of 6.4 uV at most, and a PSRR at 10 kHz and 5 mA 1.8 to 8.3 dB below the transistors'. The closer margins support the RC as the cause of the 3.3 degrees above.
+- With the slope detector in place of the RC at M7's gate (design note on the line transient), `signoff sim signoff/ldo.toml model -j 2` on the extracted core gives margins within 0.83 degrees of the transistors' at every corner (outer loop, 5 mA, ff_cold), a static error of 20 uV at most, and a PSRR at 10 kHz and 5 mA 1.9 to 8.2 dB below the transistors'. The closer margins support the RC as the cause of the 3.3 degrees above.
 - The output noise at 100 kHz is 85 to 144 nV/rtHz in the model, 1.5 to 2.9 % above the `noise` bench. The bias diode M1 is in every block's deck, so its noise is counted once in the EA and once in the gain stage, as if the two were uncorrelated. Rz's own noise is not included.
 - The enable block is not in the model. In regulation it adds nothing to the loop: the soft-start input M2B is off with SS at VIN, and the hold devices are off. With and without `ldo_enable` the transistors' margins differ by 0.06 degrees at most (design note on the power-down).
 - At ff_cold the reference deck once stopped on an ngspice warning of a singular matrix at a divider node in the first Newton step of the operating point, which the model's runner takes as a failure. The operating point then came from gmin stepping and was correct. The deck now starts the three outputs at 1.2 V with `.nodeset`, and the warning is gone (`signoff sim signoff/ldo.toml model --corner ff_cold`).
