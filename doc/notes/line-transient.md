@@ -59,7 +59,7 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` from their layouts, the o
 - `dip_recovery_peak` is 1.3133 V at worst (ss_hot, from 3.6 V) and `fast_ramp_peak` 1.2007 V (ss_cold).
 - `doublet_above_crossover` is 1.985 at worst (ss_cold).
 - PSRR at 10 kHz and 5 mA rose from 61.8 to 71.0 dB at worst, because M7 now also carries the gate's share of the supply's ripple.
-- With the final sizes, the 5 mA operating point of `dc` at ff_cold, 3.6 V and mismatch sample 9 found no solution (gmin and source stepping both failed), so `vout_accuracy` had a run without a figure. The `dc` deck now sets `rshunt=1e12`, 3.6 pA at most, and the sample converges.
+- With the final sizes, the 5 mA operating point of `dc` at ff_cold, 3.6 V and mismatch sample 9 found no solution (gmin and source stepping both failed), so `vout_accuracy` had a run without a figure. The `dc` deck now sets `rshunt=1e12`, 3.6 pA at most, and every sample converges. `vout_accuracy` then gives 1.1904 to 1.2088 V over the five corners.
 - Every other row that `dc`, `load_step`, `startup_nobias` and `psrr` judge is met at the five corners. `function`, `startup`, `wakeup`, `enable`, `shutdown`, `mode_change`, `off_ramp` and `inner_step` were run with M15 at a quarter unit and met every row there.
 - `signoff run signoff/ldo_gain.toml` passes (DRC, LVS, and 50.2 dB of gain, 48.2 dB at ff_hot with OUT 0.437 V below VIN). The block grew from 7 447 to 9 113 um2.
 
