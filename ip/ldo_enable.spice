@@ -40,7 +40,7 @@ XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u        ; clears FO as soon as EN ret
 * SD high is the shutdown. FO sets it, and RD, which follows ON 60 to 260 ns late, resets it. A set
 * therefore lasts long enough to empty DLY, and an off that has begun always completes.
 * The reset is not taken from the hold, because that loop through SD left the operating point
-* unsolved in some runs. The same holds for a symmetric latch, so the latch leans towards SD low.
+* unsolved in some runs. A latch leaning towards SD high did the same, so this one leans towards SD low.
 XMSET SDB FO VSS VSS sg13_hv_nmos w=2u l=0.5u      ; overrides XMPB
 XMPB SDB SD VIN VIN sg13_hv_pmos w=1u l=0.5u
 XMNB SDB SD VSS VSS sg13_hv_nmos w=0.5u l=2u       ; weak, as is XMPA

@@ -10,9 +10,9 @@ The receiver is now fast and the filter sets the delay.
 
 - **Receiver.** The load MLA1/MLA2 is 20 um long instead of 100 um and carries 0.5 to 1.8 uA, and MI and MI2 are shortened to match. ON falls 32 to 108 ns after EN crosses 0.6 V. ON no longer acts on the regulator directly.
 - **Filter.** While ON is low, MFC (one eighth of a mirror unit, 0.25 uA at 2 uA of bias) charges CF (180 fF). A PMOS comparator, biased by another copy of the bias, compares CF with VREF, and FO rises once CF passes 0.5 V. The time is C VREF / I, so it follows the bias current and the MIM capacitance but no threshold. ON high empties CF and holds FO low.
-- **Latch.** FO sets SD, and SD alone cuts the bias line (through RUN), resets DLY and so turns the hold on, and pulls READY low. RD follows ON 60 to 260 ns late and resets the latch, so a set always lasts long enough to empty DLY. The off that follows is then a full one, with the wake-up delay and the soft-start run from zero. The latch is static and holds with the bias cut, so shutdown draws nothing more.
+- **Latch.** FO sets SD, and SD alone cuts the bias line (through RUN), resets DLY and so turns the hold on, and pulls READY low. RD follows ON 60 to 260 ns late and resets the latch, so a set that has resolved lasts long enough to empty DLY. The off that follows is then a full one, with the wake-up delay and the soft-start run from zero. The latch is static and holds with the bias cut, so shutdown draws nothing more.
 
-EN high adds 1.46 uA of ground current at tt (80.05 against 78.59 uA, `iq`), mostly the receiver load and the two 0.25 uA copies. Over the five corners, five loads and both loop breaks, the margins move by less than 0.01 deg.
+EN high adds 1.46 uA of ground current at tt (80.05 against 78.59 uA, `iq`), which is the receiver's larger load and the two 0.25 uA copies (not broken down further). Over the five corners, five loads and both loop breaks, the margins move by less than 0.01 deg.
 
 ## Attempts
 
@@ -20,9 +20,9 @@ Each was run with `signoff sim signoff/ldo.toml BENCH` on the extracted core. Th
 
 | Attempt | Figures | Outcome |
 |---|---|---|
-| Latch reset by ON and HOLD in series, symmetric latch | `en_glitch` 0.022 % and `ready_fall` 0.607 us at worst; `loop` at tt solved with the output at 0.92 V at 50 uA and 500 uA | the loop through SD and the hold left the operating point unsolved, and the transient fallback stopped before the wake-up ended |
+| Latch reset by ON and HOLD in series, latch leaning to SD high | `en_glitch` 0.022 % and `ready_fall` 0.607 us at worst; `loop` at tt solved with the output at 0.92 V at 50 uA and 500 uA | the loop through SD and the hold left the operating point unsolved, and the transient fallback stopped before the wake-up ended |
 | Reset by ON and DLYB | 2 of 25 unsolved: at ss_cold, 1.5 mA, `pf_over_crossover` 0.817 and the margin 53.68 against 61.50 deg | same cause, a shorter loop |
-| Reset by RD, symmetric latch | 3 of 25 unsolved (ff_hot, output at 0.99 V) | without the comparator every point solved, and a symmetric latch let the stepping pass through SD high |
+| Reset by RD, latch leaning to SD high | 3 of 25 unsolved (ff_hot, output at 0.99 V) | without the comparator every point solved, so the stepping is taken to have passed through SD high |
 | Reset by RD, latch leaning to SD low, FO held low by ON | 75 of 75 solved (five corners, five loads, 2.7 V, 3.3 V and 3.6 V) | kept |
 
 ## Figures
