@@ -38,7 +38,8 @@ XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u        ; clears FO as soon as EN ret
 
 * SHUTDOWN LATCH
 * SD high is the shutdown. FO sets it, and RD, which follows ON 60 to 260 ns late, resets it. A set
-* therefore lasts long enough to empty DLY, and an off that has begun always completes.
+* that has resolved therefore lasts long enough to empty DLY, and the off completes. A set cut
+* short by ON can still leave SD near its balance point for a moment (design note on the EN filter).
 * The reset is not taken from the hold, because that loop through SD left the operating point
 * unsolved in some runs. A latch leaning towards SD high did the same, so this one leans towards SD low.
 XMSET SDB FO VSS VSS sg13_hv_nmos w=2u l=0.5u      ; overrides XMPB
