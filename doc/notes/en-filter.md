@@ -68,6 +68,17 @@ Widths of the EN low pulse at the source, on the extracted core (`signoff sim si
 | ff_cold | 3.6 V | 550 / 575 ns, partial at 562 ns | 431 / 437 ns | 350 / 356 ns |
 | ff_hot | 2.7 V | 643 / 650 ns | 506 / 512 ns | 418 / 425 ns |
 
+At the crossings of the ranges (`signoff sim sweeps/crossings.toml en_pulse`), ff transistors with wcs passives at 2.5 uA and the rest at 2 uA, no width gave a partial response:
+
+| Crossing | Bias | Ignored / off |
+|---|---|---|
+| ffw_cold_lo, ffw_cold_hi | 2.5 uA | 431 / 437 ns, 412 / 418 ns |
+| ffw_hot_lo, ffw_hot_hi | 2.5 uA | 493 / 500 ns, 468 / 475 ns |
+| ssb_cold_lo, ssb_cold_hi | 2 uA | 450 / 456 ns, 431 / 437 ns |
+| ssb_hot_lo, ssb_hot_hi | 2 uA | 518 / 525 ns, 487 / 493 ns |
+| sf_cold, sf_hot | 2 uA | 487 / 493 ns, 556 / 562 ns |
+| fs_cold, fs_hot | 2 uA | 487 / 493 ns, 556 / 562 ns |
+
 ## Open finding
 
 At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It is the only partial response among the widths tried. A scratch run of the same case with the internal nodes saved gave the same response (the output down to 1.1816 V). FO only reached 1.53 V before ON returned and XMFO cleared it. SD then stopped at 1.83 V, about half the supply, and fell back, but RUN fell to 0.26 V and cut the bias for a moment, while DLY only fell to 2.49 V, so the hold never came. The latch leans towards SD low and so regenerates slowly in the set direction, and it stayed near its balance point long enough for the inverter to RUN to act on it. The likely fix is a latch that regenerates fast in both directions, with the lean that the operating point needs taken from the reset side, or SD buffered by a stage with hysteresis before the bias cut and READY. Either must pass the operating-point check again.
