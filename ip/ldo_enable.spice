@@ -39,7 +39,7 @@ XMFO FO ON VSS VSS sg13_hv_nmos w=1u l=0.5u        ; clears FO as soon as EN ret
 * SHUTDOWN LATCH
 * SD high is the shutdown. FO sets it, and RD, which follows ON 60 to 260 ns late, resets it. A set
 * that has resolved therefore lasts long enough to empty DLY, and the off completes. A set cut
-* short by ON can leave SD near its balance point for a moment, which the buffer below ignores.
+* short by ON can still leave SD near its balance point for a moment (design note on the EN filter).
 * The reset is not taken from the hold, because that loop through SD left the operating point
 * unsolved in some runs. A latch leaning towards SD high did the same, so this one leans towards SD low.
 XMSET SDB FO VSS VSS sg13_hv_nmos w=2u l=0.5u      ; overrides XMPB
@@ -55,15 +55,8 @@ XMP6 ONB ON VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMN7 RD ONB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP7 RD ONB VIN VIN sg13_hv_pmos w=0.5u l=20u      ; weak, sets the reset delay with XCRD
 XCRD RD VSS cap_cmim w=10u l=10u                  ; 150 fF
-
-* SHUTDOWN BUFFER
-* SD drives nothing but this buffer. Its trip is set above the balance point of the latch (about
-* 71 % against 57 % of VIN), so only a set that is already regenerating reaches the bias cut, DLY
-* and READY.
-XMN2 RUN SD VSS VSS sg13_hv_nmos w=0.5u l=5u       ; weak, with XMP2 puts the trip near 71 % of VIN
-XMP2 RUN SD VIN VIN sg13_hv_pmos w=4u l=0.5u
-XMN8 OFF RUN VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMP8 OFF RUN VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMN2 RUN SD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP2 RUN SD VIN VIN sg13_hv_pmos w=2u l=0.5u
 
 * BIAS LINE CUT
 XMBC IBIAS RUN VIN VIN sg13_hv_pmos w=2u l=0.5u    ; lifts the bias line to VIN when off, the sink's current then flows here
@@ -72,7 +65,7 @@ XMBC IBIAS RUN VIN VIN sg13_hv_pmos w=2u l=0.5u    ; lifts the bias line to VIN 
 * The gate hold stays on until DLY crosses the threshold of MND, about 3 us after EN, so that
 * a supply still ramping when EN is asserted cannot pull the output up.
 XMDC DLY IBIAS VIN VIN sg13_hv_pmos w=2u l=4u      ; 1/8 of a mirror unit, 0.25 uA
-XMDR DLY OFF VSS VSS sg13_hv_nmos w=2u l=0.5u       ; SD follows a supply ramp with EN low, so DLY is reset then too
+XMDR DLY SD VSS VSS sg13_hv_nmos w=2u l=0.5u       ; SD follows a supply ramp with EN low, so DLY is reset then too
 XCD DLY VSS cap_cmim w=25.8u l=25.8u              ; 1 pF
 XMNL DLYB DLY VSS VSS sg13_hv_nmos w=1u l=1u
 XMPL DLYB DLY VIN VIN sg13_hv_pmos w=0.5u l=20u    ; weak, so the trip is near the NMOS threshold
@@ -103,7 +96,7 @@ XMCA CA VREF CT VIN sg13_hv_pmos w=1u l=2u
 XMCB CB SS CT VIN sg13_hv_pmos w=1u l=2u
 XMCD CA CA VSS VSS sg13_hv_nmos w=8u l=2u
 XMCM CB CA VSS VSS sg13_hv_nmos w=0.5u l=4u        ; 1/32 of MCD
-XMCBR CB OFF VSS VSS sg13_hv_nmos w=1u l=0.5u      ; defines the comparator while its tail is cut
+XMCBR CB SD VSS VSS sg13_hv_nmos w=1u l=0.5u      ; defines the comparator while its tail is cut
 XMNR NR CB VSS VSS sg13_hv_nmos w=1u l=1u
 XMPR1 NRP HOLD VIN VIN sg13_hv_pmos w=1u l=1u
 XMPR2 NR VSS NRP VIN sg13_hv_pmos w=0.5u l=20u
@@ -112,11 +105,11 @@ XMN5 NRB NR VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP5 NRB NR VIN VIN sg13_hv_pmos w=2u l=0.5u
 
 * READY DRIVER
-* OFF pulls READY low at once, ahead of the hold, to keep the delay from EN short.
-XMRP0 RQ OFF VIN VIN sg13_hv_pmos w=4u l=0.5u
+* SD pulls READY low at once, ahead of the hold, to keep the delay from EN short.
+XMRP0 RQ SD VIN VIN sg13_hv_pmos w=4u l=0.5u
 XMRP1 RP HOLD RQ VIN sg13_hv_pmos w=4u l=0.5u
 XMRP2 READY NRB RP VIN sg13_hv_pmos w=4u l=0.5u
 XMRN1 READY HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMRN2 READY NRB VSS VSS sg13_hv_nmos w=2u l=0.5u
-XMRN3 READY OFF VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMRN3 READY SD VSS VSS sg13_hv_nmos w=2u l=0.5u
 .ends ldo_enable

@@ -10,7 +10,7 @@ The receiver is now fast and the filter sets the delay.
 
 - **Receiver.** The load MLA1/MLA2 is 20 um long instead of 100 um and carries 0.5 to 1.8 uA, and MI and MI2 are shortened to match. ON falls 32 to 108 ns after EN crosses 0.6 V. ON no longer acts on the regulator directly.
 - **Filter.** While ON is low, MFC (one eighth of a mirror unit, 0.25 uA at 2 uA of bias) charges CF (180 fF). A PMOS comparator, biased by another copy of the bias, compares CF with VREF, and FO rises once CF passes 0.5 V. The time is C VREF / I, so it follows the bias current and the MIM capacitance but no threshold. ON high empties CF and holds FO low.
-- **Latch.** FO sets SD, and SD acts only through a buffer (RUN and OFF) that trips high. RUN cuts the bias line, and OFF resets DLY and so turns the hold on, and pulls READY low. RD follows ON 60 to 260 ns late and resets the latch, so a set that has resolved lasts long enough to empty DLY. The off that follows is then a full one, with the wake-up delay and the soft-start run from zero. The latch is static and holds with the bias cut, so shutdown draws nothing more.
+- **Latch.** FO sets SD, and SD alone cuts the bias line (through RUN), resets DLY and so turns the hold on, and pulls READY low. RD follows ON 60 to 260 ns late and resets the latch, so a set that has resolved lasts long enough to empty DLY. The off that follows is then a full one, with the wake-up delay and the soft-start run from zero. The latch is static and holds with the bias cut, so shutdown draws nothing more.
 
 EN high adds 1.46 uA of ground current at tt (80.05 against 78.59 uA, `iq`), which is the receiver's larger load and the two 0.25 uA copies (not broken down further). Over the five corners, five loads and both loop breaks, the margins move by less than 0.01 deg.
 
@@ -23,8 +23,8 @@ Each was run with `signoff sim signoff/ldo.toml BENCH` on the extracted core. Th
 | Latch reset by ON and HOLD in series, latch leaning to SD high | `en_glitch` 0.022 % and `ready_fall` 0.607 us at worst; `loop` at tt solved with the output at 0.92 V at 50 uA and 500 uA | the loop through SD and the hold left the operating point unsolved, and the transient fallback stopped before the wake-up ended |
 | Reset by ON and DLYB | 2 of 25 unsolved: at ss_cold, 1.5 mA, `pf_over_crossover` 0.817 and the margin 53.68 against 61.50 deg | same cause, a shorter loop |
 | Reset by RD, latch leaning to SD high | 3 of 25 unsolved (ff_hot, output at 0.99 V) | without the comparator every point solved, so the stepping is taken to have passed through SD high |
-| Reset by RD, latch leaning to SD low, FO held low by ON | 75 of 75 solved (five corners, five loads, 2.7 V, 3.3 V and 3.6 V) | kept, but a 562 ns pulse at ff_cold and 1.5 uA gave a partial response (below) |
-| The same, with SD buffered by an inverter tripping at 71 % of VIN | 75 of 75 solved, margins unchanged, no partial response at ff_cold and 1.5, 2 and 2.5 uA nor at the five corners at 2 uA | kept |
+| Reset by RD, latch leaning to SD low, FO held low by ON | 75 of 75 solved (five corners, five loads, 2.7 V, 3.3 V and 3.6 V) | kept, with the partial response at ff_cold and 1.5 uA still open (below) |
+| The same, with SD buffered by an inverter tripping at 71 % of VIN (XMN2 0.5/5 um, XMP2 4/0.5 um, and a plain inverter to OFF for the DLY reset, READY and XMCBR) | 75 of 75 solved, margins and ground current unchanged; `en_pulse` at ff_cold 556 / 562 ns at 1.5 uA, 431 / 437 ns at 2 uA and 350 / 356 ns at 2.5 uA with no partial response, and no partial response at the five corners at 2 uA; `ready_fall` 0.656 us; `mode_change` aborted with a too small timestep at ss_cold, 3.6 V (55 us) and ff_cold, 2.7 V (42 us) | withdrawn, because `mode_change` could not be measured at two corners and the cause was not found in time |
 
 ## Figures
 
@@ -46,14 +46,14 @@ Rows on the extracted core, `signoff sim signoff/ldo.toml BENCH` at the five cor
 |---|---|---|
 | `en_glitch` | 0.0027 % (ff_cold, 3.6 V) | at most 1 % |
 | `en_glitch_ready` | 0.99995 of the supply (ff_cold, 2.7 V) | at least 0.5 |
-| `ready_fall` | 0.656 us (ss_hot, 2.7 V) | at most 1 us |
+| `ready_fall` | 0.650 us (ss_hot, 2.7 V) | at most 1 us |
 | `mode_change_peak` | 1.2021 V (ff_cold, 3.6 V) | at most 1.26 V |
 | `en_on_threshold` | 0.857 V (ss_cold, 3.6 V) | at most 1.0 V |
 | `en_off_threshold` | 0.496 V (ff_hot, 2.7 V) | at least 0.4 V |
 | `en_hysteresis` | 67.1 mV (ff_cold, 2.7 V) | at least 50 mV |
-| `shutdown_current` | 0.083 uA (ff_hot, 3.6 V) | at most 1 uA |
+| `shutdown_current` | 0.082 uA (ff_hot, 3.6 V) | at most 1 uA |
 
-The hysteresis fell from 115.9 mV, because the shorter input devices have a steeper trip. `ready_fall` rose from 0.63 us, and the buffer on SD added 6 ns to it (0.650 us before). The `mode_change_peak` entry is from before the buffer. With the buffer, the ground current at tt is unchanged (80.05 uA) and so are the margins of `loop` at every corner.
+The hysteresis fell from 115.9 mV, because the shorter input devices have a steeper trip. `ready_fall` rose from 0.63 us.
 
 ## EN pulse width
 
@@ -66,10 +66,8 @@ Widths of the EN low pulse at the source, on the extracted core (`signoff sim si
 | tt | 3.3 V | 643 / 650 ns | 500 / 506 ns | 412 / 418 ns |
 | ss_hot | 2.7 V | 775 / 781 ns | 612 / 618 ns | 512 / 518 ns |
 | ss_cold | 2.7 V | 687 / 693 ns | 537 / 543 ns | 443 / 450 ns |
-| ff_cold | 3.6 V | 556 / 562 ns | 431 / 437 ns | 350 / 356 ns |
-| ff_hot | 2.7 V | 643 / 650 ns | 500 / 506 ns | 418 / 425 ns |
-
-The 2 uA column and the ff_cold row are from the circuit with the buffer on SD. The buffer moved only ff_hot at 2 uA, by one 6 ns step, and removed the partial response at ff_cold and 1.5 uA (550 / 575 ns, partial at 562 ns, before). The other entries at 1.5 and 2.5 uA were not run again.
+| ff_cold | 3.6 V | 550 / 575 ns, partial at 562 ns | 431 / 437 ns | 350 / 356 ns |
+| ff_hot | 2.7 V | 643 / 650 ns | 506 / 512 ns | 418 / 425 ns |
 
 At the crossings of the ranges (`signoff sim sweeps/crossings.toml en_pulse`), ff transistors with wcs passives at 2.5 uA and the rest at 2 uA, no width gave a partial response:
 
@@ -82,22 +80,6 @@ At the crossings of the ranges (`signoff sim sweeps/crossings.toml en_pulse`), f
 | sf_cold, sf_hot | 2 uA | 487 / 493 ns, 556 / 562 ns |
 | fs_cold, fs_hot | 2 uA | 487 / 493 ns, 556 / 562 ns |
 
-These crossings are from before the buffer on SD and were not run again.
+## Open finding
 
-## Partial response at ff_cold
-
-At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It was the only partial response among the widths tried. A scratch run of the same case with the internal nodes saved gave the same response (the output down to 1.1816 V). FO only reached 1.53 V before ON returned and XMFO cleared it. SD then stopped at 1.83 V and fell back, but RUN fell to 0.26 V and cut the bias for a moment, while DLY only fell to 2.49 V, so the hold never came.
-
-The latch leans towards SD low, which the operating point needs, and so it regenerates slowly in the set direction. The balance point of the latch is at 57 % of VIN (2.06 V at ff_cold and 3.6 V, from a DC sweep with the loop opened), and SD stopped just below it. Every load of SD had a low trip, so a set that never reached the balance point still acted. The inverter to RUN tripped at about half the supply, and the NMOS gates of XMDR and XMRN3 conducted from their threshold.
-
-We added a buffer between SD and its loads instead of changing the latch, because the latch's lean is what the operating-point check needs. The first inverter (XMN2 0.5/5 um, XMP2 4/0.5 um) trips at 71 % of VIN, so it only moves once SD is past the balance point and already regenerating. It drives the bias cut as RUN, and a second, plain inverter gives OFF for the DLY reset, READY and XMCBR. That adds two devices.
-
-| Corner | Latch balance | Buffer trip |
-|---|---|---|
-| ff_cold, 3.6 V | 2.06 V | 2.58 V |
-| tt, 3.3 V | 1.90 V | 2.36 V |
-| ff_hot, 2.7 V | 1.63 V | 2.00 V |
-| ss_hot, 2.7 V | 1.57 V | 1.92 V |
-| ss_cold, 2.7 V | 1.44 V | 1.76 V |
-
-The operating-point check solved all 75 runs (five corners, five loads, 2.7 V, 3.3 V and 3.6 V) with the output at 1.2 V and no transient fallback.
+At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It is the only partial response among the widths tried. A scratch run of the same case with the internal nodes saved gave the same response (the output down to 1.1816 V). FO only reached 1.53 V before ON returned and XMFO cleared it. SD then stopped at 1.83 V, about half the supply, and fell back, but RUN fell to 0.26 V and cut the bias for a moment, while DLY only fell to 2.49 V, so the hold never came. The latch leans towards SD low and so regenerates slowly in the set direction, and it stayed near its balance point long enough for the inverter to RUN to act on it. The balance point of the latch is at 57 % of VIN (2.06 V at ff_cold and 3.6 V, 1.44 V at ss_cold and 2.7 V, from a DC sweep with the loop opened), so SD stopped just below it, and every load of SD has a lower trip. A buffer on SD that trips at 71 % of VIN removed the partial response (see the attempts), but the `mode_change` transient then failed to converge at two corners, so it was withdrawn. The remaining candidates are a latch that regenerates fast in both directions, with the lean that the operating point needs taken from the reset side, or the same buffer with the convergence failure understood first. Either must pass the operating-point check and `mode_change` again.
