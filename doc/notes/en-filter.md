@@ -23,7 +23,8 @@ Each was run with `signoff sim signoff/ldo.toml BENCH` on the extracted core. Th
 | Latch reset by ON and HOLD in series, latch leaning to SD high | `en_glitch` 0.022 % and `ready_fall` 0.607 us at worst; `loop` at tt solved with the output at 0.92 V at 50 uA and 500 uA | the loop through SD and the hold left the operating point unsolved, and the transient fallback stopped before the wake-up ended |
 | Reset by ON and DLYB | 2 of 25 unsolved: at ss_cold, 1.5 mA, `pf_over_crossover` 0.817 and the margin 53.68 against 61.50 deg | same cause, a shorter loop |
 | Reset by RD, latch leaning to SD high | 3 of 25 unsolved (ff_hot, output at 0.99 V) | without the comparator every point solved, so the stepping is taken to have passed through SD high |
-| Reset by RD, latch leaning to SD low, FO held low by ON | 75 of 75 solved (five corners, five loads, 2.7 V, 3.3 V and 3.6 V) | kept |
+| Reset by RD, latch leaning to SD low, FO held low by ON | 75 of 75 solved (five corners, five loads, 2.7 V, 3.3 V and 3.6 V) | kept, with the partial response at ff_cold and 1.5 uA still open (below) |
+| The same, with SD buffered by an inverter tripping at 71 % of VIN (XMN2 0.5/5 um, XMP2 4/0.5 um, and a plain inverter to OFF for the DLY reset, READY and XMCBR) | 75 of 75 solved, margins and ground current unchanged; `en_pulse` at ff_cold 556 / 562 ns at 1.5 uA, 431 / 437 ns at 2 uA and 350 / 356 ns at 2.5 uA with no partial response, and no partial response at the five corners at 2 uA; `ready_fall` 0.656 us; `mode_change` aborted with a too small timestep at ss_cold, 3.6 V (55 us) and ff_cold, 2.7 V (42 us) | withdrawn, because `mode_change` could not be measured at two corners and the cause was not found in time |
 
 ## Figures
 
@@ -81,4 +82,4 @@ At the crossings of the ranges (`signoff sim sweeps/crossings.toml en_pulse`), f
 
 ## Open finding
 
-At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It is the only partial response among the widths tried. A scratch run of the same case with the internal nodes saved gave the same response (the output down to 1.1816 V). FO only reached 1.53 V before ON returned and XMFO cleared it. SD then stopped at 1.83 V, about half the supply, and fell back, but RUN fell to 0.26 V and cut the bias for a moment, while DLY only fell to 2.49 V, so the hold never came. The latch leans towards SD low and so regenerates slowly in the set direction, and it stayed near its balance point long enough for the inverter to RUN to act on it. The likely fix is a latch that regenerates fast in both directions, with the lean that the operating point needs taken from the reset side, or SD buffered by a stage with hysteresis before the bias cut and READY. Either must pass the operating-point check again.
+At ff_cold with 1.5 uA of bias, a 562 ns pulse gave a partial response: READY fell to 5 % of the supply and the output dipped by 24 mV (to 1.1768 V), with no full off. It is the only partial response among the widths tried. A scratch run of the same case with the internal nodes saved gave the same response (the output down to 1.1816 V). FO only reached 1.53 V before ON returned and XMFO cleared it. SD then stopped at 1.83 V, about half the supply, and fell back, but RUN fell to 0.26 V and cut the bias for a moment, while DLY only fell to 2.49 V, so the hold never came. The latch leans towards SD low and so regenerates slowly in the set direction, and it stayed near its balance point long enough for the inverter to RUN to act on it. The balance point of the latch is at 57 % of VIN (2.06 V at ff_cold and 3.6 V, 1.44 V at ss_cold and 2.7 V, from a DC sweep with the loop opened), so SD stopped just below it, and every load of SD has a lower trip. A buffer on SD that trips at 71 % of VIN removed the partial response (see the attempts), but the `mode_change` transient then failed to converge at two corners, so it was withdrawn. The remaining candidates are a latch that regenerates fast in both directions, with the lean that the operating point needs taken from the reset side, or the same buffer with the convergence failure understood first. Either must pass the operating-point check and `mode_change` again.
