@@ -30,14 +30,14 @@ tran 10n 60u
 wrdata limit_step.dat v(VOUT) i(VLOADMETER)
 
 * SETTLING
-* Band: 2 % of the final output, the mean over 55 to 60 us. The figure is the last sample outside
+* Band: 1 % of the final output, the mean over 55 to 60 us. The figure is the last sample outside
 * the band from the start of the edge, so a ringing output reads late and one that never settles
 * reads the whole 15 us to 55 us.
 meas tran v_final avg v(VOUT) from=55u to=60u
 meas tran i_final avg i(VLOADMETER) from=55u to=60u
 let i_limited_ma = i_final*1000
 echo "limited_current_ma = $&i_limited_ma"
-let band = 0.02*abs(v_final)
+let band = 0.01*abs(v_final)
 let window = (time ge 40u) * (time lt 55u)
 let outside = window * (abs(v(VOUT) - v_final) gt band)
 let last_out = vecmax(outside * time)

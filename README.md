@@ -1,6 +1,6 @@
 # bog-zero-ldo
 
-bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises, which also keeps a 1 us supply ramp from lifting the output. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
+bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises, which also keeps a 1 us supply ramp from lifting the output. EN must stay low for a time set by a copy of the bias current before anything acts, so a short glitch on EN is ignored, and a latch then makes the off complete. The gain stage's load follows the supply's slope through a biased detector, so a 1 us line step moves the output by less than 100 mV. A current limit (`ldo_limit`) senses the pass current with a small device at the pass gate and pulls the error-amplifier output down above about 10 mA, which holds a shorted output to about 14 mA. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ```
                 VIN
@@ -12,12 +12,19 @@ IBIAS -+ ldo_bias+--- bias line -+-----------+            |
                            |           | |          | |          |
 VREF ----------------------+ + ldo_ea  +-+ ldo_gain +-+ ldo_pass +--+------- VOUT
                         +--+ -  Cs, M9 | |  M6, M7  | |  MP, Cc1 |  |
-                        |  | M2B at SS | |  M13 hold| |  Rz      |  |
-                        |  +-----+-----+ +----+-----+ +----+-----+  |
-                        |        |SS          |HOLD_N      |GATE    |
-                        |  +-----+------------+------------+-----+  |
-EN ---------------------|--+ ldo_enable: receiver, bias cut,     +--+
-READY <-----------------|--+ delay, hold, soft-start, discharge  |  |
+                        |  | M2B at SS | | slope M18| |  Rz      |  |
+                        |  +--+----+---+ |  M13 hold| +----+-----+  |
+                        |     |    |     +----+-----+      |GATE    |
+                        |     |    |EAOUT     |   +--------+-----+  |
+                        |     |    +----------|---+ ldo_limit:   |  |
+                        |     |               |   | sense MS,    |  |
+                        |     |               |   | bias copy MR |  |
+                        |     |SS             |   +--------+-----+  |
+                        |     |               |HOLD_N      |GATE    |
+                        |  +--+---------------+------------+-----+  |
+EN ---------------------|--+ ldo_enable: receiver, EN filter,    +--+
+READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
+                        |  | soft-start, READY, discharge        |  |
                         |  +-------------------------------------+  |
                         |      FB    +---------------------+        |
                         +------------+ ldo_divider         +--------+

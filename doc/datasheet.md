@@ -12,12 +12,19 @@ IBIAS -+ ldo_bias+--- bias line -+-----------+            |
                            |           | |          | |          |
 VREF ----------------------+ + ldo_ea  +-+ ldo_gain +-+ ldo_pass +--+------- VOUT
                         +--+ -  Cs, M9 | |  M6, M7  | |  MP, Cc1 |  |
-                        |  | M2B at SS | |  M13 hold| |  Rz      |  |
-                        |  +-----+-----+ +----+-----+ +----+-----+  |
-                        |        |SS          |HOLD_N      |GATE    |
-                        |  +-----+------------+------------+-----+  |
-EN ---------------------|--+ ldo_enable: receiver, bias cut,     +--+
-READY <-----------------|--+ delay, hold, soft-start, discharge  |  |
+                        |  | M2B at SS | | slope M18| |  Rz      |  |
+                        |  +--+----+---+ |  M13 hold| +----+-----+  |
+                        |     |    |     +----+-----+      |GATE    |
+                        |     |    |EAOUT     |   +--------+-----+  |
+                        |     |    +----------|---+ ldo_limit:   |  |
+                        |     |               |   | sense MS,    |  |
+                        |     |               |   | bias copy MR |  |
+                        |     |SS             |   +--------+-----+  |
+                        |     |               |HOLD_N      |GATE    |
+                        |  +--+---------------+------------+-----+  |
+EN ---------------------|--+ ldo_enable: receiver, EN filter,    +--+
+READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
+                        |  | soft-start, READY, discharge        |  |
                         |  +-------------------------------------+  |
                         |      FB    +---------------------+        |
                         +------------+ ldo_divider         +--------+

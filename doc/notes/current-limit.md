@@ -15,15 +15,15 @@ The standing current is the sense current plus the 1 uA of MB, about 6.9 uA at 5
 
 ## Figures
 
-Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` extracted, the limit and the other blocks as schematics), `signoff sim signoff/ldo.toml limit limit_step` at the five corners. Short current and recovery are given from 50 uA and from 5 mA, and the short current from 50 uA is the larger, because the 5 mA sink still draws about 0.7 mA at the shorted output.
+Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` extracted, the limit and the other blocks as schematics), `signoff sim signoff/ldo.toml limit limit_step` at the five corners. Short current and recovery are given from 50 uA and from 5 mA, and the short current from 50 uA is the larger, because the 5 mA sink still draws about 0.7 mA at the shorted output. The step settling is read to within 1 % of the limited output.
 
 | Corner | Short current, 2.7 / 3.6 V | Onset, 2.7 / 3.6 V | Standing current, 2.7 / 3.6 V | Recovery peak | Step settling |
 |---|---|---|---|---|---|
-| tt | 13.85 / 13.90 mA | 10.70 / 10.75 mA | 6.89 / 6.91 uA | 1.268 V | 1.02 us |
-| ss_hot | 14.50 / 14.52 mA | 11.18 / 11.26 mA | 6.58 / 6.59 uA | 1.268 V | 1.04 us |
-| ss_cold | 13.76 / 13.82 mA | 10.70 / 10.75 mA | 6.84 / 6.87 uA | 1.259 V | 1.03 us |
-| ff_cold | 13.19 / 13.27 mA | 10.18 / 10.21 mA | 7.25 / 7.29 uA | 1.266 V | 1.00 us |
-| ff_hot | 14.03 / 14.07 mA | 10.72 / 10.79 mA | 6.90 / 6.92 uA | 1.276 V | 1.01 us |
+| tt | 13.85 / 13.90 mA | 10.70 / 10.75 mA | 6.89 / 6.91 uA | 1.268 V | 1.04 us |
+| ss_hot | 14.50 / 14.52 mA | 11.18 / 11.26 mA | 6.58 / 6.59 uA | 1.268 V | 1.07 us |
+| ss_cold | 13.76 / 13.82 mA | 10.70 / 10.75 mA | 6.84 / 6.87 uA | 1.259 V | 1.42 us |
+| ff_cold | 13.19 / 13.27 mA | 10.18 / 10.21 mA | 7.25 / 7.29 uA | 1.266 V | 1.47 us |
+| ff_hot | 14.03 / 14.07 mA | 10.72 / 10.79 mA | 6.90 / 6.92 uA | 1.276 V | 1.03 us |
 
 | Row | Worst | Limit |
 |---|---|---|
@@ -31,7 +31,7 @@ Extracted core (`ldo_ea`, `ldo_gain` and `ldo_divider` extracted, the limit and 
 | `limit_onset` | 10.18 mA (ff_cold, 2.7 V) | at least 7.5 mA |
 | `limit_standing_current` | 7.29 uA (ff_cold, 3.6 V) | at most 10 uA |
 | `short_recovery_peak` | 1.276 V (ff_hot, 3.6 V, 5 mA) | at most 1.4 V |
-| `limit_step_settling` | 1.04 us (ss_hot) | at most 10 us |
+| `limit_step_settling` | 1.47 us (ff_cold) | at most 10 us |
 
 In the step from 5 to 30 mA the output falls to 0.52 to 0.56 V, where the 40 ohm load takes the limited 13.0 to 13.9 mA, It dips 5 to 8 mV below that value at the end of the edge and then rises to it without overshoot within about 2 us. In the short the current peaks at 33 to 51 mA (tt, ss_hot and ff_cold looked at) for about 0.3 us while the output capacitor discharges and the EA output swings, and then holds at the figures above.
 
@@ -47,7 +47,7 @@ The threshold is a copy of the bias current, so the onset and the limited curren
 | `limit_onset` | 7.63 mA (ff_cold, 2.7 V) | 12.73 mA (ff_cold, 2.7 V) | at least 7.5 mA |
 | `limit_standing_current` | 7.03 uA (ff_cold, 3.6 V) | 7.54 uA (ff_cold, 3.6 V) | at most 10 uA |
 | `short_recovery_peak` | 1.280 V (ff_hot, 3.6 V) | 1.269 V (ff_hot, 3.6 V) | at most 1.4 V |
-| `limit_step_settling` | 1.43 us (ss_cold) | 1.04 us (ss_hot) | at most 10 us |
+| `limit_step_settling` | 1.77 us (ss_cold) | 1.09 us (ss_hot) | at most 10 us |
 
 The onset at 1.5 uA keeps only 0.13 mA of room at ff_cold, while the short current at 2.5 uA keeps 1.85 mA. By estimate, a threshold of 13 units in MR with six units in MPD would raise the onset by about 8 % and leave the short current at 2.5 uA where it is, because a larger gain in MPD needs less excess to outrun the tail. It was not simulated, because it changes the load on EAOUT and every row of the loop would have to be run again.
 
