@@ -113,7 +113,7 @@ The review also listed figures beyond the rows, which are not faults: the unders
 Review of the drawn core and of the power-down plan
 ---------------------------------------------------
 
-The drawn core was reviewed with fast supply edges, the bias current's spread and the load release, and the plan for the power-down was reviewed before ``ldo_enable`` existed. Findings DR18, DR20 and DR24 concern the current limit and the whole macro, which are not built yet, and are on the pending list. Every figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` on the extracted core (``ldo_ea``, ``ldo_gain`` and ``ldo_divider`` extracted, the other blocks and ``ldo_enable`` as schematics), at the five corners, unless the row names another run.
+The drawn core was reviewed with fast supply edges, the bias current's spread and the load release, and the plan for the power-down was reviewed before ``ldo_enable`` existed. Findings DR18 and DR24 concern the current limit and are answered in the last table. DR20 concerns the whole macro, which is not drawn yet, and stands on the pending list. Every figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` that landed the power-down, before the slope detector, the EN filter and the current limit (the next section gives ``fast_ramp_peak``, ``dip_recovery_peak`` and ``ready_fall`` after them), on the extracted core (``ldo_ea``, ``ldo_gain`` and ``ldo_divider`` extracted, the other blocks and ``ldo_enable`` as schematics), at the five corners, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ The drawn core was reviewed with fast supply edges, the bias current's spread an
      - The bias current was stated as 2 uA with no tolerance. At 2.6 uA p_f over the crossover fell to 1.009 with ff transistors and worst-case passives cold.
      - medium
      - Every bench takes the bias current as the parameter ``ibias``. Cf2 went from 6 pF to 5 pF, which moves z_f and p_f up by a fifth, after 6 pF gave 1.124 at ss_cold and 2.5 uA (design note on the bias-current tolerance). The datasheet states 1.5 to 2.5 uA.
-     - ``make bias_range``: ``loop``, ``load_step`` and ``startup`` at 1.5 and 2.5 uA at every corner (notes on the runs outside CI). p_f over the crossover at least 1.547 (ss_cold, 2.5 uA, 5 mA), worst margin 50.3 deg (ff_hot, 2.5 uA), worst undershoot 168.9 mV and settling 4.04 us (ss_hot, 1.5 uA), start-up peak 1.331 V (ff_hot, 2.5 uA). Every binding row is met at both ends.
+     - ``make bias_range``: ``loop``, ``load_step``, ``startup``, ``limit`` and ``limit_step`` at 1.5 and 2.5 uA at every corner (notes on the runs outside CI). With the slope detector, the EN filter and the current limit in place: p_f over the crossover at least 1.597 (ss_cold, 2.5 uA), worst margin 50.15 deg (ff_hot, 2.5 uA), worst undershoot 170.0 mV and settling 4.05 us (ss_hot, 1.5 uA), start-up peak 1.332 V (ff_hot, 2.5 uA). Every binding row is met at both ends.
    * - DR19
      - The datasheet gave the load release only for 100 ns edges.
      - low
@@ -160,4 +160,62 @@ The drawn core was reviewed with fast supply edges, the bias current's spread an
      - The hold is released from the wake-up delay, 7.2 to 7.7 us after EN at tt, not from EN itself; the edge pull-up of M7 through its lagging gate mends the dip.
      - As DR16: ``fast_ramp_peak`` 1.20076 V and ``dip_recovery_peak`` 1.326 V at worst. ``mode_change_peak`` (EN low for 2 us at 5 mA, and EN falling 10 us into a wake-up and rising 2 us later): 1.20076 V at worst (ss_cold).
 
+
+Review of the power-down and of the plan after it
+-------------------------------------------------
+
+The landed power-down was run at the five corners and at the crossings of passives against transistors on the extracted core, and the plan for its fixes and for the current limit was reviewed once more before any of them was built. Findings DR18 and DR24 come from the earlier review and are answered by the current limit. Every figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` on the extracted core, at the five corners and at 2.7 and 3.6 V where the row has a supply, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - With the output shorted through 1 ohm, the regulator delivered 67 to 224 mA (ff_cold, 3.6 V), up to 45 times the rated load.
+     - medium
+     - ``ldo_limit``: one 0.8 um sense finger MS at the pass gate and source, a threshold of twelve copies of 1 uA from the bias line, and the excess sunk from the EA output, so that M7 lifts the pass gate (design note on the current limit).
+     - Own rows ``short_current`` 14.52 mA at worst (ss_hot, 3.6 V), limit 20 mA, ``short_recovery_peak`` 1.276 V at worst (ff_hot), limit 1.4 V and ``limit_step_settling`` 1.47 us at worst (ff_cold), limit 10 us (``limit`` and ``limit_step``). The planted fault ``sense_device_doubled`` (MS with two fingers) must fail ``limit_onset``. At 1.5 and 2.5 uA of bias (``make bias_range``) the short current is at most 18.15 mA and the onset at least 7.63 mA.
+   * - DR24
+     - A sense device of one pass finger with its reference to VSS would draw about 290 uA at every load, against about 40 uA of ground-current room.
+     - high
+     - MS is 1/1000 of the pass width by drawing (1:800 to 1:900 by current, since the narrow finger carries more per width), and the reference is 1 uA, so the limit draws about 7 uA at 5 mA.
+     - Own row ``limit_standing_current`` 7.29 uA at worst (ff_cold, 3.6 V), limit 10 uA; ``ground_current`` 89.9 uA at tt with the line-transient fix and the EN filter as well (78.6 uA before); ``limit_onset`` 10.18 mA at worst (ff_cold, 2.7 V), limit 7.5 mA, at every corner and supply end.
+   * - DR26
+     - VIN from 2.7 to 3.6 V in 1 us at 50 uA dipped the output by 272 mV at ss_cold. The lagging gate of M7 (100 kohm of rhigh and 1 pF) over-drove the pass gate on every rising edge, by an amount that followed the resistor's corner.
+     - high
+     - M7 mirrors the diode M18, which carries a 2 uA copy of the bias current plus Cd dVIN/dt. With Cd at 1.45 pF and M7 ten times M18, the pull-up follows the supply's slope by about 14.5 pF dVIN/dt on both edges, and Cd and Cc1 are both MIM (design note on the line transient).
+     - Own row ``line_transient`` (``line_step``, each edge, 50 uA and 5 mA) 97.4 mV at worst (ss_hot, 50 uA, falling edge; 96.8 mV on the rising edge), limit 150 mV. ``signoff sim sweeps/crossings.toml line_step``: at most 95.5 mV (fs_hot). ``dip_recovery_peak`` 1.314 V at worst (ss_hot, 3.6 V) and ``fast_ramp_peak`` 1.2007 V at worst (ss_cold).
+   * - DR27
+     - Only the receiver's speed filtered EN. The pulse that turned the regulator off spread from 150 ns (ff_cold) to 1 us (ss_hot), and at ff_cold a 150 ns pulse dipped the output by 26 mV with READY high.
+     - medium
+     - A fast receiver, then a filter in which a 0.25 uA copy of the bias current charges 180 fF until a comparator against VREF sets the shutdown latch SD. SD alone cuts the bias, starts the hold and pulls READY low (design note on the EN filter).
+     - Own rows ``en_glitch`` 0.0025 % at worst (ff_cold, 3.6 V), limit 1 % and ``en_glitch_ready`` 0.99995 of the supply at worst (ff_cold, 2.7 V), limit 0.5 (EN low for 200 ns, 50 uA and 5 mA). The datasheet bench ``en_pulse`` gives the widths that are ignored and obeyed at each corner and bias (datasheet). One width gave a partial response, READY low and a 24 mV dip with no full off (562 ns, ff_cold, 1.5 uA of bias); it stands on the pending list.
+   * - DR28
+     - With VIN at 0 V and VOUT held at 1.2 V, 15.8 to 27.9 mA flows back into VOUT through the pass device.
+     - medium
+     - Reverse blocking is a mode of its own after the macro: the pass device's bulk switched to the higher of VIN and VOUT, and its gate pulled to VOUT.
+     - Not built. It stands on the pending list with its figure.
+   * - DR29
+     - A slope pull-up with no standing current waits for its own threshold on the return from a dip (0.8 to 0.9 us of the 1 us edge cold), and the dip's overshoot comes back.
+     - high
+     - The detector is biased by the 2 uA copy through M18, so it answers from the first millivolt and its node recovers within microseconds of a dip.
+     - ``dip_recovery_peak`` (``supply_dip``, from 3.3 and 3.6 V) 1.314 V at worst (ss_hot, 3.6 V); 1.333 V at 1.5 uA of bias (ss_hot), from a run with an earlier size of M15 (design note on the line transient).
+   * - DR30
+     - A pull-up that acts on rising edges only leaves the falling edge to the loop, 120 to 190 mV at the output at ss.
+     - medium
+     - The detector takes Cd dVIN/dt off M18 on a falling edge, so M7 gives up the gate's share by itself. M17 sinks 2 uA, more than the 1.3 uA that Cd needs on a 0.9 V/us fall.
+     - ``line_transient`` judges each edge on its own. The falling edge gives 97.4 mV at worst (ss_hot, 50 uA), against 204 mV at ss_hot on the rising edge before the change.
+   * - DR31
+     - A bias-timed filter in series with the old receiver (0.5 us at ss) would have taken ``ready_fall`` to 1.0 to 1.2 us.
+     - medium
+     - The receiver is fast (32 to 108 ns) and the filter trips on VREF, not on a threshold. Filter 330 ns at ff with bcs passives and 2.5 uA; EN to READY low 0.65 us at ss with wcs passives and 2 uA, 0.81 us at 1.5 uA (scratch runs of the ``en_glitch`` circuit, design note on the EN filter).
+     - ``ready_fall`` 0.65 us at worst (ss_hot, 2.7 V), limit 1 us; ``en_glitch`` as DR27; ``en_pulse`` at 1.5, 2 and 2.5 uA and at the crossings (datasheet).
+
 The planted fault ``soft_start_cap_shorted`` (the soft-start capacitor with both plates on SS) must fail ``ready_error``: in a run of ``wakeup`` at tt and ff_cold on the extracted core, with the patch applied to a copy, READY rose about 6 us after EN with the output 43 to 97 % short of its value.
+
+The planted fault ``sense_device_doubled`` (the sense device MS with two fingers) must fail ``limit_onset``: in the faults check of the CI run it read 5.09 mA (ff_cold, 3.6 V) against the 7.5 mA limit.

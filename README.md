@@ -41,66 +41,77 @@ The headline figures of the datasheet (`doc/datasheet.md`), over the five corner
 
 | Parameter | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|
-| Output, 50 uA and 5 mA, no mismatch | 1.20002 V | 1.20006 V | 1.20007 V | 1.164 to 1.236 V |
-| Output with 20 mismatch samples, 2.7 and 3.6 V | 1.1910 V | | 1.2082 V | 1.164 to 1.236 V |
-| Phase margin, 50 uA to 5 mA | 51.9 deg | 56.3 deg | | at least 45 deg |
-| Undershoot, 50 uA to 5 mA in 1 us | 80.4 mV | 106.1 mV | 153.3 mV | at most 200 mV |
-| PSRR at 10 kHz, 5 mA | 61.8 dB | 68.2 dB | 72.9 dB | at least 40 dB |
-| Start-up peak, four bias orders | 1.276 V | 1.296 V | 1.330 V | at most 1.4 V |
-| Ground current, EN pull-down included | | 78.6 uA | | at most 120 uA |
-| Output noise at 100 kHz | 83.6 nV/rtHz | 106.1 nV/rtHz | 140.2 nV/rtHz | stretch, at most 200 |
-| Shutdown current | 0.000007 uA | 0.00037 uA | 0.082 uA | own row, at most 1 uA |
-| Wake-up to within 1 % | 13.8 us | 16.3 us | 18.9 us | own row, at most 25 us |
+| Output, 50 uA and 5 mA, no mismatch | 1.20004 V | 1.20007 V | 1.20009 V | 1.164 to 1.236 V |
+| Output with 20 mismatch samples, 2.7 and 3.6 V | 1.1904 V | | 1.2088 V | 1.164 to 1.236 V |
+| Phase margin, 50 uA to 5 mA | 51.8 deg | 56.0 deg | | at least 45 deg |
+| Undershoot, 50 uA to 5 mA in 1 us | 80.1 mV | 106.4 mV | 154.4 mV | at most 200 mV |
+| PSRR at 10 kHz, 5 mA | 71.1 dB | 76.3 dB | 81.0 dB | at least 40 dB |
+| Start-up peak, four bias orders | 1.221 V | 1.261 V | 1.319 V | at most 1.4 V |
+| Ground current, EN pull-down and current limit included | | 89.9 uA | | at most 120 uA |
+| Output noise at 100 kHz | 91.2 nV/rtHz | 120.2 nV/rtHz | 170.2 nV/rtHz | stretch, at most 200 |
+| Line step, 2.7 to 3.6 V and back in 1 us, each edge | 58.6 mV | 74.5 mV | 97.4 mV | own row, at most 150 mV |
+| Short-circuit current through 1 ohm | 13.27 mA | 13.90 mA | 14.52 mA | own row, at most 20 mA |
+| Onset of the current limit | 10.18 mA | 10.70 mA | 11.18 mA | own row, at least 7.5 mA |
+| Shutdown current | 0.0007 uA | 0.0011 uA | 0.084 uA | own row, at most 1 uA |
+| Wake-up to within 1 % | 12.9 us | 15.1 us | 17.6 us | own row, at most 25 us |
 
-The table below gives the worst figure of every row. The schematic column takes every block as its schematic with estimated wire loads (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all benches in one command). The extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, verdict SIGNOFF PASS, where the error amplifier, the gain stage and the divider are their extracted netlists (capacitance only) and the pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block stay schematics with estimated wire loads. Both cover the five corners of the specification. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down and of fast supply edges.
+The table below gives the worst figure of every row. The schematic column takes every block as its schematic with estimated wire loads (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all benches in one command). The extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, verdict SIGNOFF PASS, where the error amplifier, the gain stage and the divider are their extracted netlists (capacitance only) and the pass device, Cc1 with Rz, the output capacitor, the bias cell, the enable block and the current limit stay schematics with estimated wire loads. Both cover the five corners of the specification. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit. The current limit and the enable block are schematics in both columns.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
 | Output at 50 uA and 5 mA, typical corner (`regulates_tt`) | 1.164 to 1.236 V | 1.2001 V (tt) | 1.2001 V (tt) |
-| Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2001 V (ff_cold) | 1.2001 V (ff_cold) |
-| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1889 to 1.2093 V | 1.1910 to 1.2082 V |
-| Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 55.0 deg (ss_cold, every loop, 5 mA) | 51.9 deg (ff_hot, outer loop, 50 uA) |
-| Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 149.5 mV (ss_hot) | 153.3 mV (ss_hot) |
+| Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2000 to 1.2001 V | 1.2000 to 1.2001 V |
+| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1888 to 1.2111 V | 1.1904 to 1.2088 V |
+| Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 54.9 deg (ff_hot) | 51.8 deg (ff_hot, outer loop, 50 uA) |
+| Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 150.5 mV (ss_hot) | 154.4 mV (ss_hot) |
 | Settling within 1 % (`load_settling`) | at most 5 us | 3.44 us (ss_hot) | 3.43 us (ss_hot) |
-| PSRR at 10 kHz and 5 mA (`psrr`) | at least 40 dB | 62.0 dB (ss_cold, 3.6 V) | 61.8 dB (ss_cold, 3.6 V) |
-| Start-up peak, four orders (`startup_peak`) | at most 1.4 V | 1.314 V (ff_hot) | 1.330 V (ff_hot) |
-| Start-up error at 30 us (`startup_settling`) | at most 1 % | 0.0010 % (ss_hot) | 0.0002 % |
-| Ground current (`ground_current`) | at most 120 uA | 78.6 uA (tt) | 78.6 uA (tt) |
-| Model against transistors (`model_agreement`) | at most 3 mV | not run | 0.0021 mV (ff_hot) |
-| Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 140.4 nV/rtHz (ss_hot) | 140.2 nV/rtHz (ss_hot) |
-| Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 55.0 deg, missed | 51.9 deg, missed |
-| Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 3.2 % (ff_cold) | 3.2 % (ff_cold) |
-| p_f over the outer crossover (own row `doublet_above_crossover`) | at least 1 | 1.942 (ss_cold) | 1.942 (ss_cold) |
+| PSRR at 10 kHz and 5 mA (`psrr`) | at least 40 dB | 70.6 dB (ss_hot, 3.6 V) | 71.1 dB (ss_hot, 3.6 V) |
+| Start-up peak, four orders (`startup_peak`) | at most 1.4 V | 1.302 V (ff_hot) | 1.319 V (ff_hot) |
+| Start-up error at 30 us (`startup_settling`) | at most 1 % | 0.0009 % (ff_cold) | 0.0006 % (ss_hot) |
+| Ground current (`ground_current`) | at most 120 uA | 89.9 uA (tt) | 89.9 uA (tt) |
+| Model against transistors (`model_agreement`) | at most 3 mV | not run | 0.020 mV (tt) |
+| Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 170.1 nV/rtHz (ss_hot) | 170.2 nV/rtHz (ss_hot) |
+| Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 54.9 deg, missed | 51.8 deg, missed |
+| Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 3.3 % (ff_cold) | 3.3 % (ff_cold) |
+| p_f over the outer crossover (own row `doublet_above_crossover`) | at least 1 | 1.991 (ss_cold) | 1.991 (ss_cold) |
 | Start-up with no bias current (own row `startup_no_bias`) | at most 1.4 V | 0.055 V (ss_hot) | 0.055 V (ss_hot) |
-| EN on threshold (`en_on_threshold`) | at most 1.0 V | 0.919 V (ss_cold) | 0.919 V (ss_cold) |
-| EN off threshold (`en_off_threshold`) | at least 0.4 V | 0.460 V (ff_hot) | 0.460 V (ff_hot) |
-| EN hysteresis (`en_hysteresis`) | at least 50 mV | 115.8 mV (ff_cold) | 115.9 mV (ff_cold) |
+| EN on threshold (`en_on_threshold`) | at most 1.0 V | 0.854 V (ss_cold) | 0.854 V (ss_cold) |
+| EN off threshold (`en_off_threshold`) | at least 0.4 V | 0.496 V (ff_hot) | 0.496 V (ff_hot) |
+| EN hysteresis (`en_hysteresis`) | at least 50 mV | 64.4 mV (ff_cold) | 64.4 mV (ff_cold) |
 | EN input current (`en_input_current`) | at most 1 uA | 0.738 uA (ff_cold) | 0.738 uA (ff_cold) |
-| Shutdown current, 100 us after EN falls from 5 mA (`shutdown_current`) | at most 1 uA | 0.083 uA (ff_hot) | 0.082 uA (ff_hot) |
-| Discharge below 0.1 V (`discharge_time`) | at most 10 us | 0.76 us (ss_hot) | 0.76 us (ss_hot) |
-| READY fall after EN (`ready_fall`) | at most 1 us | 0.63 us (ss_hot) | 0.63 us (ss_hot) |
-| Wake-up to within 1 % (`wakeup_settling`) | at most 25 us | 18.8 us (ss_hot) | 18.9 us (ss_hot) |
-| Wake-up peak (`wakeup_peak`) | at most 1.26 V | 1.2008 V (ss_cold) | 1.2008 V (ss_cold) |
-| Output error when READY rises (`ready_error`) | at most 1 % | 0.054 % (ss_cold) | 0.053 % (ss_cold) |
-| READY rise after EN (`ready_delay`) | at most 30 us | 21.0 us (ss_hot) | 21.0 us (ss_hot) |
-| EN toggled at 5 mA and during a wake-up (`mode_change_peak`) | at most 1.26 V | 1.2008 V (ss_cold) | 1.2008 V (ss_cold) |
-| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.092 V (ss_hot) | 0.093 V (ss_hot) |
+| Shutdown current, 100 us after EN falls from 5 mA (`shutdown_current`) | at most 1 uA | 0.085 uA (ff_hot) | 0.084 uA (ff_hot) |
+| Discharge below 0.1 V (`discharge_time`) | at most 10 us | 0.87 us (ss_hot) | 0.87 us (ss_hot) |
+| READY fall after EN (`ready_fall`) | at most 1 us | 0.65 us (ss_hot) | 0.65 us (ss_hot) |
+| Wake-up to within 1 % (`wakeup_settling`) | at most 25 us | 17.6 us (ss_hot) | 17.6 us (ss_hot) |
+| Wake-up peak (`wakeup_peak`) | at most 1.26 V | 1.2007 V (ss_cold) | 1.2007 V (ss_cold) |
+| Output error when READY rises (`ready_error`) | at most 1 % | 0.052 % (ss_cold) | 0.052 % (ss_cold) |
+| READY rise after EN (`ready_delay`) | at most 30 us | 19.7 us (ss_hot) | 19.8 us (ss_hot) |
+| EN toggled at 5 mA and during a wake-up (`mode_change_peak`) | at most 1.26 V | 1.2042 V (ff_cold) | 1.2024 V (ff_cold) |
+| EN low for 200 ns, output departure (`en_glitch`) | at most 1 % | 0.0025 % (ff_cold) | 0.0025 % (ff_cold) |
+| EN low for 200 ns, lowest READY over the supply (`en_glitch_ready`) | at least 0.5 | 0.99995 (ff_cold) | 0.99995 (ff_cold) |
+| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.093 V (ss_hot) | 0.093 V (ss_hot) |
 | Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.094 V (ss_hot) | 0.094 V (ss_hot) |
-| Output on a 1 us supply ramp, EN tied to VIN (`fast_ramp_peak`) | at most 1.4 V | 1.2008 V (ss_cold) | 1.2008 V (ss_cold) |
-| Output after a 20 us dip to 2.0 V (`dip_recovery_peak`) | at most 1.4 V | 1.316 V (ff_hot) | 1.326 V (ff_hot) |
+| Output on a 1 us supply ramp, EN tied to VIN (`fast_ramp_peak`) | at most 1.4 V | 1.2007 V (ss_cold) | 1.2007 V (ss_cold) |
+| Output after a 20 us dip to 2.0 V (`dip_recovery_peak`) | at most 1.4 V | 1.307 V (ss_hot) | 1.314 V (ss_hot) |
+| Line step, each edge (`line_transient`) | at most 150 mV | 93.0 mV (ss_hot) | 97.4 mV (ss_hot) |
+| Output shorted through 1 ohm (`short_current`) | at most 20 mA | 14.52 mA (ss_hot) | 14.52 mA (ss_hot) |
+| Load at which the output is 1 % low (`limit_onset`) | at least 7.5 mA | 10.18 mA (ff_cold) | 10.18 mA (ff_cold) |
+| Current of the limit itself at 5 mA (`limit_standing_current`) | at most 10 uA | 7.29 uA (ff_cold) | 7.29 uA (ff_cold) |
+| Output after a 10 us short is released (`short_recovery_peak`) | at most 1.4 V | 1.273 V (ff_hot) | 1.276 V (ff_hot) |
+| Load step from 5 to 30 mA into the limit, settling (`limit_step_settling`) | at most 10 us | 1.50 us (ff_cold) | 1.47 us (ff_cold) |
 
 The drawn blocks pass the kit's DRC and LVS in their own configurations, each with a row on the block alone at every corner (extracted, from the `signoff run` of each in `.ci/run`):
 
 | Block | Area | Wiring | Row | Worst |
 |---|---|---|---|---|
 | `ldo_ea` | 32390 um2 | 509 fF | input offset, 30 mismatch samples, within 6.5 mV | 2.08 mV |
-| `ldo_gain` | 7447 um2 | 240 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB |
+| `ldo_gain` | 9113 um2 | 235 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB |
 | | | | the same at ff_hot, output 0.437 V under VIN | 48.2 dB |
 | `ldo_divider` | 5709 um2 | 160 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41434 |
 
-`make bias_range` holds the loop, load-step and start-up rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.3 deg, p_f at least 1.547, undershoot 168.9 mV; notes on the runs outside CI).
+`make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, and the findings of the design review that come with the current limit and the whole macro (DR18, DR20, DR24), which are not built yet. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, the findings of the design review that wait for the whole macro and for a reverse-current mode (DR20, DR28), and one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gives a partial response, READY low with a 24 mV dip of the output and no full off. It lies outside every row, and the two attempts at it are in the design note on the EN filter. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed.
 
 ## Layout
 
@@ -129,11 +140,11 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of the core with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make test` | the tests: pytest on the measurement code and the rule script, then the same layout and sign-off runs |
 | `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
-| `make bias_range` | `loop`, `load_step` and `startup` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
+| `make bias_range` | `loop`, `load_step`, `startup`, `limit` and `limit_step` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
 | `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1063 s, 17.7 min, on 8 cores in the run from a clean clone at commit 6d3a322, with an empty HOME; later commits change only documents and comments). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator and for each drawn block.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1652 s, 27.5 min, on 8 cores in the run from a clean clone at commit 6e636a3, with an empty HOME, while a single-threaded `make datasheet` shared the machine for its first 15 minutes; later commits change only documents, plots, comments and the headings of the pending list). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator and for each drawn block.
 
 ## Project layout
 

@@ -44,35 +44,36 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 | VIN | supply | 2.7 to 3.6 V |
 | VSS | ground | |
 | VREF | input | 0.5 V. It drives a PMOS gate and draws no DC current. Every figure is taken with a 10 kohm source, whose thermal noise (12.9 nV/rtHz) is part of the noise figure. |
-| IBIAS | input | 2 uA nominal, sunk from the pin. The loop, load-step and start-up rows are met from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
-| EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 115 mV of hysteresis. An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
+| IBIAS | input | 2 uA nominal, sunk from the pin. The loop, load-step, start-up and current-limit rows are met from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
+| EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 64 mV of hysteresis. A low pulse on EN acts only once it has lasted for the filter's time (EN filter below). An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
 | READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). High once the soft-start has ended, with the output within 0.06 % of its final value; low within 1 us after EN falls, and low throughout shutdown. |
 | VOUT | output | 1.2 V, 50 uA to 5 mA. No external capacitor is needed, and none has been simulated. Pulled to VSS in shutdown. |
 
 ## Electrical characteristics
 
-Each figure below comes from the extracted core, that is the `signoff run signoff/ldo.toml` of `.ci/run`. That run takes the error amplifier, the gain stage and the divider with Cf2 as their extracted netlists, which hold capacitance only. The bias cell, the pass device with Cc1 and Rz, the output capacitor and the enable block stay schematics, with the estimated wire loads between blocks. EN is tied to VIN in every row of this table. Min and max are taken over the five corners of the specification: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C). Where the bench sweeps them, they are also taken over loads, supplies and samples. Typ is the worst figure at tt. The bias current is 2 uA.
+Each figure below comes from the extracted core, that is the `signoff run signoff/ldo.toml` of `.ci/run`. That run takes the error amplifier, the gain stage and the divider with Cf2 as their extracted netlists, which hold capacitance only. The bias cell, the pass device with Cc1 and Rz, the output capacitor, the enable block and the current limit stay schematics, with the estimated wire loads between blocks. EN is tied to VIN in every row of this table. Min and max are taken over the five corners of the specification: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C). Where the bench sweeps them, they are also taken over loads, supplies and samples. Typ is the worst figure at tt. The bias current is 2 uA.
 
 | Parameter | Conditions | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
-| Output voltage | 50 uA and 5 mA, no mismatch | 1.20002 V | 1.20006 V | 1.20007 V | 1.164 to 1.236 V |
-| Output voltage with mismatch | 2.7 and 3.6 V, 50 uA and 5 mA, 20 samples | 1.1910 V | | 1.2082 V | 1.164 to 1.236 V |
-| Phase margin | 50 uA to 5 mA, worst of the outer loop and every loop | 51.9 deg (ff_hot) | 56.3 deg | | at least 45 deg |
-| Undershoot | 50 uA to 5 mA in 1 us | 80.4 mV | 106.1 mV | 153.3 mV (ss_hot) | at most 200 mV |
-| Settling to 1 % | same step, from the start of the edge | 1.94 us | 2.48 us | 3.43 us (ss_hot) | at most 5 us |
-| Overshoot on release | 5 mA to 50 uA in 1 us | 70.2 mV | 95.8 mV | 139.4 mV (ss_hot) | none, datasheet figure |
-| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.0 dB (ss_hot) | 76.2 dB | 86.2 dB | at least 40 dB |
-| Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.276 V | 1.296 V | 1.330 V (ff_hot) | at most 1.4 V |
-| Start-up error at 30 us | first two orders | 0.0001 % | 0.0002 % | 0.0002 % | at most 1 % |
-| Ground current | 50 uA and 5 mA, divider and EN pull-down included, tt only | | 81.5 uA | | at most 120 uA |
-| Output noise at 100 kHz | 5 mA, estimate from .noise | 91.2 nV/rtHz | 120.1 nV/rtHz | 170.1 nV/rtHz (ss_hot) | stretch, at most 200 |
-| Phase margin, stretch | as above | 51.9 deg | 56.3 deg | | stretch, at least 60 deg, missed |
-| Model against transistors | static output, no mismatch | 0.00002 mV | 0.00008 mV | 0.0021 mV | at most 3 mV |
-| Inner loop overshoot | EA input held, small load steps | 1.71 % | 2.29 % | 3.21 % | own row, at most 25 % |
-| p_f over the crossover | every load | 1.94 (ss_cold) | 3.85 | 8.02 | own row, at least 1 |
+| Output voltage | 50 uA and 5 mA, no mismatch | 1.20004 V | 1.20007 V | 1.20009 V | 1.164 to 1.236 V |
+| Output voltage with mismatch | 2.7 and 3.6 V, 50 uA and 5 mA, 20 samples | 1.1904 V | | 1.2088 V | 1.164 to 1.236 V |
+| Phase margin | 50 uA to 5 mA, worst of the outer loop and every loop | 51.8 deg (ff_hot) | 56.0 deg | | at least 45 deg |
+| Undershoot | 50 uA to 5 mA in 1 us | 80.1 mV | 106.4 mV | 154.4 mV (ss_hot) | at most 200 mV |
+| Settling to 1 % | same step, from the start of the edge | 1.92 us | 2.47 us | 3.43 us (ss_hot) | at most 5 us |
+| Overshoot on release | 5 mA to 50 uA in 1 us | 69.6 mV | 95.9 mV | 141.0 mV (ss_hot) | none, datasheet figure |
+| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.1 dB (ss_hot) | 76.3 dB | 81.0 dB | at least 40 dB |
+| Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.221 V | 1.261 V | 1.319 V (ff_hot) | at most 1.4 V |
+| Start-up error at 30 us | first two orders | 0.0001 % | 0.0002 % | 0.0006 % (ss_hot) | at most 1 % |
+| Ground current | 50 uA and 5 mA, divider, EN pull-down and current limit included, tt only | | 89.9 uA | | at most 120 uA |
+| Output noise at 100 kHz | 5 mA, estimate from .noise | 91.2 nV/rtHz | 120.2 nV/rtHz | 170.2 nV/rtHz (ss_hot) | stretch, at most 200 |
+| Phase margin, stretch | as above | 51.8 deg | 56.0 deg | | stretch, at least 60 deg, missed |
+| Model against transistors | static output, no mismatch | 0.00001 mV | 0.020 mV | 0.020 mV (tt) | at most 3 mV |
+| Inner loop overshoot | EA input held, small load steps | 1.70 % | 2.32 % | 3.28 % | own row, at most 25 % |
+| p_f over the crossover | every load | 1.99 (ss_cold) | 3.87 | 8.11 | own row, at least 1 |
 | Output with no bias current | 10 us ramp to 3.3 V | 0.024 V | 0.038 V | 0.055 V | own row, at most 1.4 V |
+| Line step | 2.7 to 3.6 V and back in 1 us, 50 uA and 5 mA, each edge | 58.6 mV | 74.5 mV | 97.4 mV (ss_hot) | own row, at most 150 mV |
 
-The phase margin, p_f, inner-loop, start-up and no-bias rows take the worst figure at each corner, and min and max are then taken over the corners. The 60-degree stretch row is missed by 8.1 degrees. Three recorded attempts and the ground-current room show it is out of reach with this topology (design note on the 60-degree stretch row); Cf2 at 5 pF, which holds p_f over the bias range, cost about 1.4 degrees of it.
+The phase margin, p_f, inner-loop, start-up and no-bias rows take the worst figure at each corner, and min and max are then taken over the corners. The 60-degree stretch row is missed by 8.2 degrees. Three recorded attempts and the ground-current room show it is out of reach with this topology (design note on the 60-degree stretch row); Cf2 at 5 pF, which holds p_f over the bias range, cost about 1.4 degrees of it.
 
 ## Power-down and wake-up
 
@@ -80,54 +81,98 @@ The rows of the mode are the project's own, in `signoff/ldo.toml`. Every figure 
 
 | Parameter | Conditions | Bench | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|---|
-| EN on threshold | EN rising slowly | `enable` | 0.600 V | 0.814 V | 0.919 V (ss_cold) | at most 1.0 V |
-| EN off threshold | EN falling slowly | `enable` | 0.460 V (ff_hot) | 0.621 V | 0.782 V | at least 0.4 V |
-| EN hysteresis | on less off | `enable` | 115.9 mV (ff_cold) | 125.5 mV | 159.5 mV | at least 50 mV |
+| EN on threshold | EN rising slowly | `enable` | 0.654 V | 0.775 V | 0.854 V (ss_cold) | at most 1.0 V |
+| EN off threshold | EN falling slowly | `enable` | 0.496 V (ff_hot) | 0.640 V | 0.736 V | at least 0.4 V |
+| EN hysteresis | on less off | `enable` | 64.4 mV (ff_cold) | 75.4 mV | 92.6 mV | at least 50 mV |
 | EN input current | EN at VIN; at 3.6 V with VIN at 2.7 V; at 1.2 V with VIN at 0 | `enable` | below 0.001 uA | 0.505 uA | 0.738 uA (ff_cold) | at most 1 uA |
-| Shutdown current | 100 us after EN falls from 5 mA, beyond the sink's own current, sink held and cut | `shutdown` | 0.000007 uA (ss_cold) | 0.00037 uA | 0.082 uA (ff_hot) | at most 1 uA |
-| Discharge time | EN falls at no load, output below 0.1 V | `shutdown` | 0.22 us | 0.51 us | 0.76 us (ss_hot) | at most 10 us |
-| READY fall | after EN falls | `shutdown` | 0.18 us | 0.43 us | 0.63 us (ss_hot) | at most 1 us |
-| Wake-up settling | EN rises, supply, VREF and bias settled, to within 1 %, 50 uA and 5 mA | `wakeup` | 13.8 us | 16.3 us | 18.9 us (ss_hot) | at most 25 us |
-| Wake-up peak | same runs | `wakeup` | 1.20018 V | 1.20047 V | 1.20076 V (ss_cold) | at most 1.26 V |
-| READY delay | after EN rises | `wakeup` | 15.5 us | 18.2 us | 21.0 us (ss_hot) | at most 30 us |
-| Output error at READY | when READY rises | `wakeup` | 0.003 % | 0.029 % | 0.053 % (ss_cold) | at most 1 % |
-| Mode change peak | EN low for 2 us at 5 mA; EN low 10 us into a wake-up, high 2 us later | `mode_change` | 1.20018 V | 1.20047 V | 1.20076 V (ss_cold) | at most 1.26 V |
+| EN low for 200 ns | 1 kohm, 10 ns edges, 50 uA and 5 mA: output departure | `en_glitch` | 0.0014 % | 0.0018 % | 0.0025 % (ff_cold) | at most 1 % |
+| EN low for 200 ns | same runs: lowest READY over the supply | `en_glitch` | 0.99995 (ff_cold) | 0.99996 | 0.99997 | at least 0.5 |
+| Shutdown current | 100 us after EN falls from 5 mA, beyond the sink's own current, sink held and cut | `shutdown` | 0.0007 uA (ss_cold) | 0.0011 uA | 0.084 uA (ff_hot) | at most 1 uA |
+| Discharge time | EN falls at no load, output below 0.1 V | `shutdown` | 0.56 us | 0.68 us | 0.87 us (ss_hot) | at most 10 us |
+| READY fall | after EN falls | `shutdown` | 0.46 us | 0.54 us | 0.65 us (ss_hot) | at most 1 us |
+| Wake-up settling | EN rises, supply, VREF and bias settled, to within 1 %, 50 uA and 5 mA | `wakeup` | 12.9 us | 15.1 us | 17.6 us (ss_hot) | at most 25 us |
+| Wake-up peak | same runs | `wakeup` | 1.20026 V | 1.20046 V | 1.20073 V (ss_cold) | at most 1.26 V |
+| READY delay | after EN rises | `wakeup` | 14.6 us | 17.0 us | 19.8 us (ss_hot) | at most 30 us |
+| Output error at READY | when READY rises | `wakeup` | 0.019 % | 0.028 % | 0.052 % (ss_cold) | at most 1 % |
+| Mode change peak | EN low for 2 us at 5 mA; EN low 10 us into a wake-up, high 2 us later | `mode_change` | 1.2014 V | 1.2019 V | 1.2024 V (ff_cold) | at most 1.26 V |
 | Output while off, 10 us ramp | EN low, VIN to 3.6 V | `off_ramp` | 0.034 V | 0.058 V | 0.093 V (ss_hot) | at most 0.1 V |
 | Output while off, 1 us ramp | EN low, VIN to 3.6 V | `off_ramp` | 0.047 V | 0.066 V | 0.094 V (ss_hot) | at most 0.2 V |
-| Output on a 1 us supply ramp | EN tied to VIN, to 2.7 and 3.6 V, 50 uA and 5 mA | `fast_ramp` | 1.20018 V | 1.20047 V | 1.20076 V (ss_cold) | at most 1.4 V |
-| Output after a supply dip | from 3.3 or 3.6 V to 2.0 V for 20 us, 1 us edges, 50 uA and 5 mA | `supply_dip` | 1.252 V | 1.287 V | 1.326 V (ff_hot) | at most 1.4 V |
+| Output on a 1 us supply ramp | EN tied to VIN, to 2.7 and 3.6 V, 50 uA and 5 mA | `fast_ramp` | 1.20026 V | 1.20046 V | 1.20073 V (ss_cold) | at most 1.4 V |
+| Output after a supply dip | from 3.3 or 3.6 V to 2.0 V for 20 us, 1 us edges, 50 uA and 5 mA | `supply_dip` | 1.270 V | 1.287 V | 1.314 V (ss_hot) | at most 1.4 V |
 
 With EN tied to VIN the regulator wakes up by itself as the supply rises: the wake-up delay holds the pass gate at VIN for about 7 us (tt) after the supply passes the on threshold, and the soft-start then lifts the output from zero. On a 1 us supply ramp the output therefore never passes its regulated value.
 
-In regulation the mode lowers the loop margin by at most 0.06 deg and adds 1.16 uA of ground current at tt, EN pull-down included (a copy without `ldo_enable`, run beside the product with `signoff sim signoff/ldo.toml loop iq` on the extracted core; design note on the power-down).
+In regulation the mode lowers the loop margin by at most 0.06 deg and adds 1.16 uA of ground current at tt, EN pull-down included (a copy without `ldo_enable`, run beside the product with `signoff sim signoff/ldo.toml loop iq` on the extracted core; design note on the power-down). The EN filter added 1.46 uA more at tt and moved no margin by more than 0.01 deg (the same runs with and without it, design note on the EN filter).
 
 **What sets the shutdown current.** In shutdown the gate hold ties the pass gate to VIN and the discharge device holds VOUT near 0 V, so the 800 um pass device leaks from VIN through the output node to VSS. The datasheet bench `pass_leakage` (`signoff sim signoff/ldo.toml pass_leakage`, the pass device alone with its gate at VIN and its drain at 0 V, at 2.7 and 3.6 V) gives that leakage beside the shutdown current of the CI run:
 
 | Corner | Shutdown current | Pass device leakage | Set by |
 |---|---|---|---|
-| tt | 0.08 to 0.37 nA | 0.05 to 0.33 nA | the pass device |
-| ss_hot | 13.5 to 15.8 nA | 11.7 to 13.6 nA | the pass device |
-| ss_cold | 7.0 to 8.0 pA | 0.03 to 0.30 pA | the rest of the circuit's leakage, not apportioned |
-| ff_cold | 0.19 to 1.48 nA | 0.17 to 1.41 nA | the pass device |
-| ff_hot | 64.7 to 81.5 nA | 61.2 to 76.7 nA | the pass device |
+| tt | 0.74 to 1.08 nA | 0.05 to 0.33 nA | the rest of the circuit's leakage, not apportioned |
+| ss_hot | 14.8 to 17.2 nA | 11.7 to 13.6 nA | the pass device |
+| ss_cold | 0.56 to 0.68 nA | 0.03 to 0.30 pA | the rest of the circuit's leakage, not apportioned |
+| ff_cold | 0.64 to 1.99 nA | 0.17 to 1.41 nA | the pass device and the rest, not apportioned |
+| ff_hot | 66.5 to 83.7 nA | 61.2 to 76.7 nA | the pass device |
 
-At 125 C the pass device's leakage is 86 to 95 % of the shutdown current. The rest of the shutdown current is not broken down further here.
+At 125 C the pass device's leakage is 79 to 92 % of the shutdown current. Below it, about 0.5 to 0.8 nA comes from the rest of the circuit. Before the EN filter and the current limit were added the cold figures were 7 to 8 pA (ss_cold), so the new devices are the likely source, but the rest of the shutdown current is not broken down further here. The pass device's leakage is from the `pass_leakage` run made before those changes, which do not touch the pass device.
+
+## Current limit
+
+A sense finger MS at the pass gate and source, 1/1000 of the pass width, carries a copy of the pass current. Its drain is held near VSS by twelve copies of 1 uA from the bias line, and the excess above that threshold is mirrored four times onto the EA output, so that the gain stage lifts the pass gate (design note on the current limit). The limit therefore follows IBIAS, and it does not act at the rated 5 mA at any corner. The rows are the project's own, from the CI run on the extracted core (`limit` and `limit_step`), where the limit block itself is a schematic with its estimated wire loads.
+
+| Corner | Short current through 1 ohm, 2.7 / 3.6 V | Onset (output 1 % low), 2.7 / 3.6 V | Limit's own current at 5 mA | Peak after a 10 us short | Settling after 5 to 30 mA in 1 us |
+|---|---|---|---|---|---|
+| tt | 13.85 / 13.90 mA | 10.70 / 10.75 mA | 6.91 uA | 1.268 V | 1.04 us |
+| ss_hot | 14.51 / 14.52 mA | 11.18 / 11.26 mA | 6.59 uA | 1.268 V | 1.07 us |
+| ss_cold | 13.76 / 13.82 mA | 10.70 / 10.75 mA | 6.87 uA | 1.259 V | 1.42 us |
+| ff_cold | 13.19 / 13.27 mA | 10.18 / 10.21 mA | 7.29 uA | 1.266 V | 1.47 us |
+| ff_hot | 14.03 / 14.07 mA | 10.72 / 10.79 mA | 6.92 uA | 1.276 V | 1.03 us |
+| Limit | at most 20 mA | at least 7.5 mA | at most 10 uA | at most 1.4 V | at most 10 us |
+
+The short current is the mean over the last 2 us of the short, worst of a short from 50 uA and from 5 mA. For the first 0.3 us of a short the current peaks at 33 to 51 mA (tt, ss_hot and ff_cold), while the output capacitor discharges and the EA output swings. The limit is soft: between the onset and a shorted output the current rises by about 3 mA. The settling is read to within 1 % of the limited output, with no overshoot. The curve of the output against load current is under Curves.
+
+At 1.5 and 2.5 uA of bias (`make bias_range`) the short current is at most 18.15 mA (ss_hot, 2.5 uA) and the onset at least 7.63 mA (ff_cold, 1.5 uA). MS is one small device, so its mismatch moves the onset. No mismatch samples were run on the limit's rows.
+
+## EN filter
+
+EN must stay low for a time set by a 0.25 uA copy of the bias current charging 180 fF to VREF before anything acts. A latch then turns the regulator fully off, with the discharge, and a later EN high runs the whole wake-up. A shorter low pulse is ignored. The rows are the project's own (`en_glitch`, CI run on the extracted core, EN low for 200 ns through 1 kohm with 10 ns edges, 50 uA and 5 mA, 2.7 and 3.6 V):
+
+| Parameter | Worst | Limit |
+|---|---|---|
+| Output departure from its settled value | 0.0025 % (ff_cold, 3.6 V) | at most 1 % |
+| Lowest READY, over the supply | 0.99995 (ff_cold, 2.7 V) | at least 0.5 |
+
+The datasheet bench `en_pulse` (`signoff sim signoff/ldo.toml en_pulse`, and `--at ibias=1.5u,2.5u`, on the extracted core, 5 mA, each corner at its own supply) steps the width of the EN low pulse from 50 ns to 2 us and then halves the step. A width is ignored when the output stays within 1 % with READY high, and obeyed when READY falls, the output falls below 0.1 V and a full wake-up follows. The widths are at the source, before 1 kohm and 10 ns edges.
+
+| Corner | 1.5 uA, longest ignored / shortest obeyed | 2 uA | 2.5 uA |
+|---|---|---|---|
+| tt (3.3 V) | 643 / 650 ns | 500 / 506 ns | 412 / 418 ns |
+| ss_hot (2.7 V) | 775 / 781 ns | 612 / 618 ns | 512 / 518 ns |
+| ss_cold (2.7 V) | 687 / 693 ns | 537 / 543 ns | 443 / 450 ns |
+| ff_cold (3.6 V) | 550 / 575 ns, partial at 562 ns | 431 / 437 ns | 350 / 356 ns |
+| ff_hot (2.7 V) | 643 / 650 ns | 506 / 512 ns | 418 / 425 ns |
+
+Every pulse of 350 ns or less is ignored at every corner and bias, and every pulse of 781 ns or more turns the regulator off. The filter's own time is set by C VREF / I, so it scales with the bias current and the MIM corner. One width gave a partial response: at ff_cold with 1.5 uA, a 562 ns pulse took READY low and dipped the output by 24 mV without a full off, because the latch stopped near its balance point. It stands on the pending list (design note on the EN filter). These widths come from runs of the EN filter before the current limit was merged in; the limit does not act in these runs. At the crossings of the ranges no width gave a partial response (design note on the EN filter).
 
 ## Bias range
 
-IBIAS may lie anywhere from 1.5 to 2.5 uA. `make bias_range` runs `loop`, `load_step` and `startup` at both ends at the five corners on the extracted core (notes on the runs outside CI), and every binding row is met there:
+IBIAS may lie anywhere from 1.5 to 2.5 uA. `make bias_range` runs `loop`, `load_step`, `startup`, `limit` and `limit_step` at both ends at the five corners on the extracted core (notes on the runs outside CI), and every binding row and every row of the limit is met there:
 
-| Row | 1.5 uA, worst | 2.5 uA, worst | Limit |
+| Row | Worst over both ends | Where | Limit |
 |---|---|---|---|
-| Phase margin | 53.9 deg (ff_hot) | 50.3 deg (ff_hot) | at least 45 deg |
-| p_f over the crossover | 2.515 (ss_cold) | 1.547 (ss_cold) | own row, at least 1; 1.2 aimed for |
-| Undershoot, 50 uA to 5 mA in 1 us | 168.9 mV (ss_hot) | 142.0 mV (ss_hot) | at most 200 mV |
-| Settling to 1 % | 4.04 us (ss_hot) | 3.04 us (ss_hot) | at most 5 us |
-| Start-up peak, four orders | 1.317 V (ff_hot) | 1.331 V (ff_hot) | at most 1.4 V |
-| Start-up error at 30 us | 0.0039 % (ss_hot) | 0.0002 % | at most 1 % |
+| Phase margin | 50.1 deg | ff_hot, 2.5 uA | at least 45 deg |
+| p_f over the crossover | 1.597 | ss_cold, 2.5 uA | own row, at least 1; 1.2 aimed for |
+| Undershoot, 50 uA to 5 mA in 1 us | 170.0 mV | ss_hot, 1.5 uA | at most 200 mV |
+| Settling to 1 % | 4.05 us | ss_hot, 1.5 uA | at most 5 us |
+| Start-up peak, four orders | 1.332 V | ff_hot, 2.5 uA | at most 1.4 V |
+| Start-up error at 30 us | 0.067 % | ss_hot, 1.5 uA | at most 1 % |
+| Short current through 1 ohm | 18.15 mA | ss_hot, 2.5 uA, 2.7 V | at most 20 mA |
+| Onset of the limit | 7.63 mA | ff_cold, 1.5 uA, 2.7 V | at least 7.5 mA |
+| Limit's own current at 5 mA | 7.54 uA | ff_cold, 2.5 uA, 3.6 V | at most 10 uA |
+| Peak after a 10 us short | 1.280 V | ff_hot, 1.5 uA, 3.6 V | at most 1.4 V |
+| Settling after 5 to 30 mA into the limit | 1.77 us | ss_cold, 1.5 uA | at most 10 us |
 
-A lower bias current slows the loop (crossover 547 kHz at ss_hot, 50 uA, 1.5 uA), so the load step is the row that tightens there; a higher one speeds it up towards the doublet, so the margin and p_f tighten. The wake-up was also run at both ends (`signoff sim signoff/ldo.toml wakeup --at ibias=1.5u,2.5u`, five corners): its settling takes 24.2 us at worst and READY 26.9 us (ss_hot, 1.5 uA, 3.6 V), against 25 and 30 us, since the soft-start and the wake-up delay run from copies of the bias current; the peak stays at 1.2010 V and the output error at READY at 0.072 %. The other rows of the power-down were run at 2 uA only.
-
+The figures are the row lines that `signoff sim` prints over the ten runs of each bench. A lower bias current slows the loop, so the load step tightens there, and a higher one speeds it up towards the doublet, so the margin and p_f tighten. The limit's threshold is a copy of the bias current, so its onset is lowest at 1.5 uA (0.13 mA of room at ff_cold) and its short current highest at 2.5 uA. The wake-up was run at both ends before the slope detector, the EN filter and the current limit (settling 24.2 us and READY 26.9 us at worst, ss_hot, 1.5 uA) and was not run again after them. The other rows of the power-down were run at 2 uA only.
 
 ## Beyond the specification
 
@@ -135,29 +180,29 @@ These figures come from the extracted core, in runs that CI does not make.
 
 **Minimum load.** The loop stays stable down to zero load, but the margin falls below 45 degrees somewhere between 10 and 25 uA. `make minload` runs `loop` at the five corners and the twelve crossings of the ranges. The worst margins are 33.9 deg at no load, 39.5 deg at 10 uA and 46.0 deg at 25 uA (ff transistors with worst-case passives at 125 C and 2.7 V, and ss_hot). We state 50 uA as the minimum load. Below it the output still regulates, with less damping. The model reads 0.03 to 1.5 deg below these figures (`make records`, notes on the runs outside CI).
 
-**Load steps with 100 ns edges** (`signoff sim signoff/ldo.toml load_step_fast`, 50 uA to 5 mA and back):
+**Load steps with 100 ns edges** (`signoff sim signoff/ldo.toml load_step_fast` on the extracted core, 50 uA to 5 mA and back):
 
 | Corner | Undershoot | Settling to 1 % | Overshoot on release |
 |---|---|---|---|
-| tt | 332 mV | 2.29 us | 301 mV |
-| ss_hot | 437 mV | 3.28 us | 378 mV |
-| ss_cold | 288 mV | 2.25 us | 268 mV |
-| ff_cold | 266 mV | 1.70 us | 253 mV |
-| ff_hot | 409 mV | 2.50 us | 361 mV |
+| tt | 333 mV | 2.28 us | 302 mV |
+| ss_hot | 439 mV | 3.28 us | 381 mV |
+| ss_cold | 290 mV | 2.25 us | 271 mV |
+| ff_cold | 266 mV | 1.69 us | 253 mV |
+| ff_hot | 410 mV | 2.50 us | 363 mV |
 
-A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A domain that cannot take that needs a slower load edge or more capacitance. With 1 us edges the release lifts it by 139 mV at most (electrical characteristics above).
+A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A domain that cannot take that needs a slower load edge or more capacitance. With 1 us edges the release lifts it by 141 mV at most (electrical characteristics above).
 
-**Line step** (`signoff sim signoff/ldo.toml line_step`, VIN 2.7 to 3.6 V in 1 us and back). Each figure is the largest excursion above and below the settled output over both edges.
+**Line step** (`line_step` in the CI run, own row `line_transient`, VIN 2.7 to 3.6 V in 1 us and back). Each figure is the largest excursion of the output either way from its value settled before that edge, and the row allows 150 mV on every edge.
 
-| Corner | 50 uA, up / down | 5 mA, up / down |
+| Corner | 50 uA, rising / falling edge | 5 mA, rising / falling edge |
 |---|---|---|
-| tt | 74 / 67 mV | 59 / 53 mV |
-| ss_hot | 97 / 96 mV | 74 / 72 mV |
-| ss_cold | 62 / 57 mV | 49 / 45 mV |
-| ff_cold | 58 / 53 mV | 48 / 42 mV |
-| ff_hot | 90 / 80 mV | 73 / 67 mV |
+| tt | 65.7 / 74.5 mV | 52.0 / 59.2 mV |
+| ss_hot | 96.8 / 97.4 mV | 65.6 / 74.3 mV |
+| ss_cold | 54.6 / 62.9 mV | 41.4 / 49.4 mV |
+| ff_cold | 49.6 / 58.6 mV | 42.4 / 48.4 mV |
+| ff_hot | 80.5 / 90.5 mV | 66.8 / 73.4 mV |
 
-The own row `line_transient` judges each edge alone, the larger excursion either way from the output settled before that edge, and allows 150 mV. Its worst is 96.6 mV at ss_hot and 50 uA, where the output first rises early in the rising edge and dips just after it. The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner.
+The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner. Before it, the rising edge at 50 uA dipped the output by up to 272 mV (ss_cold). At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step`, before the current limit was added) no crossing was worse than the corners, 95.5 mV at most (fs_hot).
 
 **PSRR at 5 mA** (`signoff sim signoff/ldo.toml psrr` on the extracted core, worst of 2.7 and 3.6 V):
 
@@ -175,21 +220,21 @@ The slope detector of the gain stage makes the pass gate follow the supply's rip
 
 | Corner | VREF and IBIAS present | both ramp with VIN | VREF 15 us late | IBIAS 15 us late | no IBIAS |
 |---|---|---|---|---|---|
-| tt | 1.200 V | 1.200 V | 1.296 V | 1.200 V | 0.038 V |
-| ss_hot | 1.200 V | 1.200 V | 1.295 V | 1.200 V | 0.055 V |
-| ss_cold | 1.201 V | 1.201 V | 1.276 V | 1.201 V | 0.027 V |
-| ff_cold | 1.201 V | 1.201 V | 1.295 V | 1.201 V | 0.024 V |
-| ff_hot | 1.200 V | 1.200 V | 1.330 V | 1.200 V | 0.046 V |
+| tt | 1.200 V | 1.200 V | 1.261 V | 1.200 V | 0.038 V |
+| ss_hot | 1.200 V | 1.200 V | 1.221 V | 1.200 V | 0.055 V |
+| ss_cold | 1.201 V | 1.201 V | 1.223 V | 1.201 V | 0.028 V |
+| ff_cold | 1.201 V | 1.201 V | 1.293 V | 1.201 V | 0.024 V |
+| ff_hot | 1.200 V | 1.200 V | 1.319 V | 1.200 V | 0.046 V |
 
 With EN tied to VIN the wake-up delay holds the pass gate at VIN until the supply has passed the on threshold and the delay has run out, and the soft-start then follows the lower of SS and VREF, so the output does not overshoot while VREF and the bias are present. When VREF arrives 15 us late, the soft-start has already ended and the loop takes VREF's own 1 us edge, which gives the peaks of that column. Without bias current the hold never lets go.
 
-**Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
+**Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA, run before the slope detector, the EN filter and the current limit and not run again since): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
 
-**Area.** The drawn core is 47 212 um2: the error amplifier 32 390 um2, the gain stage 9 113 um2 (with the 1.45 pF of its slope detector) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell and the enable block are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
+**Area.** The drawn core is 47 212 um2: the error amplifier 32 390 um2, the gain stage 9 113 um2 (with the 1.45 pF of its slope detector) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell, the enable block and the current limit are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
 
 ## Curves
 
-All curves are at tt on the extracted core. They are made by `make datasheet` (`doc/plots.py`) from the benches named under each plot, except the model's margin, which `make records` makes from the model.
+All curves are at tt on the extracted core. They are made by `make datasheet` (`doc/plots.py`) from the benches named under each plot, except the model's margin, which `make records` makes from the model and which was last made before the slope detector, the EN filter and the current limit.
 
 | | |
 |---|---|
@@ -198,6 +243,7 @@ All curves are at tt on the extracted core. They are made by `make datasheet` (`
 | ![line step](plots/line_step.png) | ![start-up](plots/startup.png) |
 | ![noise](plots/noise.png) | ![model margin](plots/model_margin.png) |
 | ![wake-up](plots/wakeup.png) | ![shutdown and wake-up](plots/mode_timing.png) |
+| ![current limit](plots/current_limit.png) | |
 
 The drawn core (`make plots`):
 
@@ -205,4 +251,4 @@ The drawn core (`make plots`):
 
 ## How far the model is trusted
 
-The loop model takes its parameters from simulations of the blocks at each corner and is compared with the transistors in every sign-off run (design note on the loop model). Its static output agrees within a few microvolts. Its margins agree within 3.3 degrees at 50 uA and 5 mA and read low, and its crossover within 3.5 %. Its PSRR at 10 kHz and 5 mA reads 1.9 to 8.2 dB low. Its noise at 100 kHz reads 1.5 to 2.9 % high (85 to 144 nV/rtHz). The enable block is not in the model, and in regulation it moves the transistors' margins by 0.06 degrees at most. The model is used for the records too long for CI (`make records`): output over the whole input and load range, PSRR from 100 Hz to 10 MHz, and the margin from no load to 5 mA (notes on the runs outside CI).
+The loop model takes its parameters from simulations of the blocks at each corner and is compared with the transistors in every sign-off run (design note on the loop model). Its static output agrees within 20 microvolts (tt). Its margins agree within 3.3 degrees at 50 uA and 5 mA and read low, and its crossover within 3.5 %. Its PSRR at 10 kHz and 5 mA reads 1.9 to 8.2 dB low. Its noise at 100 kHz reads 1.5 to 2.9 % high (85 to 144 nV/rtHz). The enable block and the current limit are not in the model. In regulation the enable block moves the transistors' margins by 0.06 degrees at most, and the limit by 0.23 degrees at most (design note on the current limit). The model is used for the records too long for CI (`make records`): output over the whole input and load range, PSRR from 100 Hz to 10 MHz, and the margin from no load to 5 mA (notes on the runs outside CI).

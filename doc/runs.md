@@ -1,10 +1,12 @@
 # Runs outside CI
 
-These runs are made with the make targets named below, from a checkout of this commit, and write to `build/`. By default they take the drawn core (`ldo_ea`, `ldo_gain`, `ldo_divider`) as its extracted netlists, with `ldo_bias`, `ldo_pass`, `ldo_cout` and `ldo_enable` as schematics and the wires between blocks as the estimated loads of `ldo_open`. EN is tied to VIN in every bench below. With `VIEW=--schematic` every block is its schematic. CI runs the five corners of the specification on the extracted core.
+These runs are made with the make targets named below, and write to `build/`. By default they take the drawn core (`ldo_ea`, `ldo_gain`, `ldo_divider`) as its extracted netlists, with `ldo_bias`, `ldo_pass`, `ldo_cout`, `ldo_enable` and `ldo_limit` as schematics and the wires between blocks as the estimated loads of `ldo_open`. EN is tied to VIN in every bench below. With `VIEW=--schematic` every block is its schematic. CI runs the five corners of the specification on the extracted core.
+
+The crossings, the mismatch run, the minimum load and the model records below were made before the slope detector of the gain stage, the EN filter and the current limit, and were not run again after them. The bias range was run again with all three in place.
 
 ## Crossings
 
-`make crossings` runs the benches of the binding rows and of the first own rows (`function dc loop load_step psrr startup startup_nobias iq noise inner_step`) at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). The benches of the power-down are not in it; they run at the five corners in CI. It took 14.0 min on 8 cores on the extracted core, while other runs shared the machine, and 7.1 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row. The bench `line_step` joined the list later with its row `line_transient`, and on the extracted core it gives at most 96.6 mV over the corners and crossings (design note on the line transient).
+`make crossings` runs the benches of the binding rows and of the first own rows (`function dc loop load_step psrr startup startup_nobias iq noise inner_step`) at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). The benches of the power-down are not in it; they run at the five corners in CI. It took 14.0 min on 8 cores on the extracted core, while other runs shared the machine, and 7.1 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row. The bench `line_step` joined the list later with its row `line_transient`. It was run at the crossings once, with `signoff sim sweeps/crossings.toml line_step` on the extracted core before the current limit was added, and gave at most 95.5 mV there (fs_hot), no worse than the corners (96.6 mV at ss_hot in that run, 97.4 mV in the CI run with the limit; design note on the line transient). The table below predates the slope detector, the EN filter and the current limit, and `make crossings` was not run again after them.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
@@ -100,23 +102,24 @@ The spread of Rf2 Cf2 from 0.54 to 1.60 of each corner's own value, the rest hel
 
 ## Bias range
 
-`make bias_range` runs `loop`, `load_step` and `startup` at 1.5 and 2.5 uA of bias current at the five corners, on the extracted core, with EN tied to VIN. It took 7.6 min with `JOBS=6` on 8 cores. `loop` and `load_step` were run before the soft-start capacitor went from 5 to 4 pF, which does not enter regulation (SS sits at VIN there); `startup` was run again after that change, and the first `startup` run is the failure below. Every binding row is met at both ends, and p_f stays at least 1.547 times the crossover.
+`make bias_range` runs `loop`, `load_step`, `startup`, `limit` and `limit_step` at 1.5 and 2.5 uA of bias current at the five corners, on the extracted core, with EN tied to VIN. With the slope detector, the EN filter and the current limit in place it took 16.0 min with `JOBS=6` on 8 cores, while another single bench ran beside it. Every binding row and every row of the limit is met at both ends. The worst of each row over the ten runs, from the row lines of `signoff sim`:
 
-| Corner | Bias | Worst margin | p_f over crossover, worst | Outer crossover | Undershoot | Settling | Release overshoot | Start-up peak | Error at 30 us |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 uA | 57.9 deg | 4.632 | 741 to 899 kHz | 117.6 mV | 2.88 us | 108.9 mV | 1.266 V | 0.0005 % |
-| tt | 2.5 uA | 55.0 deg | 3.309 | 930 to 1258 kHz | 97.8 mV | 2.24 us | 86.0 mV | 1.296 V | 0.0002 % |
-| ss_hot | 1.5 uA | 55.4 deg | 5.753 | 547 to 666 kHz | 168.9 mV | 4.04 us | 156.9 mV | 1.235 V | 0.0039 % |
-| ss_hot | 2.5 uA | 52.0 deg | 4.251 | 676 to 901 kHz | 142.0 mV | 3.04 us | 127.4 mV | 1.310 V | 0.0002 % |
-| ss_cold | 1.5 uA | 59.4 deg | 2.515 | 790 to 1042 kHz | 99.3 mV | 2.83 us | 95.1 mV | 1.235 V | 0.0022 % |
-| ss_cold | 2.5 uA | 56.0 deg | 1.547 | 1025 to 1694 kHz | 81.0 mV | 2.21 us | 74.8 mV | 1.284 V | 0.0002 % |
-| ff_cold | 1.5 uA | 59.3 deg | 4.686 | 948 to 1122 kHz | 89.5 mV | 2.21 us | 81.3 mV | 1.295 V | 0.0002 % |
-| ff_cold | 2.5 uA | 56.8 deg | 3.314 | 1208 to 1585 kHz | 73.7 mV | 1.77 us | 62.2 mV | 1.293 V | 0.0002 % |
-| ff_hot | 1.5 uA | 53.9 deg | 9.350 | 708 to 822 kHz | 146.9 mV | 3.12 us | 132.0 mV | 1.317 V | 0.0002 % |
-| ff_hot | 2.5 uA | 50.3 deg | 7.105 | 876 to 1081 kHz | 124.4 mV | 2.38 us | 104.8 mV | 1.331 V | 0.0001 % |
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| `phase_margin` | 50.15 deg | ff_hot, 2.5 uA | at least 45 deg |
+| `doublet_above_crossover` | 1.597 | ss_cold, 2.5 uA | at least 1 |
+| `undershoot` | 169.99 mV | ss_hot, 1.5 uA | at most 200 mV |
+| `load_settling` | 4.045 us | ss_hot, 1.5 uA | at most 5 us |
+| `startup_peak` | 1.3318 V | ff_hot, 2.5 uA | at most 1.4 V |
+| `startup_settling` | 0.067 % | ss_hot, 1.5 uA | at most 1 % |
+| `short_current` | 18.15 mA | ss_hot, 2.5 uA, 2.7 V | at most 20 mA |
+| `limit_onset` | 7.63 mA | ff_cold, 1.5 uA, 2.7 V | at least 7.5 mA |
+| `limit_standing_current` | 7.54 uA | ff_cold, 2.5 uA, 3.6 V | at most 10 uA |
+| `short_recovery_peak` | 1.280 V | ff_hot, 1.5 uA, 3.6 V | at most 1.4 V |
+| `limit_step_settling` | 1.77 us | ss_cold, 1.5 uA | at most 10 us |
 
-The margin is the worse of the outer loop and every loop over the five loads, and the crossover spans the five loads. The start-up peak is over the four orders of `startup`, and the error at 30 us over the first two.
+The start-up error at 30 us rose from 0.0039 % to 0.067 % at ss_hot and 1.5 uA against the run before these changes, still far inside its 1 % limit. The onset of the limit keeps only 0.13 mA of room at ff_cold and 1.5 uA, and no mismatch samples were run on it (design note on the current limit).
 
-The wake-up was run at both ends as well, with `signoff sim signoff/ldo.toml wakeup --at ibias=1.5u,2.5u` after the soft-start change (2.8 min): `wakeup_settling` 24.16 us and `ready_delay` 26.87 us at worst (ss_hot, 1.5 uA, 3.6 V), `wakeup_peak` 1.2010 V and `ready_error` 0.072 % at worst (ss_cold, 2.5 uA, 3.6 V). All four are met, the settling with 0.8 us of room.
+The wake-up was run at both ends before these changes, with `signoff sim signoff/ldo.toml wakeup --at ibias=1.5u,2.5u`: `wakeup_settling` 24.16 us and `ready_delay` 26.87 us at worst (ss_hot, 1.5 uA, 3.6 V), `wakeup_peak` 1.2010 V and `ready_error` 0.072 % at worst (ss_cold, 2.5 uA, 3.6 V). It was not run again.
 
-**Miss found and mended.** With the 5 pF soft-start capacitor, `startup_settling` was missed at ss_hot and 1.5 uA: 1.32 % at 30 us in order 2 (VREF and bias rising with the supply), at 50 uA and 5 mA. The soft-start current is a copy of the bias current, so it and the wake-up delay take a third longer at 1.5 uA. With 4 pF the same runs give 0.0039 % (design note on the power-down).
+**Miss found and mended earlier.** With a 5 pF soft-start capacitor, `startup_settling` was missed at ss_hot and 1.5 uA: 1.32 % at 30 us in order 2. With 4 pF the same runs gave 0.0039 % (design note on the power-down).
