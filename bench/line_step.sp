@@ -43,10 +43,6 @@ foreach case_load 50u 5m
   meas tran v_before_down avg v(VOUT) from=70u to=80u
   meas tran v_max_down max v(VOUT) from=80u to=120u
   meas tran v_min_down min v(VOUT) from=80u to=120u
-  let rise = max(v_max_up - v_before_up, v_max_down - v_before_down)*1000
-  let fall = max(v_before_up - v_min_up, v_before_down - v_min_down)*1000
-  echo "line_up_mv_$case_load = $&rise"
-  echo "line_down_mv_$case_load = $&fall"
 
   * Either way, one figure an edge
   let edge_up = max(v_max_up - v_before_up, v_before_up - v_min_up)*1000
