@@ -144,7 +144,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1652 s, 27.5 min, on 8 cores in the run from a clean clone at commit 6e636a3, with an empty HOME, while a single-threaded `make datasheet` shared the machine for its first 15 minutes; later commits change only documents, plots, comments and the headings of the pending list). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator and for each drawn block.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1652 s, 27.5 min, on 8 cores in the run from a clean clone at commit 6e636a3, with an empty HOME, while a single-threaded `make datasheet` shared the machine for its first 15 minutes; later commits change only documents, plots, comments and the headings of the pending list, and drop two figures of `bench/line_step.sp` that nothing reads, after which `line_step` at tt gave the same `line_transient` figures). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator and for each drawn block.
 
 ## Project layout
 
