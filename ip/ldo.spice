@@ -1,16 +1,23 @@
 * Regulator top level
-* ldo_open brings out the two loop breaks as ports: PASSOUT is the pass drain alone, with Cc1 on the VOUT side,
-* so every loop crosses it, and SENSE is the divider top. ldo ties both to VOUT at the instance.
+* ldo_core holds the blocks and their joins, as the macro draws them. Its inner nets are ports, so that
+* ldo_open can hang the estimated wire loads on them. ldo_open brings out the two loop breaks: PASSOUT is
+* the pass drain alone, with Cc1 on the VOUT side, so every loop crosses it, and SENSE is the divider top.
 * cextra adds capacitance at EAOUT and FB, for the margin that layout must leave (0 in the product).
-.subckt ldo_open VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE cextra=0
+* ldo is the macro: the core with both breaks tied to VOUT and no estimated loads, since its drawn and
+* extracted layout brings the real ones.
+.subckt ldo_core VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE
 XBIAS VIN IBIAS ldo_bias
 XEA VIN VSS IBIAS VREF FB EAOUT SS ldo_ea
 XGAIN VIN VSS IBIAS EAOUT GATE HOLD_N ldo_gain
-XPASS VIN VSS GATE PASSOUT VOUT ldo_pass
+XPASS VIN VSS GATE PASSOUT VOUT ISENSE ldo_pass
 XDIV SENSE FB VSS ldo_divider
 XCOUT VOUT VSS ldo_cout
 XEN VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY ldo_enable
-XLIM VIN VSS IBIAS GATE EAOUT ISENSE ldo_limit
+XLIM VIN VSS IBIAS EAOUT ISENSE ldo_limit
+.ends ldo_core
+
+.subckt ldo_open VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE cextra=0
+XCORE VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE ldo_core
 
 * ESTIMATED WIRE LOADS
 * Only wires that no layout draws: the drawn blocks bring their own wiring in the extracted netlists,
@@ -28,5 +35,5 @@ XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass array to the 
 .ends ldo_open
 
 .subckt ldo VIN VSS VREF IBIAS EN VOUT READY
-XLDO VIN VSS VREF IBIAS EN VOUT READY VOUT VOUT ldo_open
+XCORE VIN VSS VREF IBIAS EN VOUT READY VOUT VOUT FB EAOUT GATE SS HOLD_N ISENSE ldo_core
 .ends ldo

@@ -1,9 +1,7 @@
 * Output current limit acting through the EA output
-.subckt ldo_limit VIN VSS PBIAS GATE EAOUT ISENSE
-* SENSE DEVICE
-* One narrow finger beside the pass array, at the pass gate and source. A 0.8 um finger carries more
-* current per width than the 10 um fingers of MP, so the ratio at 5 mA is 1:800 to 1:900, not 1:1000.
-XMS ISENSE GATE VIN VIN sg13_hv_pmos w=0.8u l=0.5u ng=1     ; 5.9 uA at 5 mA, tt
+.subckt ldo_limit VIN VSS PBIAS EAOUT ISENSE
+* SENSE CURRENT
+* ISENSE is the drain current of the sense finger that ldo_pass draws inside the pass array.
 
 * THRESHOLD FROM THE BIAS LINE
 XMB NREF PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=1         ; one finger of a mirror unit, 1 uA

@@ -19,7 +19,7 @@ VFB FB 0 0.5
 XEA VIN 0 IBIAS VREF FB EAOUT VIN ldo_ea
 @wire EAOUT@
 XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
-XPASS VIN 0 GATE PASSOUT PASSOUT ldo_pass
+XPASS VIN 0 GATE PASSOUT PASSOUT 0 ldo_pass
 VOUT PASSOUT 0 1.2
 
 .control

@@ -14,7 +14,7 @@ XBIAS VIN IBIAS ldo_bias
 VEA EAOUT 0 0.8
 XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
 @wire GATE@
-XPASS VIN 0 GATE PASSOUT PASSOUT ldo_pass
+XPASS VIN 0 GATE PASSOUT PASSOUT 0 ldo_pass
 VOUT PASSOUT 0 1.2
 
 .control
