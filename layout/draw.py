@@ -89,6 +89,16 @@ class Block:
         self.rect(below, x - width / 2 - lower, y - height / 2 - lower, x + width / 2 + lower, y + height / 2 + lower)
         self.rect(above, x - width / 2 - upper, y - height / 2 - upper, x + width / 2 + upper, y + height / 2 + upper)
 
+    def climb(self, x, y, low, high):
+        """Single vias from metal low up to metal high at (x, y), each metal between on a pad of
+        0.45 um square, above the minimum area of Metal2 to Metal5 (Mn.d)."""
+        order = METALS.index(low), METALS.index(high)
+        for index in range(order[0], order[1]):
+            cut = next(name for name, value in CUT.items() if value[2] == METALS[index])
+            self.via(cut, x, y)
+            if 0 < index - order[0] + 1 < order[1] - order[0]:
+                self.square(METALS[index + 1], x, y, 0.225)
+
     def via1(self, x, y, along="y"):
         """One Via1 with pads long enough for the minimum metal areas (M1.d, M2.d)."""
         self.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)

@@ -1,11 +1,9 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pcell  # noqa: E402
-from pcell import ROOT, device, snap  # noqa: E402
+import draw  # noqa: E402
+from draw import Block  # noqa: E402
 
 # DEVICE SIZES
 UNIT = dict(w="5u", l="9u", b="0")   # rhigh unit of Rf2 and Rf1, and of the dummies
@@ -20,48 +18,21 @@ ORDER = "DABABABDAABAABD"
 RF2 = [1, 3, 5, 8, 9, 11, 12]   # chain order from OUT to FB
 RF1 = [13, 10, 6, 4, 2]         # chain order from FB to VSS
 
-# LAYERS
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL5 = (67, 0)
-TOP_METAL1 = (126, 0)
-
 PITCH = 6.0          # unit to unit, 1 um between bodies
 TRACK_PITCH = 1.0
 CAP_GAP = 3.0
 
-top = gdstk.Cell("ldo_divider")
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                            layer=layer[0], datatype=layer[1]))
+block = Block("ldo_divider")
+rect, place, via1 = block.rect, block.place, block.via1
 
 
 def boxes(cell, layer):
-    return pcell.boxes(cell, layer, 1)
-
-
-def place(cell, dx, dy):
-    for polygon in cell.polygons:
-        if polygon.datatype != 2:  # PCell pin shapes would become unnamed ports
-            top.add(polygon.copy().translate(dx, dy))
-
-
-def label(text, layer, x, y):
-    rect((layer[0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=2))
-
-
-def via1(x, y):
-    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return draw.boxes(cell, layer, 1)
 
 
 # RESISTOR ARRAY
-unit = device("rhigh", **UNIT)
-heads = boxes(unit, METAL1)
+unit = block.kit("rhigh", **UNIT)
+heads = boxes(unit, "Metal1")
 bottom_head, top_head = heads[0], heads[-1]
 width = unit.bounding_box()[1][0] - unit.bounding_box()[0][0]
 for slot in range(len(ORDER)):
@@ -86,9 +57,9 @@ def stub(slot, side, y):
     """Metal1 from a unit's head to height y."""
     x = head_x(slot)
     if side == "top":
-        rect(METAL1, x - 0.2, top_head[0][1], x + 0.2, y + 0.2)
+        rect("Metal1", x - 0.2, top_head[0][1], x + 0.2, y + 0.2)
     else:
-        rect(METAL1, x - 0.2, y - 0.2, x + 0.2, bottom_head[1][1])
+        rect("Metal1", x - 0.2, y - 0.2, x + 0.2, bottom_head[1][1])
 
 
 # CHAIN
@@ -113,7 +84,7 @@ for net, ends in terminals.items():
     for slot, _ in ends:
         stub(slot, side, y)
         via1(head_x(slot), y)
-    rect(METAL2, min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
+    rect("Metal2", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
 
 # SUBSTRATE TIES
 # A ptap strip above and below the array, joined on Metal1 at both sides, is VSS.
@@ -122,14 +93,14 @@ left = -1.5
 right = (len(ORDER) - 1) * PITCH + width + 1.5
 upper = track_y("top", 1) + 1.0
 lower = track_y("bottom", 1) - 1.0
-tie = device("ptap1", w=f"{snap(right - left):.3f}u", l="1u")
-tie_box = boxes(tie, (1, 0))[0]
+tie = block.kit("ptap1", w=f"{draw.snap(right - left):.3f}u", l="1u")
+tie_box = boxes(tie, "Activ")[0]
 place(tie, left - tie_box[0][0], upper - tie_box[0][1])
 place(tie, left - tie_box[0][0], lower - 1.0 - tie_box[0][1])
-rect(METAL1, left, upper + 0.08, right, upper + 0.92)
-rect(METAL1, left, lower - 0.92, right, lower - 0.08)
-rect(METAL1, left, lower - 0.92, left + 0.8, upper + 0.92)
-rect(METAL1, right - 0.8, lower - 0.92, right, upper + 0.92)
+rect("Metal1", left, upper + 0.08, right, upper + 0.92)
+rect("Metal1", left, lower - 0.92, right, lower - 0.08)
+rect("Metal1", left, lower - 0.92, left + 0.8, upper + 0.92)
+rect("Metal1", right - 0.8, lower - 0.92, right, upper + 0.92)
 for slot, kind in enumerate(ORDER):
     if kind == "D":
         stub(slot, "top", upper + 0.3)
@@ -137,41 +108,57 @@ for slot, kind in enumerate(ORDER):
 for slot, side in terminals["VSS"]:
     if side == "bottom":
         stub(slot, side, lower - 0.3)
-label("VSS", METAL1, left + 0.4, 0.0)
 
 # CF2
 # Both units hang below the array. Their Metal5 bottom plates are one OUT plate, and their
 # TopMetal1 top plates are joined and reach FB over the array on TopMetal1.
-cap = device("cmim", **CF2)
-mim = boxes(cap, (36, 0))[0]
+cap = block.kit("cmim", **CF2)
+mim = boxes(cap, "MIM")[0]
 side = mim[1][0] - mim[0][0]
 cap_top = lower - 1.0 - 2.5
 cap_x = [left + 1.5, left + 1.5 + side + CAP_GAP]
 for x in cap_x:
     place(cap, x - mim[0][0], cap_top - side - mim[0][1])
-plate = boxes(cap, TOP_METAL1)[0]
+plate = boxes(cap, "TopMetal1")[0]
 inset = plate[0][0] - mim[0][0]
-rect(METAL5, cap_x[0] - 0.6, cap_top - side - 0.6, cap_x[1] + side + 0.6, cap_top + 0.6)
-rect(TOP_METAL1, cap_x[0] + side - inset - 1.0, cap_top - side / 2 - 5.0,
+rect("Metal5", cap_x[0] - 0.6, cap_top - side - 0.6, cap_x[1] + side + 0.6, cap_top + 0.6)
+rect("TopMetal1", cap_x[0] + side - inset - 1.0, cap_top - side / 2 - 5.0,
      cap_x[1] + inset + 1.0, cap_top - side / 2 + 5.0)
 
 out_x = head_x(terminals["OUT"][0][0])
 out_y = track_y("bottom", tracks["OUT"])
-place(device("via_stack", b_layer="Metal2", t_layer="Metal5"), out_x, out_y)
-rect(METAL5, out_x - 0.5, cap_top, out_x + 0.5, out_y + 0.3)
+place(block.kit("via_stack", b_layer="Metal2", t_layer="Metal5"), out_x, out_y)
+rect("Metal5", out_x - 0.5, cap_top, out_x + 0.5, out_y + 0.3)
 
 fb_slots = [slot for slot, _ in terminals["FB"]]
 fb_x = (head_x(fb_slots[0]) + head_x(fb_slots[1])) / 2
 fb_y = track_y("top", tracks["FB"])
-place(device("via_stack", b_layer="Metal2", t_layer="TopMetal1"), fb_x, fb_y)
-rect(TOP_METAL1, fb_x - 1.0, cap_top - 5.0, fb_x + 1.0, fb_y + 0.82)
+place(block.kit("via_stack", b_layer="Metal2", t_layer="TopMetal1"), fb_x, fb_y)
+rect("TopMetal1", fb_x - 1.0, cap_top - 5.0, fb_x + 1.0, fb_y + 0.82)
 
 # PORTS
-label("OUT", METAL2, out_x, out_y)
-label("FB", METAL2, head_x(fb_slots[0]) + 1.0, fb_y)
+# The three ports drop to the bottom edge right of Cf2. OUT leaves its track on Metal3 and FB
+# on Metal4, so that the two runs never cross on one metal.
+edge = block.cell.bounding_box()[0][1]
 
-library = gdstk.Library("ldo_divider")
-library.add(top)
-output = ROOT / "build" / "layout" / "ldo_divider.gds"
-output.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(output))
+
+def pin(net, x, top, width=0.6):
+    rect("Metal3", x - width / 2, edge, x + width / 2, top)
+    block.port(net, "Metal3", x - width / 2, edge, x + width / 2, edge + 2.0)
+
+
+vss_x, vss_y = right - 0.4, lower - 0.5
+block.climb(vss_x, vss_y, "Metal1", "Metal3")
+pin("VSS", vss_x, vss_y + 0.2, width=1.2)
+
+out_pin = right + 3.6
+rect("Metal3", out_x - 0.3, out_y - 0.3, out_pin + 0.3, out_y + 0.3)
+pin("OUT", out_pin, out_y)
+
+fb_pin, fb_turn = out_pin + 4.0, cap_top
+rect("Metal4", fb_x - 0.3, fb_y - 0.3, fb_pin + 0.3, fb_y + 0.3)
+rect("Metal4", fb_pin - 0.3, fb_turn - 0.3, fb_pin + 0.3, fb_y + 0.3)
+block.via("Via3", fb_pin, fb_turn)
+pin("FB", fb_pin, fb_turn)
+
+block.write()

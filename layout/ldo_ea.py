@@ -1,13 +1,8 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pcell import device  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
-OUTPUT = ROOT / "build" / "layout" / "ldo_ea.gds"
+from draw import Block, boxes  # noqa: E402
 
 # SIZES (um)
 PAIR = dict(w=24, l=2, fingers=4)          # M2, M3
@@ -28,72 +23,14 @@ SPINE_WIDTH = 0.6
 ROW_GAP = 1.2        # last track of one row to first track of the next
 CS_GAP = 4.0         # MIM to MIM
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-PORT_PIN = (30, 2)    # Metal3 pin
-PORT_TEXT = (30, 25)  # Metal3 text
-
-top = gdstk.Cell("ldo_ea")
-cache = {}
-
-
-def rect(layer, x0, y0, x1, y1):
-    number, datatype = LAYERS[layer]
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                            layer=number, datatype=datatype))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def kit(kind, **params):
-    key = (kind, tuple(sorted(params.items())))
-    if key not in cache:
-        cell = device(kind, **params)
-        # PCell texts (sub!, well, model names) would name nets in the extraction
-        cell.remove(*cell.labels)
-        cache[key] = cell
-    return cache[key]
-
-
-def via(cut, x, y, columns=1, rows=1):
-    """Via array centred on (x, y) with its two metals, 0.05 um enclosure all round."""
-    size, space, below, above = {
-        "Via1": (0.19, 0.22, "Metal1", "Metal2"),
-        "Via2": (0.19, 0.22, "Metal2", "Metal3"),
-        "Via3": (0.19, 0.22, "Metal3", "Metal4"),
-        "Via4": (0.19, 0.22, "Metal4", "Metal5"),
-        "TopVia1": (0.42, 0.42, "Metal5", "TopMetal1"),
-    }[cut]
-    pitch = size + space
-    width = columns * pitch - space
-    height = rows * pitch - space
-    for column in range(columns):
-        for row in range(rows):
-            cx = x - width / 2 + size / 2 + column * pitch
-            cy = y - height / 2 + size / 2 + row * pitch
-            square(cut, cx, cy, size / 2)
-    lower = 0.1 if cut == "TopVia1" else 0.05
-    upper = 0.42 if cut == "TopVia1" else 0.05
-    rect(below, x - width / 2 - lower, y - height / 2 - lower, x + width / 2 + lower, y + height / 2 + lower)
-    rect(above, x - width / 2 - upper, y - height / 2 - upper, x + width / 2 + upper, y + height / 2 + upper)
-
-
-def shapes(cell, layer):
-    number, datatype = LAYERS[layer]
-    return [polygon.bounding_box() for polygon in cell.polygons
-            if polygon.layer == number and polygon.datatype == datatype]
+block = Block("ldo_ea")
+rect, square, kit, via = block.rect, block.square, block.kit, block.via
 
 
 def tie_strip(kind, y_strip, net):
     """A tap 1 um high from the left edge to the spine of net, joined to it."""
     x_spine = spine_x[net]
-    top.add(gdstk.Reference(kit(kind, w=f"{x_spine + 1.0:.2f}u", l="1u"), (0.0, y_strip)))
+    block.place(kit(kind, w=f"{x_spine + 1.0:.2f}u", l="1u"), 0.0, y_strip)
     via("Via1", x_spine, y_strip + 0.5)
     via("Via2", x_spine, y_strip + 0.5)
     # A lone via pad is below the Metal2 minimum area (M2.d), so it is widened
@@ -124,19 +61,19 @@ def mos_row(y0, units, diffusion_nets, gate_nets, tap, supply):
     tap_centres = []
     tap_bottom = y0 - 0.5
     tap_cell = kit(tap, w="1u", l=f"{height + 1.0:.2f}u")
-    top.add(gdstk.Reference(tap_cell, (x, tap_bottom)))
+    block.place(tap_cell, x, tap_bottom)
     tap_centres.append(x + 0.5)
     x += 1.0 + TAP_GAP
 
     for kind, size, fingers, gate_net, nets in units:
         finger_width = size["w"] / size["fingers"]
         cell = kit(kind, w=f"{finger_width * fingers:g}u", l=f"{size['l']:g}u", ng=str(fingers))
-        activ = max(shapes(cell, "Activ"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        activ = max(boxes(cell, "Activ"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
         x_shift = x - activ[0][0]
-        top.add(gdstk.Reference(cell, (x_shift, y0)))
+        block.place(cell, x_shift, y0)
         w = activ[1][1] - activ[0][1]
 
-        columns = sorted(box for box in shapes(cell, "Metal1") if box[1][1] - box[0][1] > w - 0.01)
+        columns = sorted(box for box in boxes(cell, "Metal1") if box[1][1] - box[0][1] > w - 0.01)
         assert len(columns) == len(nets) == fingers + 1, (kind, size, len(columns))
         for box, net in zip(columns, nets):
             centre = x_shift + (box[0][0] + box[1][0]) / 2
@@ -144,7 +81,7 @@ def mos_row(y0, units, diffusion_nets, gate_nets, tap, supply):
             via("Via1", centre, diffusion_y[net])
             tracks.append((net, diffusion_y[net], centre - 0.3))
 
-        gates = sorted(box for box in shapes(cell, "GatPoly"))
+        gates = sorted(box for box in boxes(cell, "GatPoly"))
         rect("GatPoly", x_shift + gates[0][0][0], y0 + w + 0.10, x_shift + gates[-1][1][0], y0 + w + 0.66)
         for box in gates:
             centre = x_shift + (box[0][0] + box[1][0]) / 2
@@ -156,7 +93,7 @@ def mos_row(y0, units, diffusion_nets, gate_nets, tap, supply):
 
     # TAP ON THE RIGHT
     x += TAP_GAP - UNIT_GAP
-    top.add(gdstk.Reference(tap_cell, (x, tap_bottom)))
+    block.place(tap_cell, x, tap_bottom)
     tap_centres.append(x + 0.5)
     for centre in tap_centres:
         rect("Metal1", centre - 0.145, tap_bottom + 0.2, centre + 0.145, diffusion_y[supply] - 0.145)
@@ -243,7 +180,7 @@ capacitor = kit("cmim", w=f"{CS_SIDE:g}u", l=f"{CS_SIDE:g}u")
 for column in range(CS_COLUMNS):
     for row in range(CS_ROWS):
         x0, y0 = cs_x + column * pitch, cs_y + row * pitch
-        top.add(gdstk.Reference(capacitor, (x0, y0)))
+        block.place(capacitor, x0, y0)
         if column + 1 < CS_COLUMNS:
             rect("TopMetal1", x0 + CS_SIDE - 1.0, y0 + CS_SIDE / 2 - 5, x0 + pitch + 1.0, y0 + CS_SIDE / 2 + 5)
         if row + 1 < CS_ROWS:
@@ -269,17 +206,12 @@ for net in nets:
     low, high = min(spine_ends[net]), max(spine_ends[net])
     x = spine_x[net]
     rect("Metal3", x - SPINE_WIDTH / 2, low - 0.3, x + SPINE_WIDTH / 2, high + 0.3)
-for net in ["VIN", "VSS", "PBIAS", "INP", "INN", "OUT", "SS"]:
-    x, y = spine_x[net], min(spine_ends[net])
-    top.add(gdstk.rectangle((x - SPINE_WIDTH / 2, y - 0.3), (x + SPINE_WIDTH / 2, y + 0.3),
-                            layer=PORT_PIN[0], datatype=PORT_PIN[1]))
-    top.add(gdstk.Label(net, (x, y), layer=PORT_TEXT[0], texttype=PORT_TEXT[1]))
 
-# OUTPUT
-top.flatten()
-library = gdstk.Library("written by layout/ldo_ea.py", unit=1e-6, precision=1e-9)
-library.add(top)
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(OUTPUT))
-(x0, y0), (x1, y1) = top.bounding_box()
-print(f"{OUTPUT.relative_to(ROOT)}: {top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+# Each port spine runs on down to the bottom edge, where it is the pin.
+edge = block.cell.bounding_box()[0][1]
+for net in ["VIN", "VSS", "PBIAS", "INP", "INN", "OUT", "SS"]:
+    x = spine_x[net]
+    rect("Metal3", x - SPINE_WIDTH / 2, edge, x + SPINE_WIDTH / 2, min(spine_ends[net]))
+    block.port(net, "Metal3", x - SPINE_WIDTH / 2, edge, x + SPINE_WIDTH / 2, edge + 2.0)
+
+block.write()

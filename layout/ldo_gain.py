@@ -1,11 +1,9 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pcell  # noqa: E402
-from pcell import ROOT, device, snap  # noqa: E402
+import draw  # noqa: E402
+from draw import Block  # noqa: E402
 
 # DEVICE SIZES
 M6 = dict(w="20u", l="4u", ng="10")
@@ -19,129 +17,15 @@ M17 = dict(w="7.6u", l="4u", ng="4")
 M18 = dict(w="16u", l="4u", ng="2")
 CD = dict(w="31u", l="31u")
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-TOP_METAL1 = (126, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
-
 GAP = 2.5       # between devices of a row
 ROW_GAP = 6.0   # bottom of the NMOS row to bottom of the PMOS row, past M6
 
-top = gdstk.Cell("ldo_gain")
+block = Block("ldo_gain")
+rect, via1, via2, stack, tap = block.rect, block.via1, block.via2, block.stack, block.tap
 
 
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def boxes(cell, layer):
-    return pcell.boxes(cell, layer, 0)
-
-
-def label(text, layer, x, y, port=True):
-    if port:
-        rect((layer[0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=2 if port else 25))
-
-
-class Mos:
-    """A kit transistor placed with its active's lower left corner at (x, y)."""
-
-    def __init__(self, kind, params, x, y):
-        cell = device(kind, **params)
-        active = max(boxes(cell, ACTIV), key=lambda box: box[1][0] - box[0][0])
-        dx, dy = x - active[0][0], y - active[0][1]
-        for polygon in cell.polygons:
-            if polygon.datatype == 2:  # PCell pin shapes would become unnamed ports
-                continue
-            top.add(polygon.copy().translate(dx, dy))
-        self.x0, self.y0 = x, y
-        self.x1 = active[1][0] + dx
-        self.y1 = active[1][1] + dy
-        self.strips = [((a[0] + dx, a[1] + dy), (b[0] + dx, b[1] + dy)) for a, b in boxes(cell, METAL1)]
-        self.fingers = [((a[0] + dx, a[1] + dy), (b[0] + dx, b[1] + dy)) for a, b in boxes(cell, GATPOLY)]
-        self.middle = (self.y0 + self.y1) / 2
-
-    def strip_x(self, index):
-        (x0, _), (x1, _) = self.strips[index]
-        return (x0 + x1) / 2
-
-    def gate_bar(self, side):
-        """Poly bar across every finger with a contact a finger, under a Metal1 bar."""
-        left, right = self.fingers[0][0][0], self.fingers[-1][1][0]
-        if side == "top":
-            y0 = self.fingers[0][1][1]
-            y1 = y0 + 0.4
-        else:
-            y1 = self.fingers[0][0][1]
-            y0 = y1 - 0.4
-        rect(GATPOLY, left, y0, right, y1)
-        centre = (y0 + y1) / 2
-        for (fx0, _), (fx1, _) in self.fingers:
-            x = (fx0 + fx1) / 2
-            rect(CONT, x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        rect(METAL1, left + 0.05, centre - 0.13, right - 0.05, centre + 0.13)
-        return left + 0.05, centre - 0.13, right - 0.05, centre + 0.13
-
-    def to_bus(self, indices, side, bus_y0, bus_y1):
-        """Run the chosen strips to a Metal1 bus beyond the active."""
-        for index in indices:
-            (x0, y0), (x1, y1) = self.strips[index]
-            if side == "bottom":
-                rect(METAL1, x0, bus_y1, x1, y0 + 0.1)
-            else:
-                rect(METAL1, x0, y1 - 0.1, x1, bus_y0)
-
-    def drain_bus(self, indices, y):
-        """Via1 on each chosen strip and a Metal2 bus through them at height y."""
-        for index in indices:
-            via1(self.strip_x(index), y)
-        rect(METAL2, self.strip_x(indices[0]) - 0.15, y - 0.25, self.strip_x(indices[-1]) + 0.15, y + 0.25)
-
-
-# Pads are long enough for the minimum metal areas (M1.d, M2.d).
-def via1(x, y, along="y"):
-    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    if along == "y":
-        rect(METAL1, x - 0.13, y - 0.2, x + 0.13, y + 0.2)
-    else:
-        rect(METAL1, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
-    rect(METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def via2(x, y):
-    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-    rect(METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def place(cell, dx, dy, rotation=0.0):
-    for polygon in cell.polygons:
-        if polygon.datatype != 2:
-            top.add(polygon.copy().rotate(rotation).translate(dx, dy))
-
-
-def stack(bottom, upper, x, y):
-    place(device("via_stack", b_layer=bottom, t_layer=upper), snap(x), snap(y))
-
-
-def tap(kind, x0, x1, y0):
-    cell = device(kind, w=f"{snap(x1 - x0):.3f}u", l="1u")
-    (bx0, by0), _ = boxes(cell, ACTIV)[0]
-    for polygon in cell.polygons:
-        if polygon.datatype != 2:
-            top.add(polygon.copy().translate(x0 - bx0, y0 - by0))
+def Mos(kind, params, x, y):
+    return draw.Mos(block, kind, params, x, y)
 
 
 # NMOS ROW
@@ -172,8 +56,8 @@ m17 = Mos("nmosHV", M17, column, 0)
 right = max(m18.x1, m17.x1)
 
 # WELLS
-rect(NWELL, -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
-rect(THICK_OXIDE, -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
+rect("NWell", -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
+rect("ThickGateOx", -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
 
 # VSS BUS AND SUBSTRATE TIE
 vss_y0, vss_y1 = -0.9, -0.5
@@ -182,88 +66,82 @@ m12b.to_bus([0], "bottom", vss_y0, vss_y1)
 for mos in (m16, m17):
     mos.to_bus(range(0, len(mos.strips), 2), "bottom", vss_y0, vss_y1)
 tap("ptap1", -0.5, right + 0.5, -2.4)
-rect(METAL1, -0.5, -2.3, right + 0.5, vss_y1)
-label("VSS", METAL1, 1.0, -1.5)
+rect("Metal1", -0.5, -2.3, right + 0.5, vss_y1)
 
 # VIN BUS AND WELL TIE
 vin_y0, vin_y1 = pmos_top + 0.5, pmos_top + 0.9
 for mos in (m13, m7, m11, m15, m18):
     mos.to_bus(range(0, len(mos.strips), 2), "top", vin_y0, vin_y1)
 tap("ntap1", -0.5, right + 0.5, pmos_top + 1.2)
-rect(METAL1, -0.5, vin_y0, right + 0.5, pmos_top + 2.1)
-label("VIN", METAL1, 1.0, pmos_top + 1.5)
+rect("Metal1", -0.5, vin_y0, right + 0.5, pmos_top + 2.1)
 
 # OUT
 m6.drain_bus(range(1, len(m6.strips), 2), m6.middle)
 m7.drain_bus(range(1, len(m7.strips), 2), m7.middle)
 via1(m13.strip_x(1), m13.middle)
 jog = m7.x0 - 2.0
-rect(METAL2, m13.strip_x(1) - 0.15, m13.middle - 0.15, jog + 0.15, m13.middle + 0.15)
-rect(METAL2, jog - 0.15, m7.middle - 0.25, jog + 0.15, m13.middle + 0.15)
-rect(METAL2, jog - 0.15, m7.middle - 0.25, m7.strip_x(1), m7.middle + 0.25)
+rect("Metal2", m13.strip_x(1) - 0.15, m13.middle - 0.15, jog + 0.15, m13.middle + 0.15)
+rect("Metal2", jog - 0.15, m7.middle - 0.25, jog + 0.15, m13.middle + 0.15)
+rect("Metal2", jog - 0.15, m7.middle - 0.25, m7.strip_x(1), m7.middle + 0.25)
 for index in (3, 5, 7):
     x = (m6.strip_x(index) + m6.strip_x(index + 1)) / 2
     via2(x, m6.middle)
     via2(x, m7.middle)
-    rect(METAL3, x - 0.25, m6.middle - 0.15, x + 0.25, m7.middle + 0.15)
-label("OUT", METAL2, m6.strip_x(1), m6.middle)
+    rect("Metal3", x - 0.25, m6.middle - 0.15, x + 0.25, m7.middle + 0.15)
 
 # GATES
 in_bar = m6.gate_bar("top")
-label("IN", METAL1, in_bar[0] + 1.0, (in_bar[1] + in_bar[3]) / 2)
 load_bar = m7.gate_bar("bottom")
 pbias_bar = m11.gate_bar("bottom")
-label("PBIAS", METAL1, pbias_bar[0] + 1.0, (pbias_bar[1] + pbias_bar[3]) / 2)
 hold_bar = m13.gate_bar("bottom")
 
 # M12 PULL-DOWN
 # The stack's middle node HOLD_M joins M12B's drain to M12A's source on Metal1 beside the actives.
-rect(METAL1, m12b.strips[1][0][0], m12b.y0, m12a.strips[0][1][0], m12b.y1)
+rect("Metal1", m12b.strips[1][0][0], m12b.y0, m12a.strips[0][1][0], m12b.y1)
 vin_gate = m12b.gate_bar("top")
 m12a.gate_bar("top")
-rect(METAL1, vin_gate[2] - 0.1, vin_gate[1], m12a.fingers[0][0][0] + 0.1, vin_gate[3])
+rect("Metal1", vin_gate[2] - 0.1, vin_gate[1], m12a.fingers[0][0][0] + 0.1, vin_gate[3])
 gate_y = (vin_gate[1] + vin_gate[3]) / 2
 for x in (m12b.x0 + 10.0, m12a.x0 + 10.0):
     via1(x, gate_y, along="x")
     via2(x, gate_y)
     via1(x, pmos_top + 1.5)
     via2(x, pmos_top + 1.5)
-    rect(METAL3, x - 0.25, gate_y - 0.15, x + 0.25, pmos_top + 1.65)
+    rect("Metal3", x - 0.25, gate_y - 0.15, x + 0.25, pmos_top + 1.65)
 
 # HOLD_N
 # Kept on Metal2 along the channel out to the left edge, where the port is labelled.
 hold_y = pmos_y - 2.0
 hold_x = (hold_bar[0] + hold_bar[2]) / 2
 via1(hold_x, (hold_bar[1] + hold_bar[3]) / 2, along="x")
-rect(METAL2, hold_x - 0.15, hold_y - 0.2, hold_x + 0.15, hold_bar[3])
+rect("Metal2", hold_x - 0.15, hold_y - 0.2, hold_x + 0.15, hold_bar[3])
 m11.drain_bus(range(1, len(m11.strips), 2), m11.middle)
 stub = (m11.strip_x(1) + m11.strip_x(2)) / 2
-rect(METAL2, stub - 0.15, hold_y - 0.2, stub + 0.15, m11.middle)
+rect("Metal2", stub - 0.15, hold_y - 0.2, stub + 0.15, m11.middle)
 drain = m12a.strip_x(1)
 via1(drain, m12a.middle)
-rect(METAL2, drain - 0.15, m12a.middle, drain + 0.15, hold_y + 0.2)
-rect(METAL2, -1.5, hold_y - 0.2, max(drain, stub) + 0.15, hold_y + 0.2)
-label("HOLD_N", METAL2, hold_x + 2.0, hold_y)
+rect("Metal2", drain - 0.15, m12a.middle, drain + 0.15, hold_y + 0.2)
+rect("Metal2", -1.5, hold_y - 0.2, max(drain, stub) + 0.15, hold_y + 0.2)
 
 # NREF
 # M16's drain rises on Metal1 into the bar that joins the gates of M16 and M17, and one
 # Metal2 run takes it up to M15's drain.
 m15_bar = m15.gate_bar("bottom")
-rect(METAL1, pbias_bar[2] - 0.1, pbias_bar[1], m15_bar[0] + 0.1, pbias_bar[3])
+rect("Metal1", pbias_bar[2] - 0.1, pbias_bar[1], m15_bar[0] + 0.1, pbias_bar[3])
 m16_bar = m16.gate_bar("top")
 m17_bar = m17.gate_bar("top")
 nref_y0, nref_y1 = max(m16_bar[1], m17_bar[1]), max(m16_bar[3], m17_bar[3])  # clear of the source strips below
-rect(METAL1, m16_bar[2] - 0.1, nref_y0, m17_bar[0] + 0.1, nref_y1)
+rect("Metal1", m16_bar[2] - 0.1, nref_y0, m17_bar[0] + 0.1, nref_y1)
 (sx0, _), (sx1, sy1) = m16.strips[1]
-rect(METAL1, sx0, sy1 - 0.1, sx1, nref_y0 + 0.05)
+rect("Metal1", sx0, sy1 - 0.1, sx1, nref_y0 + 0.05)
 nref_x = m16.strip_x(1)
 nref_y = (nref_y0 + nref_y1) / 2
 via1(nref_x, nref_y, along="x")
 via1(m15.strip_x(1), m15.middle)
-rect(METAL2, nref_x - 0.15, nref_y, nref_x + 0.15, m15.middle - 1.0)
-rect(METAL2, min(nref_x, m15.strip_x(1)) - 0.15, m15.middle - 1.3,
+rect("Metal2", nref_x - 0.15, nref_y, nref_x + 0.15, m15.middle - 1.0)
+rect("Metal2", min(nref_x, m15.strip_x(1)) - 0.15, m15.middle - 1.3,
      max(nref_x, m15.strip_x(1)) + 0.15, m15.middle - 1.0)
-rect(METAL2, m15.strip_x(1) - 0.15, m15.middle - 1.3, m15.strip_x(1) + 0.15, m15.middle)
+rect("Metal2", m15.strip_x(1) - 0.15, m15.middle - 1.3, m15.strip_x(1) + 0.15, m15.middle)
 
 # PLOAD
 # M17's drains, M18's drain and M18's gate bar meet on one Metal2 run. Metal4 carries PLOAD
@@ -271,11 +149,11 @@ rect(METAL2, m15.strip_x(1) - 0.15, m15.middle - 1.3, m15.strip_x(1) + 0.15, m15
 m18_bar = m18.gate_bar("bottom")
 m17.drain_bus(range(1, len(m17.strips), 2), m17.middle)
 pload_x = m18.strip_x(1)
-rect(METAL2, min(pload_x, m17.strip_x(1)) - 0.15, m17.middle - 0.25,
+rect("Metal2", min(pload_x, m17.strip_x(1)) - 0.15, m17.middle - 0.25,
      max(pload_x, m17.strip_x(3)) + 0.15, m17.middle + 0.25)
 via1(pload_x, m18.middle)
 via1(pload_x, (m18_bar[1] + m18_bar[3]) / 2, along="x")
-rect(METAL2, pload_x - 0.15, m17.middle, pload_x + 0.15, m18.middle)
+rect("Metal2", pload_x - 0.15, m17.middle, pload_x + 0.15, m18.middle)
 channel_y = 3.4
 stack("Metal2", "Metal4", pload_x, channel_y)
 
@@ -284,23 +162,59 @@ cap_top = -6.2
 load_x = 75.0
 cd_side = float(CD["w"][:-1])
 cd_x = load_x - 2.0 - cd_side
-place(device("cmim", **CD), cd_x, cap_top - cd_side)
+block.place(block.kit("cmim", **CD), cd_x, cap_top - cd_side)
 
 bar_y = (load_bar[1] + load_bar[3]) / 2
-rect(METAL1, load_x - 0.35, bar_y - 1.1, load_x + 0.35, bar_y)
+rect("Metal1", load_x - 0.35, bar_y - 1.1, load_x + 0.35, bar_y)
 stack("Metal1", "Metal4", load_x, bar_y - 0.8)
-rect(METAL4, load_x - 0.25, band_y - 0.3, load_x + 0.25, bar_y - 0.8)
-rect(METAL4, load_x - 0.25, channel_y - 0.3, pload_x + 0.25, channel_y + 0.3)
+rect("Metal4", load_x - 0.25, band_y - 0.3, load_x + 0.25, bar_y - 0.8)
+rect("Metal4", load_x - 0.25, channel_y - 0.3, pload_x + 0.25, channel_y + 0.3)
 stack("Metal4", "TopMetal1", load_x, band_y)
-rect(TOP_METAL1, cd_x + cd_side - 2.0, cap_top - 1.0, load_x - 0.5, band_y + 0.8)
+rect("TopMetal1", cd_x + cd_side - 2.0, cap_top - 1.0, load_x - 0.5, band_y + 0.8)
 
 # Cd's bottom plate reaches the VSS tie on Metal5.
 vss_x = cd_x + 10.0
 stack("Metal1", "Metal5", vss_x, -1.4)
-rect(METAL5, vss_x - 0.3, cap_top + 0.3, vss_x + 0.3, -1.1)
+rect("Metal5", vss_x - 0.3, cap_top + 0.3, vss_x + 0.3, -1.1)
 
-library = gdstk.Library("ldo_gain")
-library.add(top)
-output = ROOT / "build" / "layout" / "ldo_gain.gds"
-output.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(output))
+# PORTS
+# Every port drops on Metal3 to the bottom edge, left of Cd or, for PBIAS, right of it. VIN
+# crosses the rows on Metal4, which is free left of Cd.
+edge = block.cell.bounding_box()[0][1]
+
+
+def pin(net, x, top, width=0.6):
+    rect("Metal3", x - width / 2, edge, x + width / 2, top)
+    block.port(net, "Metal3", x - width / 2, edge, x + width / 2, edge + 2.0)
+
+
+def drop(x, y):
+    block.climb(x, y, "Metal1", "Metal3")
+
+
+hold_pin = -1.2
+block.via("Via2", hold_pin, hold_y)
+pin("HOLD_N", hold_pin, hold_y + 0.2)
+
+in_pin = 6.5
+drop(in_pin, (in_bar[1] + in_bar[3]) / 2)
+pin("IN", in_pin, (in_bar[1] + in_bar[3]) / 2 + 0.2)
+
+vss_pin = 10.6
+drop(vss_pin, -1.4)
+pin("VSS", vss_pin, -1.0, width=1.2)
+
+out_pin = (m6.strip_x(3) + m6.strip_x(4)) / 2  # the first OUT strap, extended down
+pin("OUT", out_pin, m6.middle)
+
+vin_pin, vin_y, vin_turn = 20.0, pmos_top + 1.3, -4.0
+block.climb(vin_pin, vin_y, "Metal1", "Metal4")
+rect("Metal4", vin_pin - 0.3, vin_turn - 0.3, vin_pin + 0.3, vin_y + 0.3)
+block.via("Via3", vin_pin, vin_turn, 2, 2)
+pin("VIN", vin_pin, vin_turn + 0.5, width=2.0)
+
+pbias_pin = 110.0
+drop(pbias_pin, (pbias_bar[1] + pbias_bar[3]) / 2)
+pin("PBIAS", pbias_pin, (pbias_bar[1] + pbias_bar[3]) / 2 + 0.2)
+
+block.write()

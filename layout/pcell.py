@@ -44,8 +44,3 @@ def device(kind, **params):
 def snap(value):
     return round(value / GRID) * GRID
 
-
-def boxes(cell, layer, axis):
-    """Bounding boxes of a cell's shapes on one layer, sorted by their lower edge along axis (0 x, 1 y)."""
-    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
-    return sorted(found, key=lambda box: box[0][axis])

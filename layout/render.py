@@ -8,20 +8,23 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import LAYER, ROOT  # noqa: E402
+
 CELLS = ("ldo_ea", "ldo_gain", "ldo_divider")
 
 # LAYERS DRAWN, BOTTOM FIRST
 LAYERS = [
-    ((31, 0), "NWell", "#c8e6c9"),
-    ((1, 0), "Activ", "#4caf50"),
-    ((5, 0), "GatPoly", "#e53935"),
-    ((128, 0), "PolyRes", "#ff8a65"),
-    ((8, 0), "Metal1", "#1e88e5"),
-    ((10, 0), "Metal2", "#8e24aa"),
-    ((30, 0), "Metal3", "#fdd835"),
-    ((36, 0), "MIM", "#6d4c41"),
-    ((126, 0), "TopMetal1", "#9e9e9e"),
+    ("NWell", "#c8e6c9"),
+    ("Activ", "#4caf50"),
+    ("GatPoly", "#e53935"),
+    ("PolyRes", "#ff8a65"),
+    ("Metal1", "#1e88e5"),
+    ("Metal2", "#8e24aa"),
+    ("Metal3", "#fdd835"),
+    ("Metal4", "#00acc1"),
+    ("MIM", "#6d4c41"),
+    ("TopMetal1", "#9e9e9e"),
 ]
 
 
@@ -33,8 +36,8 @@ def render(gds, png):
     cell = tops[0].copy(tops[0].name + "_flat").flatten()
 
     figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
-    for (layer, datatype), name, colour in LAYERS:
-        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == (layer, datatype)]
+    for name, colour in LAYERS:
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == LAYER[name]]
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=0.55, label=name))

@@ -1,15 +1,19 @@
 import math
 import sys
+from pathlib import Path
 
 import gdstk
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import LAYER  # noqa: E402
+
 # LAYERS
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
+ACTIV = LAYER["Activ"]
+NSD_BLOCK = LAYER["nSDblock"]
+PSD = LAYER["pSD"]
+NWELL = LAYER["NWell"]
+PWELL_BLOCK = LAYER["PWellblock"]
 
 # LATCH-UP
 # SG13G2 Layout Rules, section 7.2 Latch-up Guidelines, rule LU.b. We take N+ Activ,
@@ -23,17 +27,17 @@ GRID = 0.25
 # SG13G2 Layout Rules, sections 5.16 Metal1 (M1.e, M1.f), 5.17 Metal(n=2-5) (Mn.e, Mn.f)
 # and 5.25 TopMetal2 (TM2.bR). TopMetal1 has no wide-line rule.
 WIDE_RULES = [  # rule, layer name, GDS layer, width above, run above, space
-    ("M1.e", "Metal1", (8, 0), 0.3, 1.0, 0.22),
-    ("M1.f", "Metal1", (8, 0), 10.0, 10.0, 0.6),
-    ("M2.e", "Metal2", (10, 0), 0.39, 1.0, 0.24),
-    ("M2.f", "Metal2", (10, 0), 10.0, 10.0, 0.6),
-    ("M3.e", "Metal3", (30, 0), 0.39, 1.0, 0.24),
-    ("M3.f", "Metal3", (30, 0), 10.0, 10.0, 0.6),
-    ("M4.e", "Metal4", (50, 0), 0.39, 1.0, 0.24),
-    ("M4.f", "Metal4", (50, 0), 10.0, 10.0, 0.6),
-    ("M5.e", "Metal5", (67, 0), 0.39, 1.0, 0.24),
-    ("M5.f", "Metal5", (67, 0), 10.0, 10.0, 0.6),
-    ("TM2.bR", "TopMetal2", (134, 0), 5.0, 50.0, 5.0),
+    ("M1.e", "Metal1", LAYER["Metal1"], 0.3, 1.0, 0.22),
+    ("M1.f", "Metal1", LAYER["Metal1"], 10.0, 10.0, 0.6),
+    ("M2.e", "Metal2", LAYER["Metal2"], 0.39, 1.0, 0.24),
+    ("M2.f", "Metal2", LAYER["Metal2"], 10.0, 10.0, 0.6),
+    ("M3.e", "Metal3", LAYER["Metal3"], 0.39, 1.0, 0.24),
+    ("M3.f", "Metal3", LAYER["Metal3"], 10.0, 10.0, 0.6),
+    ("M4.e", "Metal4", LAYER["Metal4"], 0.39, 1.0, 0.24),
+    ("M4.f", "Metal4", LAYER["Metal4"], 10.0, 10.0, 0.6),
+    ("M5.e", "Metal5", LAYER["Metal5"], 0.39, 1.0, 0.24),
+    ("M5.f", "Metal5", LAYER["Metal5"], 10.0, 10.0, 0.6),
+    ("TM2.bR", "TopMetal2", LAYER["TopMetal2"], 5.0, 50.0, 5.0),
 ]
 TOLERANCE = 1e-4
 
