@@ -37,12 +37,26 @@ plots: layout
 	$(PYTHON) layout/render.py $(LAYOUT_CELLS)
 
 # SIGN-OFF
+# The configurations run side by side, so that the serial steps of one (DRC, extraction) overlap
+# the simulations of another. Each log is printed whole once all have ended, and a run that
+# leaves no exit status counts as failed.
 signoff: sizing layout
+	@mkdir -p build/logs
+	@rm -f build/logs/signoff_*
 	@for config in $(RUN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait
+	@status=0; \
+	for config in $(RUN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
-	@cat signoff/pending
+	  cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	cat signoff/pending; \
+	exit $$status
 
 # RUNS OUTSIDE CI
 # They take the extracted core; VIEW=--schematic takes every block as its schematic.
