@@ -135,18 +135,24 @@ for name, row, dx, dy in placed:
         if row == "A":
             edge, wire, step = py1 + dy, "Metal2", "Via2"
             far = track_y[net] + WIDE.get(net, WIDTH) / 2
+            start = edge
             if metal != wire:
+                rect(metal, x0, edge, x1, edge + 1.0)
                 via(step, centre, edge + 0.5, columns, 1)
                 risers.append((net, "Metal3", x0, x1, edge, edge + 1.0))
-            rect(wire, x0, edge, x1, track_y[net])
+                start = edge + 0.2
+            rect(wire, x0, start, x1, track_y[net])
             via("Via2", centre, track_y[net], columns, 2)
             via("Via3", centre, track_y[net], columns, 2)
             risers.append((net, "Metal3", x0 - 0.1, x1 + 0.1, track_y[net] - 0.5, track_y[net] + 0.5))
         else:
             edge, wire, step = py0 + dy, "Metal3", "Via2"
+            start = edge
             if metal != wire:
+                rect(metal, x0, edge - 1.0, x1, edge)
                 via(step, centre, edge - 0.5, columns, 1)
-            rect(wire, x0, track_y[net], x1, edge)
+                start = edge - 0.2
+            rect(wire, x0, track_y[net], x1, start)
             via("Via3", centre, track_y[net], columns, 2)
             risers.append((net, "Metal3", x0, x1, track_y[net] - 0.5, edge))
         low, high = spans.get(net, (x0, x1))

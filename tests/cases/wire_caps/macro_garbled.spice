@@ -1,0 +1,4 @@
+* ldo, extracted
+.subckt ldo VIN VSS VOUT
+Cw0 a VIN ten_femto
+.ends

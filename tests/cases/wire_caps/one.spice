@@ -1,0 +1,2 @@
+.subckt one VIN P G
+.ends one

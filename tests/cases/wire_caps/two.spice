@@ -1,0 +1,2 @@
+.subckt two VSS Q OUT
+.ends two
