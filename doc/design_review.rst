@@ -113,7 +113,7 @@ The review also listed figures beyond the rows, which are not faults: the unders
 Review of the drawn core and of the power-down plan
 ---------------------------------------------------
 
-The drawn core was reviewed with fast supply edges, the bias current's spread and the load release, and the plan for the power-down was reviewed before ``ldo_enable`` existed. Findings DR18 and DR24 concern the current limit and are answered in the last table. DR20 concerns the whole macro, which is not drawn yet, and stands on the pending list. Every figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` that landed the power-down, before the slope detector, the EN filter and the current limit (the next section gives ``fast_ramp_peak``, ``dip_recovery_peak`` and ``ready_fall`` after them), on the extracted core (``ldo_ea``, ``ldo_gain`` and ``ldo_divider`` extracted, the other blocks and ``ldo_enable`` as schematics), at the five corners, unless the row names another run.
+The drawn core was reviewed with fast supply edges, the bias current's spread and the load release, and the plan for the power-down was reviewed before ``ldo_enable`` existed. Findings DR18 and DR24 concern the current limit and are answered in the last table. DR20 was answered when the whole macro was drawn, and its row gives the run of that state. Every other figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` that landed the power-down, before the slope detector, the EN filter and the current limit (the next section gives ``fast_ramp_peak``, ``dip_recovery_peak`` and ``ready_fall`` after them), on the extracted core (``ldo_ea``, ``ldo_gain`` and ``ldo_divider`` extracted, the other blocks and ``ldo_enable`` as schematics), at the five corners, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,11 @@ The drawn core was reviewed with fast supply edges, the bias current's spread an
      - low
      - ``load_step`` prints the overshoot on release, and the datasheet gives it beside the undershoot.
      - ``load_step``, ``overshoot_mv``: 70.2 mV (ff_cold) to 139.4 mV (ss_hot) for a release from 5 mA to 50 uA in 1 us. No row judges it.
+   * - DR20
+     - The EA and gain-stage benches carried their own copy of the bias diode M1, kept equal to ``ldo_bias`` by hand, and the three layout scripts each had their own layer table and rectangle, via and label helpers.
+     - low
+     - ``ldo_bias`` is drawn, and the EA and gain-stage benches take it as a cell. ``layout/draw.py`` holds the layer numbers and the via, pin and placement helpers, and every block script, the top level, the rule script and the picture script take them from there.
+     - ``signoff/ldo_ea.toml`` and ``signoff/ldo_gain.toml`` list ``ldo_bias`` with its layout, and their rows hold (SIGNOFF PASS for both in the run of ``.ci/run``). ``duplicates`` finds no copy of the layer table.
    * - DR21
      - Shutdown entered from regulation at 5 mA: with the bias cut, EAOUT floats on Cs and M6 keeps sinking microamperes from VIN through the held gate for tens of microseconds.
      - high
