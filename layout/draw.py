@@ -75,9 +75,14 @@ class Block:
             if polygon.datatype != PIN:
                 self.cell.add(polygon.copy().rotate(rotation).translate(dx, dy))
 
-    def via(self, cut, x, y, columns=1, rows=1):
-        """A via array centred on (x, y) with its two metals enclosing it."""
-        size, space, below, above, lower, upper = CUT[cut]
+    def via(self, cut, x, y, columns=1, rows=1, space=None):
+        """A via array centred on (x, y) with its two metals enclosing it.
+
+        Arrays of more than three rows and columns need the wider space of the rule b1 (0.29 um
+        for Via1 to Via3), which space can give.
+        """
+        size, minimum, below, above, lower, upper = CUT[cut]
+        space = minimum if space is None else space
         pitch = size + space
         width = columns * pitch - space
         height = rows * pitch - space
