@@ -68,7 +68,7 @@ minload: layout
 	$(SIGNOFF) sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
 
 # Loop, load step, start-up and the current limit at both ends of the bias current's range, at every corner.
-BIAS_BENCHES := loop load_step startup limit limit_step
+BIAS_BENCHES := loop load_step startup limit limit_step limit_standing
 BIAS_RANGE := 1.5u,2.5u
 JOBS ?= 2
 

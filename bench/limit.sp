@@ -31,7 +31,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) i(VSHORTMETER) i(VLOADMETER)
-save @n.xdut.xcore.xpass.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xlim.xmb.nsg13_hv_pmos[ids]
 
 * ONSET
 * Load at which the output has fallen 1 % below its value at 5 mA
@@ -43,16 +42,6 @@ meas tran t_onset when v(VOUT)=$&v_onset fall=1 from=40u
 meas tran i_onset find i(VLOADMETER) at=$&t_onset
 let onset_ma = i_onset*1000
 echo "limit_onset_ma = $&onset_ma"
-
-* STANDING CURRENT
-* The sense device and the reference are the limit's only paths from VIN, read at 5 mA before the ramp.
-let standing = @n.xdut.xcore.xpass.xms.nsg13_hv_pmos[ids] + @n.xdut.xcore.xlim.xmb.nsg13_hv_pmos[ids]
-meas tran i_standing avg standing from=35u to=40u
-meas tran i_sense avg @n.xdut.xcore.xpass.xms.nsg13_hv_pmos[ids] from=35u to=40u
-let standing_ua = i_standing*1e6
-let sense_ua = i_sense*1e6
-echo "limit_standing_ua = $&standing_ua"
-echo "sense_ua = $&sense_ua"
 
 * SHORT AND RECOVERY
 * The short current is the mean over its last 2 us, the peak is read until 20 us after release.
