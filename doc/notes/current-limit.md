@@ -11,7 +11,7 @@ Without a limit a 1 ohm short of the output drew 67 to 224 mA (finding DR18 of t
 
 The limit's loop closes through EAOUT and the gain stage, so its dominant pole is the one of the main loop (Cs at EAOUT and Cc1 at the gate) and it needs no compensation of its own. On release of a short the output rises at the slope that Cc1 allows, because the gate follows the output through Cc1, and the EA takes over with the output at 1.28 V or less.
 
-The standing current is the sense current plus the 1 uA of MB, about 6.9 uA at 5 mA. One pass finger as the sense device would draw about 290 uA (DR24), and a ratio of 1:500 would take the whole 10 uA by itself.
+The standing current is the sense current plus the 1 uA of MB, about 6.9 uA at 5 mA. It is read on a bench of its own (`bench/limit_standing.sp`) with ammeters in the sense drain and in the supply of the limit, so that it holds on extracted blocks. One pass finger as the sense device would draw about 290 uA (DR24), and a ratio of 1:500 would take the whole 10 uA by itself.
 
 ## Figures
 
@@ -53,7 +53,7 @@ The onset at 1.5 uA keeps only 0.13 mA of room at ff_cold, while the short curre
 
 ## Planted fault
 
-`tests/faults/sense_device_doubled.patch` gives MS two fingers. In a run of `limit` at ff_cold on a copy with the patch, the output was already 2 % low at 5 mA, `limit_onset` read 5.09 mA and `limit_standing_current` 13.3 uA, so `limit_onset` fails.
+`tests/faults/sense_device_doubled.patch` gives MS two fingers, in the schematic and in the layout of `ldo_pass`, so that LVS still matches. In a run of `limit` at ff_cold on a copy with the patch and `ldo_pass` drawn, the output was already 2 % low at 5 mA, `limit_onset` read 5.09 mA and `limit_standing_current` 13.3 uA, so `limit_onset` fails.
 
 ## Failures on the way
 
