@@ -32,6 +32,7 @@ def cuts(length):
 def array(cut, x0, y0, x1, y1):
     via(cut, (x0 + x1) / 2, (y0 + y1) / 2, cuts(x1 - x0), cuts(y1 - y0), ARRAY_SPACE)
 
+
 # PASS ROW
 # MS sits in the middle of the row between the two halves of MP, centred on the height of the
 # pass fingers, so that it sees the same gradient and neighbours as a pass finger.
@@ -41,8 +42,10 @@ pass_height = left.y1
 sense = Mos(block, "pmosHV", SENSE, left.x1 + ACTIV_GAP, (pass_height - sense_height) / 2)
 right = Mos(block, "pmosHV", HALF, sense.x1 + ACTIV_GAP, 0.0)
 row_left, row_right = left.x0 - 0.5, right.x1 + 0.5
-rect("pSD", left.x1, -0.4, right.x0, pass_height + 0.4)
 pass_halves = (left, right)
+
+# The gaps beside MS are filled with pSD, since the PCells leave 0.24 um there (pSD.b).
+rect("pSD", left.x1, -0.4, right.x0, pass_height + 0.4)
 
 # WELL AND WELL TIE
 tap_y = pass_height + TAP_GAP
@@ -116,7 +119,7 @@ gate_x = sum(gate_pin) / 2
 miller_x = sum(miller_pin) / 2
 
 rect("Metal2", isense_x - 0.3, sense.middle - 0.2, isense_x + 0.3, top - PIN)
-block.port("ISENSE", "Metal2", *isense_pin[:1], top - PIN, isense_pin[1], top)
+block.port("ISENSE", "Metal2", isense_pin[0], top - PIN, isense_pin[1], top)
 
 rect("Metal3", vin_pin[0], vin_y1 - 0.5, vin_pin[1], top - PIN)
 block.port("VIN", "Metal3", vin_pin[0], top - PIN, vin_pin[1], top)
