@@ -24,7 +24,7 @@ sizing: tables
 
 # LAYOUT
 # The drawn core, written to build/layout and checked by the project's own rule script.
-LAYOUT_CELLS := ldo_ea ldo_gain ldo_divider
+LAYOUT_CELLS := ldo_ea ldo_gain ldo_divider ldo_pass
 
 layout: $(PYTHON)
 	@for cell in $(LAYOUT_CELLS); do \
@@ -82,7 +82,7 @@ minload: layout
 	$(SIGNOFF) sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
 
 # Loop, load step, start-up and the current limit at both ends of the bias current's range, at every corner.
-BIAS_BENCHES := loop load_step startup limit limit_step
+BIAS_BENCHES := loop load_step startup limit limit_step limit_standing
 BIAS_RANGE := 1.5u,2.5u
 JOBS ?= 2
 
