@@ -28,7 +28,7 @@ save v(VOUT) v(VIN)
 foreach case_load 50u 5m
   alterparam load=$case_load
   reset
-  tran 2n 40u
+  tran 10n 40u
   wrdata fast_ramp_{$case_load}.dat v(VIN) v(VOUT)
   meas tran v_peak max v(VOUT) from=0 to=40u
   echo "fast_ramp_peak_v = $&v_peak"

@@ -34,7 +34,7 @@ save v(VOUT) i(VSHORTMETER) i(VLOADMETER)
 
 * ONSET
 * Load at which the output has fallen 1 % below its value at 5 mA
-tran 10n 140u
+tran 20n 140u
 wrdata limit_ramp.dat v(VOUT) i(VLOADMETER)
 meas tran v_rated avg v(VOUT) from=35u to=40u
 let v_onset = 0.99*v_rated
@@ -50,7 +50,7 @@ alterparam ramp=0
 foreach case_load 50u 5m
   alterparam load=$case_load
   reset
-  tran 10n 70u
+  tran 20n 70u
   wrdata limit_short_{$case_load}.dat v(VOUT) i(VSHORTMETER)
   meas tran i_short avg i(VSHORTMETER) from=48u to=50u
   let short_ma = i_short*1000

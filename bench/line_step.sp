@@ -29,7 +29,7 @@ save v(VOUT)
 foreach case_load 50u 5m
   alterparam load=$case_load
   reset
-  tran 10n 120u
+  tran 20n 120u
   wrdata line_step_{$case_load}.dat v(VOUT)
 
   meas tran v_start avg v(VOUT) from=3u to=5u

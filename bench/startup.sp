@@ -44,7 +44,7 @@ foreach case_order 1 2 3 4
     alterparam order=$case_order
     alterparam load=$case_load
     reset
-    tran 10n 90u
+    tran 40n 90u
     wrdata startup_{$case_order}_{$case_load}.dat v(VOUT)
 
     meas tran v_peak max v(VOUT) from=0 to=90u

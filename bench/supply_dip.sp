@@ -30,7 +30,7 @@ save v(VIN) v(VOUT)
 foreach case_load 50u 5m
   alterparam load=$case_load
   reset
-  tran 10n 90u
+  tran 40n 90u
   wrdata supply_dip_{$case_load}.dat v(VIN) v(VOUT)
   meas tran v_before avg v(VOUT) from=20u to=30u
   meas tran v_dip_min min v(VOUT) from=30u to=51u

@@ -34,7 +34,7 @@ save v(VOUT) v(READY) v(EN)
 foreach case_load 50u 5m
   alterparam load=$case_load
   reset
-  tran 10n 115u
+  tran 40n 115u
   wrdata wakeup_{$case_load}.dat v(VOUT) v(READY) v(EN)
 
   meas tran v_final avg v(VOUT) from=105u to=115u
