@@ -1,13 +1,14 @@
 EA input offset with the output at the mirror diode voltage
 .include ../ip/ldo_ea.spice
+.include ../ip/ldo_bias.spice
 
 * SUPPLY AND BIAS
-* MBIAS has the size of M1 in ldo_bias, so the tail and shunt currents are those of the regulator.
+* The mirror reference is ldo_bias itself, so the tail and shunt currents are those of the regulator.
 VSUP SUP 0 {vdd}
 RSUP SUP VIN 0.5
 BBIAS PBIAS 0 I=2u*tanh(max(v(PBIAS),0)/0.1)   ; 2 uA sink that loses its current near ground
 RBIAS PBIAS 0 100meg
-XMBIAS PBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=4u ng=2
+XBIAS VIN PBIAS ldo_bias
 
 * INPUTS
 VREFSRC REFSRC 0 0.5

@@ -1,10 +1,8 @@
 Gain stage DC gain with its output 1 V and 0.437 V below the supply
 
 * SUPPLY AND BIAS
-* The mirror reference is the bench's own copy of M1 in ldo_bias, which is not drawn,
-* so the row judges the extracted gain stage alone. Keep it equal to ldo_bias.
 VSUP VIN 0 {vdd}
-XREF PBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=4u ng=2
+XBIAS VIN PBIAS ldo_bias
 IBIAS PBIAS 0 2u
 
 * INPUT
