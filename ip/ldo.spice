@@ -21,12 +21,11 @@ XCORE VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISE
 
 * ESTIMATED WIRE LOADS
 * Only wires that no layout draws: the drawn blocks bring their own wiring in the extracted netlists,
-* but the runs between blocks, the gate bus and the output bus stay estimates.
+* but the runs between blocks and the gate bus stay estimates.
 XWBIAS IBIAS VSS cparasitic c=40f    ; bias line between the blocks
 XWFB FB VSS cparasitic c={20f+cextra}   ; divider to EA input
 XWEAOUT EAOUT VSS cparasitic c={40f+cextra}   ; EA output to the gain stage and on to the limit
 XWGATE GATE VSS cparasitic c=100f   ; gate bus along the 80 pass fingers
-XWOUT VOUT VSS cparasitic c=300f    ; output bus across the 200 pF array
 XWSS SS VSS cparasitic c=30f       ; soft-start ramp to the EA
 XWHOLD HOLD_N VSS cparasitic c=20f  ; hold line to the gain stage
 XWEN EN VSS cparasitic c=20f
