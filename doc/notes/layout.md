@@ -13,5 +13,5 @@ Every N+ area outside a well lies within 20 um of a substrate tie. The rule scri
 ## Failures and fixes
 
 - The mirror M4/M5 first had three fingers each, and no order of three fingers is a true common centroid (ABA over BAB leaves the centroids a third of a row pitch apart). Both now have four 1.5 um fingers with the same W and L, drawn ABBA over BAAB. Without mismatch the EA offset is still 0 mV at every corner on the extracted block (`signoff sim signoff/ldo_ea.toml ea_offset --samples 0`).
-- The block rows first used `ldo_bias` for the mirror reference, but a row on a block alone is judged only when every cell its bench uses is drawn. The EA and gain-stage benches therefore carry their own copy of the bias diode M1 (16 um by 4 um, two fingers), which must be kept equal to `ldo_bias`.
+- The block rows first used `ldo_bias` for the mirror reference, but a row on a block alone is judged only when every cell its bench uses is drawn. The EA and gain-stage benches therefore carried their own copy of the bias diode M1 until `ldo_bias` was drawn, and now instantiate the drawn block.
 - A gain-stage row taken with the output 1 V under VIN could not see DR15, because M7 then has plenty of headroom. The bench also measures the gain with the output 0.437 V under VIN (the pass gate at 50 uA at ff_hot), and the row `gain_stage_gain_light` judges it at ff_hot.
