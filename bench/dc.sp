@@ -35,9 +35,11 @@ let bias_pin = v(IBIAS)
 echo "ibias_pin_v = $&bias_pin"
 
 * HEAVY LOAD
-alter VLSET dc=5m
-op
-let v_heavy = v(VOUT)
+* Reached by a sweep up from the light load, each point starting from the last. A fresh operating
+* point of one mismatch sample at ss_cold, 2.7 V found no solution by gmin or source stepping, and
+* the transient fallback stopped at 0.79 V while the sweep gives 1.19 V.
+dc VLSET 50u 5m 50u
+let v_heavy = v(VOUT)[length(v(VOUT))-1]
 echo "vout_v = $&v_heavy"
 .endc
 .end
