@@ -35,15 +35,15 @@ The EA offset and gain-stage benches instantiate the drawn `ldo_bias` instead of
 
 ## Regulator
 
-We ran `loop`, `iq`, `load_step`, `dc`, `psrr`, `startup`, `limit`, `limit_step` and `wakeup` at the five corners with the three blocks drawn (`signoff sim signoff/ldo.toml BENCH`), so that the EA, the gain stage, the divider, the bias diode, the limit and the output capacitor are extracted and the pass device and the enable block are still schematics. The worst phase margin of each corner, against the same core with the three blocks as schematics and the estimated output bus load, is below.
+We ran `loop`, `iq`, `load_step`, `dc`, `psrr`, `startup`, `limit`, `limit_step` and `wakeup` at the five corners with the three blocks drawn (`signoff sim signoff/ldo.toml BENCH`), so that the EA, the gain stage, the divider, the bias diode, the limit and the output capacitor are extracted and the pass device and the enable block are still schematics. The worst phase margin of each corner is below, against the same core with the three blocks as schematics and the estimated output bus load. Every corner loses 0.02 to 0.05 deg.
 
-| Corner | Worst margin, drawn | Before | Where |
+| Corner | Drawn | Schematics | Where |
 |---|---|---|---|
-| tt | 55.98 deg | 56.10 deg | outer loop, 50 uA |
-| ss_hot | 53.25 deg | 53.29 deg | outer loop, 50 uA |
-| ss_cold | 57.32 deg | 57.25 deg | whole loop, 50 uA |
-| ff_cold | 57.50 deg | 57.65 deg | outer loop, 50 uA |
-| ff_hot | 51.71 deg | 51.71 deg | outer loop, 50 uA |
+| tt | 55.98 deg | 56.02 deg | outer loop, 50 uA |
+| ss_hot | 53.25 deg | 53.28 deg | outer loop, 50 uA |
+| ss_cold | 57.32 deg | 57.33 deg | whole loop, 50 uA |
+| ff_cold | 57.50 deg | 57.55 deg | outer loop, 50 uA |
+| ff_hot | 51.71 deg | 51.76 deg | outer loop, 50 uA |
 
 The ground current at tt is 84.09 uA at 50 uA and 89.88 uA at 5 mA, the same to the last digit as with the three blocks as schematics. The other rows are met at every corner:
 
