@@ -29,13 +29,13 @@ Each block has its own configuration and one row on the block alone. The figures
 | `limit_threshold` | 12.24 uA | 12.23 uA | 12.23 uA | 12.25 uA | 12.23 uA | 11.6 to 12.9 uA |
 | `cout_capacitance` | 200.6 pF | 220.7 pF | 220.5 pF | 180.6 pF | 180.7 pF | 175 to 225 pF |
 
-The schematic gives the same diode drop and threshold to the last digit shown. The drawn array adds 0.4 to 0.5 pF to the 180.1 to 220.2 pF of the schematic, from the TopMetal1 straps over the Metal5 sheet. The estimated output bus load (300 fF) has left `ldo_open`, since the extraction now brings it.
+The schematic gives the same diode drop and threshold to the last digit shown. The drawn array adds 0.4 to 0.5 pF to the 180.1 to 220.2 pF of the schematic, from the TopMetal1 straps over the Metal5 sheet. The estimated output bus load (300 fF) has left `ldo_open` and the pass deck of the loop model, since the extraction now brings it.
 
 The EA offset and gain-stage benches instantiate the drawn `ldo_bias` instead of their own copy of M1, and their configurations list it with its layout. Both pass in full (worst offset -3.64 mV at ff_hot against 6.5 mV, gain 50.25 dB at ss_hot and 48.25 dB at ff_hot in the light case).
 
 ## Regulator
 
-We ran `loop`, `iq`, `load_step`, `dc`, `psrr`, `startup`, `limit`, `limit_step` and `wakeup` at the five corners with the three blocks drawn (`signoff sim signoff/ldo.toml BENCH`), so that the EA, the gain stage, the divider, the bias diode, the limit and the output capacitor are extracted and the pass device and the enable block are still schematics. The worst phase margin of each corner is below, against the same core with the three blocks as schematics and the estimated output bus load. Every corner loses 0.02 to 0.05 deg.
+We ran `loop`, `iq`, `load_step`, `dc`, `psrr`, `startup`, `limit`, `limit_step`, `wakeup` and `model` at the five corners with the three blocks drawn (`signoff sim signoff/ldo.toml BENCH`), so that the EA, the gain stage, the divider, the bias diode, the limit and the output capacitor are extracted and the pass device and the enable block are still schematics. The worst phase margin of each corner is below, against the same core with the three blocks as schematics and the estimated output bus load. Every corner loses 0.02 to 0.05 deg.
 
 | Corner | Drawn | Schematics | Where |
 |---|---|---|---|
@@ -63,6 +63,7 @@ The ground current at tt is 84.09 uA at 50 uA and 89.88 uA at 5 mA, the same to 
 | `wakeup_peak` | 1.2008 V (ss_cold, 3.6 V) | at most 1.26 V |
 | `ready_error` | 0.054 % (ss_cold, 2.7 V) | at most 1 % |
 | `ready_delay` | 19.63 us (ss_hot, 3.6 V) | at most 30 us |
+| `model_agreement` | 0.020 mV (tt) | at most 3 mV |
 
 `limit_standing_current` is not measured on the drawn limit, because `bench/limit.sp` reads it through device probes of XMB and the extracted devices are renumbered. The other rows of `limit` were taken from a copy of the deck without those probes.
 
