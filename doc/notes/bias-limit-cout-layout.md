@@ -67,7 +67,7 @@ The ground current at tt is 84.09 uA at 50 uA and 89.88 uA at 5 mA, the same to 
 
 `limit_standing_current` is not measured on the drawn limit, because `bench/limit.sp` reads it through device probes of XMB and the extracted devices are renumbered. The other rows of `limit` were taken from a copy of the deck without those probes.
 
-At 1.5 and 2.5 uA of bias, at every corner, the worst margin is 50.11 deg (ff_hot, 2.5 uA), p_f over the crossover at least 1.597, the short current at most 18.15 mA and the limit onset at least 7.63 mA. These are the figures of the core before the three blocks were drawn.
+At 1.5 and 2.5 uA of bias, at every corner, the worst margin is 50.11 deg (ff_hot, 2.5 uA), p_f over the crossover at least 1.597, the short current at most 18.15 mA and the limit onset at least 7.63 mA. The core gave the same figures before the three blocks were drawn.
 
 ## Failures and fixes
 
