@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
 
-.PHONY: all signoff test pytest sizing tables layout plots datasheet crossings mismatch minload bias_range records clean
+.PHONY: all signoff test pytest sizing tables layout plots datasheet crossings mismatch minload bias_range records wire_caps clean
 
 all: signoff
 
@@ -23,7 +23,8 @@ sizing: tables
 	$(PYTHON) sizing/size.py --corner ss_cold
 
 # LAYOUT
-# The drawn core, written to build/layout and checked by the project's own rule script.
+# The drawn blocks and the macro that joins them, written to build/layout with the macro's LEF,
+# and checked by the project's own rule script.
 LAYOUT_CELLS := ldo_bias ldo_ea ldo_gain ldo_divider ldo_limit ldo_pass ldo_cout
 
 layout: $(PYTHON)
@@ -31,10 +32,12 @@ layout: $(PYTHON)
 	  echo "== layout $$cell"; \
 	  $(PYTHON) layout/$$cell.py || exit 1; \
 	done
-	$(PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/layout/%.gds)
+	$(PYTHON) layout/ldo.py
+	$(PYTHON) layout/lef.py build/layout/ldo.gds build/layout/ldo.lef
+	$(PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/ldo.gds
 
 plots: layout
-	$(PYTHON) layout/render.py $(LAYOUT_CELLS)
+	$(PYTHON) layout/render.py $(LAYOUT_CELLS) ldo
 
 # SIGN-OFF
 # The configurations run side by side, so that the serial steps of one (DRC, extraction) overlap
@@ -109,6 +112,12 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff
+
+# Capacitance between blocks in the extracted macro, against the estimates of ldo_open.
+wire_caps: layout
+	$(SIGNOFF) extract signoff/ldo.toml
+	$(SIGNOFF) extract signoff/ldo_macro.toml ldo
+	$(PYTHON) measure/wire_caps.py build/extracted/ldo.spice build/extracted
 
 clean:
 	rm -rf build
