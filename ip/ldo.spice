@@ -20,16 +20,18 @@ XLIM VIN VSS IBIAS EAOUT ISENSE ldo_limit
 XCORE VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE ldo_core
 
 * ESTIMATED WIRE LOADS
-* Only wires that no layout draws: the drawn blocks bring their own wiring in the extracted netlists,
-* but the runs between blocks stay estimates.
-XWBIAS IBIAS VSS cparasitic c=40f    ; bias line between the blocks
+* The runs between blocks, at least what the extracted macro puts on each net beyond the blocks'
+* own wiring (notes on the runs outside CI). The drawn blocks bring their own wiring.
+XWBIAS IBIAS VSS cparasitic c=60f    ; bias line along both rows
 XWFB FB VSS cparasitic c={20f+cextra}   ; divider to EA input
-XWEAOUT EAOUT VSS cparasitic c={40f+cextra}   ; EA output to the gain stage and on to the limit
-XWSS SS VSS cparasitic c=30f       ; soft-start ramp to the EA
-XWHOLD HOLD_N VSS cparasitic c=20f  ; hold line to the gain stage
+XWEAOUT EAOUT VSS cparasitic c={60f+cextra}   ; EA output to the gain stage, the limit and the enable block
+XWGATE GATE VSS cparasitic c=60f   ; gate track from the gain stage to the pass block and the hold
+XWOUT VOUT VSS cparasitic c=250f    ; output track from the pass block to the capacitor array and the divider
+XWSS SS VSS cparasitic c=50f       ; soft-start ramp to the EA
+XWHOLD HOLD_N VSS cparasitic c=50f  ; hold line to the gain stage
 XWEN EN VSS cparasitic c=20f
 XWREADY READY VSS cparasitic c=20f
-XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass array to the limit
+XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass block to the limit
 .ends ldo_open
 
 .subckt ldo VIN VSS VREF IBIAS EN VOUT READY

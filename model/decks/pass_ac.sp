@@ -21,6 +21,7 @@ XPASSN VIN 0 GN ON MN 0 ldo_pass
 * OUTPUT CAPACITOR
 VCOUT VOUT 0 DC {v_out} AC 0
 XCOUT VOUT 0 ldo_cout
+@wire VOUT@
 
 .control
 set num_threads=1
