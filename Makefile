@@ -24,7 +24,7 @@ sizing: tables
 
 # LAYOUT
 # The drawn core, written to build/layout and checked by the project's own rule script.
-LAYOUT_CELLS := ldo_ea ldo_gain ldo_divider
+LAYOUT_CELLS := ldo_ea ldo_gain ldo_divider ldo_enable
 
 layout: $(PYTHON)
 	@for cell in $(LAYOUT_CELLS); do \

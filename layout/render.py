@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("ldo_ea", "ldo_gain", "ldo_divider")
+CELLS = ("ldo_ea", "ldo_gain", "ldo_divider", "ldo_enable")
 
 # LAYERS DRAWN, BOTTOM FIRST
 LAYERS = [
