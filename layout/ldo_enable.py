@@ -117,8 +117,7 @@ TRACK_TO_DEVICE = 0.9
 GATE_TO_TRACK = 0.9   # gate bar to the first gate track
 ROW_GAP = 0.9         # last gate track to the next row's tap
 WELL_GAP = 3.0        # NMOS rows to the NWell and back
-PORT_PITCH = 4.2      # 3 um between pins of different nets
-SPINE_OFFSETS = (1.0, 1.8, 2.6)   # inner spines between two port spines
+PIN_SPACE = 3.2       # pin to pin, edge to edge
 CAP_GAP = 3.2
 CAP_TAB = 2.6         # tab stacks below the MIM edge
 CAP_TRACK_GAP = 1.6   # last cap track to the tab stacks
@@ -223,27 +222,42 @@ for name, top_net, bottom_net, side in CAPACITORS:
 caps_right = x - CAP_GAP
 
 # SPINES
-# Nets with more than one track, and every port, get a Metal3 spine right of the rows.
-lines = {}
-for _, net, y_track, _, _ in tracks:
-    lines.setdefault(net, set()).add(y_track)
-inner = [net for net in lines if len(lines[net]) > 1 and net not in PORTS]
-drops_right = max(x1 for group, _, _, _, x1 in tracks if group == "capacitors")
-spine_left = max(rows_right, drops_right) + 2.5
-spine_x = {}
-for index, net in enumerate(PORTS):
-    spine_x[net] = spine_left + index * PORT_PITCH
-slots = [spine_left + index * PORT_PITCH + offset for index in range(len(PORTS) - 1) for offset in SPINE_OFFSETS]
-extra = spine_x[PORTS[-1]] + 1.4
-while len(slots) < len(inner):
-    slots.append(extra)
-    extra += TRACK_PITCH
-for net, x_spine in zip(inner, slots):
-    spine_x[net] = x_spine
-
-
+# Nets with more than one track, and every port, get a Metal3 spine. A spine stands near the
+# middle of its net's terminals, so that the tracks of the filter and the latch stay short,
+# and a port's spine runs on down to its pin on the bottom edge.
 def spine_width(net):
     return 1.0 if net in WIDE else 0.6 if net in PORTS else TRACK_WIDTH
+
+
+terminals = {}
+for _, net, y_track, x0, _ in tracks:
+    terminals.setdefault(net, []).append((y_track, x0))
+inner = [net for net in terminals if len({y for y, _ in terminals[net]}) > 1 and net not in PORTS]
+taken = [(x1, 0.15) for group, _, _, _, x1 in tracks if group == "capacitors"]
+spine_x = {}
+
+
+def free(x, half, pins):
+    if any(abs(x - other) < half + other_half + 0.5 for other, other_half in taken):
+        return False
+    return not any(abs(x - spine_x[port]) < half + spine_width(port) / 2 + PIN_SPACE for port in pins)
+
+
+for net in PORTS + inner:
+    own = sorted(x for _, x in terminals[net])
+    wanted = own[len(own) // 2]
+    half = spine_width(net) / 2
+    pins = [port for port in PORTS if port in spine_x] if net in PORTS else []
+    # A via2 pad a little beside a via1 pad of the same net leaves a Metal2 notch (M2.b), so a
+    # spine stands exactly on or at least 0.65 um clear of each of its own terminals.
+    candidates = sorted(own, key=lambda x: abs(x - wanted))
+    candidates += [wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1) for step in range(4000)]
+    for x in candidates:
+        clear = all(abs(x - terminal) < 1e-6 or abs(x - terminal) >= 0.65 for terminal in own)
+        if 0.0 < x < rows_right and clear and free(x, half, pins):
+            break
+    spine_x[net] = x
+    taken.append((x, half))
 
 
 # TRACKS
@@ -262,22 +276,22 @@ for (net, y_track), (x0, x1) in spans.items():
 
 # TAPS
 # A strip under every row, joined on Metal1 to the row's supply spine.
+tap_right = max(rows_right, spine_x["VSS"], spine_x["VIN"]) + 1.0
 for row in rows:
     x_spine = spine_x[row["supply"]]
-    block.tap(row["tap_kind"], -1.0, x_spine + 1.0, row["y_tap"], TAP_HEIGHT)
+    block.tap(row["tap_kind"], -1.0, tap_right, row["y_tap"], TAP_HEIGHT)
     y_centre = row["y_tap"] + TAP_HEIGHT / 2
     block.via1(x_spine, y_centre, along="x")
     block.via2(x_spine, y_centre)
     spine_ends[row["supply"]].append(y_centre)
-block.tap("ptap1", -1.0, spine_x["VSS"] + 1.0, top_tie, TAP_HEIGHT)
+block.tap("ptap1", -1.0, tap_right, top_tie, TAP_HEIGHT)
 block.via1(spine_x["VSS"], top_tie + TAP_HEIGHT / 2, along="x")
 block.via2(spine_x["VSS"], top_tie + TAP_HEIGHT / 2)
 spine_ends["VSS"].append(top_tie + TAP_HEIGHT / 2)
 
 # WELLS
-spine_right = max(spine_x.values()) + 2.0
-rect("NWell", -1.8, nwell_bottom, spine_right, nwell_top)
-rect("ThickGateOx", -1.8, -0.6, spine_right, nwell_top)
+rect("NWell", -1.8, nwell_bottom, tap_right + 1.0, nwell_top)
+rect("ThickGateOx", -1.8, -0.6, tap_right + 1.0, nwell_top)
 
 # SPINE METAL AND PINS
 (_, bottom), _ = block.cell.bounding_box()
