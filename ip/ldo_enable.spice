@@ -18,7 +18,7 @@ XMIS X ON XN VSS sg13_hv_nmos w=2u l=0.5u          ; on-state switch on the X si
 XMI2 XN EN VSS VSS sg13_hv_nmos w=1.5u l=1.2u      ; with MI, W/L 1.96 keeps the off trip above 0.4 V at ff_hot
 XMLA2 XA VSS VIN VIN sg13_hv_pmos w=0.5u l=20u     ; load, 0.5 to 1.8 uA, so X rises in tens of ns
 XMLA1 X VSS XA VIN sg13_hv_pmos w=0.5u l=20u
-XCX X VIN cap_cmim w=5u l=5u                      ; X follows a supply ramp while EN is low
+XCX X VIN cap_cmim w=6u l=6u                      ; X follows a supply ramp while EN is low
 XMN1 ON X VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMP1 ON X VIN VIN sg13_hv_pmos w=0.5u l=2u
 XCON ON VSS cap_cmim w=4u l=4u                    ; gives the regenerative snap a capacitance of its own
@@ -48,8 +48,8 @@ XMNB SDB SD VSS VSS sg13_hv_nmos w=0.5u l=2u       ; weak, as is XMPA
 XMPA SD SDB VIN VIN sg13_hv_pmos w=0.5u l=2u
 XMNA SD SDB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMRS SD RD VSS VSS sg13_hv_nmos w=4u l=0.5u        ; overrides XMPA
-XCSD SD VIN cap_cmim w=5u l=5u                    ; with XCSDB, starts the latch in shutdown on a supply ramp
-XCSDB SDB VSS cap_cmim w=5u l=5u
+XCSD SD VIN cap_cmim w=8u l=8u                    ; with XCSDB, starts the latch in shutdown on a supply ramp
+XCSDB SDB VSS cap_cmim w=8u l=8u
 XMN6 ONB ON VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP6 ONB ON VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMN7 RD ONB VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -69,19 +69,19 @@ XMDR DLY SD VSS VSS sg13_hv_nmos w=2u l=0.5u       ; SD follows a supply ramp wi
 XCD DLY VSS cap_cmim w=25.8u l=25.8u              ; 1 pF
 XMNL DLYB DLY VSS VSS sg13_hv_nmos w=1u l=1u
 XMPL DLYB DLY VIN VIN sg13_hv_pmos w=0.5u l=20u    ; weak, so the trip is near the NMOS threshold
-XCDB DLYB VIN cap_cmim w=5u l=5u
+XCDB DLYB VIN cap_cmim w=12u l=12u                ; 216 fF, so that DLYB follows a supply ramp against its drawn wiring
 XMN3 HOLDB DLYB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP3 HOLDB DLYB VIN VIN sg13_hv_pmos w=2u l=0.5u
-XCHB HOLDB VSS cap_cmim w=7u l=7u
+XCHB HOLDB VSS cap_cmim w=9u l=9u
 XMN4 HOLD HOLDB VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMP4 HOLD HOLDB VIN VIN sg13_hv_pmos w=4u l=0.5u
 XCH HOLD VIN cap_cmim w=10u l=10u
 
 * HOLD
-XMHN HOLD_N HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u  ; overrides the 8 uA of M11
+XMHN HOLD_N HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u  ; overrides the 8 uA of M11
 XMGH GATE HOLDB VIN VIN sg13_hv_pmos w=32u l=0.5u ng=4  ; carries Cc1 dVIN/dt on a 1 us supply ramp
 XMEA EAOUT HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u   ; M6 off while the EA has no bias
-XMDIS VOUT HOLD VSS VSS sg13_hv_nmos w=16u l=0.5u ng=4  ; 200 pF to 0.1 V in 10 us, and the ramp coupled through Cc1
+XMDIS VOUT HOLD VSS VSS sg13_hv_nmos w=32u l=0.5u ng=8  ; 200 pF to 0.1 V in 10 us, and the supply ramp coupled through Cc1 while the hold is still weak
 
 * SOFT-START
 XMSC SS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA into 4 pF, VREF in 8 us at 2 uA and 10.7 us at 1.5 uA

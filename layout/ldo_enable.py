@@ -38,9 +38,9 @@ HOLD_READY_N = [
     ("MNL", "nmosHV", 1, 1, 1, "DLYB", "DLY", "VSS"),
     ("MN3", "nmosHV", 1, 0.5, 1, "HOLDB", "DLYB", "VSS"),
     ("MN4", "nmosHV", 2, 0.5, 1, "HOLD", "HOLDB", "VSS"),
-    ("MHN", "nmosHV", 1, 0.5, 1, "HOLD_N", "HOLD", "VSS"),
+    ("MHN", "nmosHV", 2, 0.5, 1, "HOLD_N", "HOLD", "VSS"),
     ("MEA", "nmosHV", 1, 0.5, 1, "EAOUT", "HOLD", "VSS"),
-    ("MDIS", "nmosHV", 16, 0.5, 4, "VOUT", "HOLD", "VSS"),
+    ("MDIS", "nmosHV", 32, 0.5, 8, "VOUT", "HOLD", "VSS"),
     ("MSR", "nmosHV", 1, 0.5, 1, "SS", "HOLD", "VSS"),
     ("MCD", "nmosHV", 8, 2, 1, "CA", "CA", "VSS"),
     ("MCM", "nmosHV", 0.5, 4, 1, "CB", "CA", "VSS"),
@@ -89,14 +89,14 @@ LOADS_DRIVERS_P = [
 # name, top plate, bottom plate, side (um), from left to right
 CAPACITORS = [
     ("XCON", "ON", "VSS", 4),
-    ("XCX", "X", "VIN", 5),
-    ("XCSD", "SD", "VIN", 5),
-    ("XCSDB", "SDB", "VSS", 5),
-    ("XCDB", "DLYB", "VIN", 5),
-    ("XCHB", "HOLDB", "VSS", 7),
+    ("XCX", "X", "VIN", 6),
+    ("XCSD", "SD", "VIN", 8),
+    ("XCSDB", "SDB", "VSS", 8),
+    ("XCHB", "HOLDB", "VSS", 9),
     ("XCRD", "RD", "VSS", 10),
     ("XCH", "HOLD", "VIN", 10),
     ("XCF", "FC", "VSS", 11),
+    ("XCDB", "DLYB", "VIN", 12),
     ("XCD", "DLY", "VSS", 25.8),
     ("XCSS", "SS", "VSS", 51.6),
 ]
@@ -250,8 +250,8 @@ for net in PORTS + inner:
     pins = [port for port in PORTS if port in spine_x] if net in PORTS else []
     # A via2 pad a little beside a via1 pad of the same net leaves a Metal2 notch (M2.b), so a
     # spine stands exactly on or at least 0.65 um clear of each of its own terminals.
-    candidates = sorted(own, key=lambda x: abs(x - wanted))
-    candidates += [wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1) for step in range(4000)]
+    candidates = own + [wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1) for step in range(4000)]
+    candidates.sort(key=lambda x: abs(x - wanted))
     for x in candidates:
         clear = all(abs(x - terminal) < 1e-6 or abs(x - terminal) >= 0.65 for terminal in own)
         if 0.0 < x < rows_right and clear and free(x, half, pins):
