@@ -48,8 +48,8 @@ XMNB SDB SD VSS VSS sg13_hv_nmos w=0.5u l=2u       ; weak, as is XMPA
 XMPA SD SDB VIN VIN sg13_hv_pmos w=0.5u l=2u
 XMNA SD SDB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMRS SD RD VSS VSS sg13_hv_nmos w=4u l=0.5u        ; overrides XMPA
-XCSD SD VIN cap_cmim w=8u l=8u                    ; with XCSDB, starts the latch in shutdown on a supply ramp
-XCSDB SDB VSS cap_cmim w=8u l=8u
+XCSD SD VIN cap_cmim w=5u l=5u                    ; with XCSDB, starts the latch in shutdown on a supply ramp
+XCSDB SDB VSS cap_cmim w=5u l=5u
 XMN6 ONB ON VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP6 ONB ON VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMN7 RD ONB VSS VSS sg13_hv_nmos w=1u l=0.5u

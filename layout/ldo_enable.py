@@ -89,9 +89,9 @@ LOADS_DRIVERS_P = [
 # name, top plate, bottom plate, side (um), from left to right
 CAPACITORS = [
     ("XCON", "ON", "VSS", 4),
+    ("XCSD", "SD", "VIN", 5),
+    ("XCSDB", "SDB", "VSS", 5),
     ("XCX", "X", "VIN", 6),
-    ("XCSD", "SD", "VIN", 8),
-    ("XCSDB", "SDB", "VSS", 8),
     ("XCHB", "HOLDB", "VSS", 9),
     ("XCRD", "RD", "VSS", 10),
     ("XCH", "HOLD", "VIN", 10),
