@@ -108,7 +108,7 @@ The drawn blocks pass the kit's DRC and LVS in their own configurations, each wi
 | `ldo_gain` | 9113 um2 | 235 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB |
 | | | | the same at ff_hot, output 0.437 V under VIN | 48.2 dB |
 | `ldo_divider` | 5709 um2 | 160 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41434 |
-| `ldo_enable` | 38324 um2 | 672 fF | EN on threshold, bias line released, 0.5 to 0.95 V | 0.589 V (ff_hot) |
+| `ldo_enable` | 37116 um2 | 678 fF | EN on threshold, bias line released, 0.5 to 0.95 V | 0.589 V (ff_hot) |
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
