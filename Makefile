@@ -23,9 +23,7 @@ sizing: tables
 	$(PYTHON) sizing/size.py --corner ss_cold
 
 # LAYOUT
-# The drawn blocks and the macro that joins them, written to build/layout with the macro's LEF,
-# and checked by the project's own rule script.
-LAYOUT_CELLS := ldo_bias ldo_ea ldo_gain ldo_divider ldo_limit ldo_pass ldo_cout
+LAYOUT_CELLS := ldo_bias ldo_ea ldo_gain ldo_divider ldo_limit ldo_pass ldo_cout ldo_enable
 
 layout: $(PYTHON)
 	@for cell in $(LAYOUT_CELLS); do \
