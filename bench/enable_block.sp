@@ -1,10 +1,8 @@
 EN thresholds of the enable block alone
 
 * SUPPLY AND REFERENCES
-* The mirror reference is the bench's own copy of M1 in ldo_bias, which is not drawn,
-* so the row judges the extracted block alone. Keep it equal to ldo_bias.
 VSUP VIN 0 {vdd}
-XREF IBIAS IBIAS VIN VIN sg13_hv_pmos w=16u l=4u ng=2
+XBIAS VIN IBIAS ldo_bias
 IBIAS IBIAS 0 2u
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
