@@ -46,3 +46,32 @@ The drawn wiring loads the nodes that must follow a supply ramp while EN is low 
 - With XCSD and XCSDB at 8 um, `mode_change` stopped at ff_cold, 2.7 V, with a timestep too small at 57.04 us, just after EN rose again in the run that drops EN 10 us into a wake-up. Both went back to 5 um. `mode_change` at ff_cold, 2.7 V then peaked at 1.2023 V, and `off_during_ramp` at ss_hot rose from 0.095 V to 0.0965 V (1 us ramp 0.092 V).
 
 ## Figures
+
+Rows of the regulator on the extracted core with the drawn block, `signoff sim signoff/ldo.toml BENCH` at the five corners:
+
+| Row | Worst | Limit |
+|---|---|---|
+| `en_on_threshold` | 0.856 V (ss_cold, 3.6 V) | at most 1.0 V |
+| `en_off_threshold` | 0.494 V (ff_hot, 2.7 V) | at least 0.4 V |
+| `en_hysteresis` | 67.5 mV (ff_cold, 2.7 V) | at least 50 mV |
+| `en_input_current` | 0.738 uA (ff_cold, 3.6 V) | at most 1 uA |
+| `shutdown_current` | 0.084 uA (ff_hot, 3.6 V) | at most 1 uA |
+| `discharge_time` | 1.37 us (ss_hot, 2.7 V) | at most 10 us |
+| `ready_fall` | 0.853 us (ss_hot, 2.7 V) | at most 1 us |
+| `wakeup_settling` | 18.1 us (ss_hot, 3.6 V) | at most 25 us |
+| `wakeup_peak` | 1.2008 V (ss_cold, 3.6 V) | at most 1.26 V |
+| `ready_error` | 0.023 % (ss_cold, 2.7 V) | at most 1 % |
+| `ready_delay` | 21.3 us (ss_hot, 3.6 V) | at most 30 us |
+| `mode_change_peak` | 1.2026 V (ff_cold, 3.6 V) | at most 1.26 V |
+| `en_glitch` | 0.119 % (ff_cold, 3.6 V) | at most 1 % |
+| `en_glitch_ready` | 0.991 of the supply (ss_cold, 2.7 V) | at least 0.5 |
+| `off_during_ramp` | 0.0967 V (ss_hot) | at most 0.1 V |
+| `off_during_fast_ramp` | 0.0923 V (ss_hot) | at most 0.2 V |
+| `fast_ramp_peak` | 1.2008 V (ss_cold, 3.6 V) | at most 1.4 V |
+| `dip_recovery_peak` | 1.312 V (ss_hot, 3.6 V) | at most 1.4 V |
+| `phase_margin` | 51.69 deg (ff_hot) | at least 45 deg |
+| `ground_current` | 89.88 uA (tt) | at most 120 uA |
+
+The ground current is the same as with the schematic block in the same run (89.88 uA at tt, 5 mA). The worst loop margin moves by -0.17 to +0.03 deg over the corners.
+
+`off_during_ramp` keeps only 3.3 mV of margin at ss_hot, where the main branch had 7 mV.
