@@ -69,9 +69,13 @@ Rows of the regulator on the extracted core with the drawn block, `signoff sim s
 | `off_during_fast_ramp` | 0.0923 V (ss_hot) | at most 0.2 V |
 | `fast_ramp_peak` | 1.2008 V (ss_cold, 3.6 V) | at most 1.4 V |
 | `dip_recovery_peak` | 1.312 V (ss_hot, 3.6 V) | at most 1.4 V |
+| `startup_peak` | 1.309 V (ff_hot) | at most 1.4 V |
+| `startup_settling` | 0.0008 % (ss_hot) | at most 1 % |
+| `startup_no_bias` | 0.066 V (ss_hot) | at most 1.4 V |
+| `regulates` | 1.2000 to 1.2001 V | 1.164 to 1.236 V |
 | `phase_margin` | 51.69 deg (ff_hot) | at least 45 deg |
 | `ground_current` | 89.88 uA (tt) | at most 120 uA |
 
-The ground current is the same as with the schematic block in the same run (89.88 uA at tt, 5 mA). The worst loop margin moves by -0.17 to +0.03 deg over the corners.
+The ground current is the same as with the schematic block in the same run (89.88 uA at tt, 5 mA). Against the main branch's figures, the worst loop margin moves by -0.17 to +0.03 deg over the corners.
 
 `off_during_ramp` keeps only 3.3 mV of margin at ss_hot, where the main branch had 7 mV.
