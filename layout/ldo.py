@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -6,6 +5,9 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import LAYER, METALS, PIN, ROOT, TEXT, Block, snap  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from measure.netlist import connections, subcircuits  # noqa: E402
 
 # FLOORPLAN
 # Row A sits below the channel with its pins on its top edge, row B above it with its pins on
@@ -26,33 +28,17 @@ WIDE = {"VOUT": 20.0, "VSS": 20.0, "VIN": 20.0}
 WIDTH = 1.0
 
 
-def subcircuits(path):
-    """Ports and instance lines of each subcircuit in a SPICE file."""
-    found, name = {}, None
-    for line in path.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            found[name] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0][0] in "xX":
-            found[name][1].append([word for word in words[1:] if "=" not in word])
-    return found
-
-
-def connections():
+def block_nets():
     """The macro net of every block port, read from the top level and the block netlists."""
     top = subcircuits(ROOT / "ip" / "ldo.spice")
     core_ports, core_instances = top["ldo_core"]
     macro_ports, macro_instances = top["ldo"]
+    macro_instances = [connections(words) for words in macro_instances]
     if len(macro_instances) != 1 or macro_instances[0][-1] != "ldo_core":
         raise SystemExit("ldo.py: ldo must be one instance of ldo_core")
     core_net = dict(zip(core_ports, macro_instances[0][:-1]))
     nets = {}
-    for words in core_instances:
+    for words in map(connections, core_instances):
         block, wires = words[-1], words[:-1]
         ports = subcircuits(ROOT / "ip" / f"{block}.spice")[block][0]
         if len(ports) != len(wires):
@@ -87,7 +73,7 @@ def pins(cell):
     return found
 
 
-macro_ports, nets = connections()
+macro_ports, nets = block_nets()
 block = Block("ldo")
 rect, via = block.rect, block.via
 cells = {name: read_block(name) for name in ROW_A + ROW_B}
@@ -125,6 +111,23 @@ for row, names in (("A", ROW_A), ("B", ROW_B)):
 # steps up to Metal3, so that the two rows' wires never share a metal in the channel.
 spans = {}
 risers = []  # (net, metal, x0, x1, y0, y1) in the channel
+landings = {}  # net: x ranges of the Via3 arrays on its track
+
+
+def land(net, x0, x1, columns):
+    """Via3 from a wire's Metal3 to its track, unless another wire of the net lands there already.
+
+    Two arrays of one net that overlap would put cuts of different grids closer than V3.b allows,
+    and the Metal3 of the two wires is one shape there anyway.
+    """
+    for u0, u1 in landings.get(net, []):
+        if x0 < u1 and u0 < x1:
+            return
+        if x0 < u1 + 0.5 and u0 < x1 + 0.5:
+            raise SystemExit(f"ldo.py: two wires of {net} land 0.5 um apart or less near x = {x0:.1f}; move a block")
+    via("Via3", (x0 + x1) / 2, track_y[net], columns, 2)
+    landings.setdefault(net, []).append((x0, x1))
+
 for name, row, dx, dy in placed:
     for port, metal, ((px0, py0), (px1, py1)) in pins(cells[name]):
         net = nets[name][port]
@@ -134,7 +137,6 @@ for name, row, dx, dy in placed:
         columns = max(1, int((width - 0.1) / 0.41))
         if row == "A":
             edge, wire, step = py1 + dy, "Metal2", "Via2"
-            far = track_y[net] + WIDE.get(net, WIDTH) / 2
             start = edge
             if metal != wire:
                 rect(metal, x0, edge, x1, edge + 1.0)
@@ -143,7 +145,7 @@ for name, row, dx, dy in placed:
                 start = edge + 0.2
             rect(wire, x0, start, x1, track_y[net])
             via("Via2", centre, track_y[net], columns, 2)
-            via("Via3", centre, track_y[net], columns, 2)
+            land(net, x0, x1, columns)
             risers.append((net, "Metal3", x0 - 0.1, x1 + 0.1, track_y[net] - 0.5, track_y[net] + 0.5))
         else:
             edge, wire, step = py0 + dy, "Metal3", "Via2"
@@ -153,7 +155,7 @@ for name, row, dx, dy in placed:
                 via(step, centre, edge - 0.5, columns, 1)
                 start = edge - 0.2
             rect(wire, x0, track_y[net], x1, start)
-            via("Via3", centre, track_y[net], columns, 2)
+            land(net, x0, x1, columns)
             risers.append((net, "Metal3", x0, x1, track_y[net] - 0.5, edge))
         low, high = spans.get(net, (x0, x1))
         spans[net] = (min(low, x0), max(high, x1))

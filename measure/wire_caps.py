@@ -3,6 +3,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.netlist import connections, subcircuits  # noqa: E402
 # Nets between blocks that ldo_open no longer loads, shown beside the estimated ones
 UNESTIMATED = {"gate", "vout"}
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -32,22 +34,6 @@ def wiring(path):
     return found
 
 
-def subcircuits(path):
-    found, name = {}, None
-    for line in Path(path).read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            found[name] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name:
-            found[name][1].append(words)
-    return found
-
-
 def estimates(top):
     """Estimated load of each net of ldo_open, in F, from its cparasitic lines."""
     found = {}
@@ -63,11 +49,11 @@ def leaf_ports(top):
     """(leaf, port) pairs on each net of the macro ldo, which ties PASSOUT and SENSE to VOUT."""
     found = subcircuits(top)
     core_ports, core = found["ldo_core"]
-    instance = next(words for words in found["ldo"][1] if words[-1] == "ldo_core")
-    macro_net = {port.lower(): net.lower() for port, net in zip(core_ports, instance[1:-1])}
+    instance = next(connections(words) for words in found["ldo"][1] if connections(words)[-1] == "ldo_core")
+    macro_net = {port.lower(): net.lower() for port, net in zip(core_ports, instance[:-1])}
     pairs = {}
-    for words in core:
-        nets, leaf = words[1:-1], words[-1]
+    for words in map(connections, core):
+        nets, leaf = words[:-1], words[-1]
         ports = subcircuits(Path(top).parent / f"{leaf}.spice")[leaf][0]
         for port, net in zip(ports, nets):
             net = macro_net.get(net.lower(), net.lower())
