@@ -1,8 +1,8 @@
 # Runs outside CI
 
-These runs are made with the make targets named below, and write to `build/`. By default they take the drawn core (`ldo_ea`, `ldo_gain`, `ldo_divider`) as its extracted netlists, with `ldo_bias`, `ldo_pass`, `ldo_cout`, `ldo_enable` and `ldo_limit` as schematics and the wires between blocks as the estimated loads of `ldo_open`. EN is tied to VIN in every bench below. With `VIEW=--schematic` every block is its schematic. CI runs the five corners of the specification on the extracted core.
+These runs are made with the make targets named below, and write to `build/`. By default they take every block as its extracted netlist (capacitance only). The benches that break the loop (`loop`, `inner_step`) add the estimated wire loads between blocks of `ldo_open`, and the others join the blocks with plain nodes. EN is tied to VIN in every bench below. With `VIEW=--schematic` every block is its schematic. CI runs the five corners of the specification on the extracted core, and four rows on the extracted macro.
 
-The crossings, the mismatch run, the minimum load and the model records below were made before the slope detector of the gain stage, the EN filter and the current limit, and were not run again after them. The bias range was run again with all three in place.
+The crossings, the mismatch run, the minimum load and the model records below were made before the slope detector of the gain stage, the EN filter and the current limit, with only the EA, the gain stage and the divider drawn, and were not run again after them. The bias range was run again with all three in place, before the other blocks were drawn, and its loop and limit benches once more with the bias cell, the limit and the capacitor array drawn (design note on those blocks).
 
 ## Crossings
 
@@ -123,3 +123,24 @@ The start-up error at 30 us rose from 0.0039 % to 0.067 % at ss_hot and 1.5 uA a
 The wake-up was run at both ends before these changes, with `signoff sim signoff/ldo.toml wakeup --at ibias=1.5u,2.5u`: `wakeup_settling` 24.16 us and `ready_delay` 26.87 us at worst (ss_hot, 1.5 uA, 3.6 V), `wakeup_peak` 1.2010 V and `ready_error` 0.072 % at worst (ss_cold, 2.5 uA, 3.6 V). It was not run again.
 
 **Miss found and mended earlier.** With a 5 pF soft-start capacitor, `startup_settling` was missed at ss_hot and 1.5 uA: 1.32 % at 30 us in order 2. With 4 pF the same runs gave 0.0039 % (design note on the power-down).
+
+## Wire loads between blocks
+
+`make wire_caps` extracts every leaf and the whole macro with `signoff extract` and compares, for each net that `ldo_open` loads, the capacitance that the extracted macro puts on that net with the sum of what the extracted leaves put on their ports of it (`measure/wire_caps.py`). The difference is the wiring between blocks, which the estimate in `ldo_open` stands for. GATE and VOUT are compared too, since their tracks in the channel are wiring between blocks.
+
+A first comparison, on the macro before the last changes of the enable block, found five estimates low: IBIAS 52 fF against 40 fF, EAOUT 53 against 40, SS 45 against 30, HOLD_N 49 against 20, and the channel tracks of GATE (54 fF) and VOUT (240 fF), whose estimates had left `ldo_open` with the pass block and the capacitor array. Each was raised above its figure (IBIAS 60, EAOUT 60, GATE 60, VOUT 250, SS 50 and HOLD_N 50 fF). The comparison on the macro as it stands now, with the raised estimates:
+
+| Net | Estimate (fF) | Extracted macro (fF) | Inside the leaves (fF) | Between blocks (fF) |
+|---|---|---|---|---|
+| IBIAS | 60 | 219 | 165 | 54 |
+| FB | 20 | 73 | 65 | 9 |
+| EAOUT | 60 | 201 | 160 | 41 |
+| GATE | 60 | 260 | 208 | 52 |
+| VOUT | 250 | 956 | 713 | 243 |
+| SS | 50 | 108 | 70 | 38 |
+| HOLD_N | 50 | 63 | 27 | 36 |
+| EN | 20 | 29 | 10 | 19 |
+| READY | 20 | 30 | 18 | 12 |
+| ISENSE | 60 | 50 | 21 | 29 |
+
+Every estimate is now at least the extracted wiring between blocks. Capacitance here is the total to every other net, so it also counts coupling between neighbouring tracks.
