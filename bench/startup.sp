@@ -1,6 +1,11 @@
 LDO start-up, 10 us supply ramp in four orders of VREF and IBIAS
 .include ../ip/ldo.spice
 
+* With every block drawn, the run with VREF 15 us late stopped with a timestep too small at
+* ff_cold, 17.8 us in, at steps of 20 and 40 ns alike. 1e12 ohm from every node to ground lets
+* it through, as in the dc bench, and moves no figure at the other corners by more than 1 mV.
+.option rshunt=1e12
+
 * ORDER AND LOAD
 * order 1: VREF and IBIAS present from t = 0
 * order 2: VREF and IBIAS rise with the supply

@@ -1,6 +1,6 @@
 # bog-zero-ldo
 
-bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises, which also keeps a 1 us supply ramp from lifting the output. EN must stay low for a time set by a copy of the bias current before anything acts, so a short glitch on EN is ignored, and a latch then makes the off complete. The gain stage's load follows the supply's slope through a biased detector, so a 1 us line step moves the output by less than 100 mV. A current limit (`ldo_limit`) senses the pass current with a small device at the pass gate and pulls the error-amplifier output down above about 10 mA, which holds a shorted output to about 14 mA. The error amplifier, the gain stage and the divider are drawn, and every bench of the sign-off simulates their extracted netlists. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
+bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises, which also keeps a 1 us supply ramp from lifting the output. EN must stay low for a time set by a copy of the bias current before anything acts, so a short glitch on EN is ignored, and a latch then makes the off complete. The gain stage's load follows the supply's slope through a biased detector, so a 1 us line step moves the output by less than 100 mV. A current limit (`ldo_limit`) senses the pass current with a small device at the pass gate and pulls the error-amplifier output down above about 10 mA, which holds a shorted output to about 14 mA. Every block is drawn by a short gdstk script, and `layout/ldo.py` joins them into the macro `ldo`, whose LEF `layout/lef.py` writes. Every bench of the sign-off simulates the extracted blocks, and the load step, the start-up and the wake-up also run on the whole extracted macro. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ```
                 VIN
@@ -37,25 +37,25 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The headline figures of the datasheet (`doc/datasheet.md`), over the five corners of the specification on the extracted core, from the `signoff run signoff/ldo.toml` of `.ci/run` with EN tied to VIN and 2 uA of bias:
+The headline figures over the five corners of the specification on the extracted core (every block extracted, capacitance only), from the `signoff run signoff/ldo.toml` of `.ci/run` with EN tied to VIN and 2 uA of bias:
 
 | Parameter | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|
 | Output, 50 uA and 5 mA, no mismatch | 1.20004 V | 1.20007 V | 1.20009 V | 1.164 to 1.236 V |
-| Output with 20 mismatch samples, 2.7 and 3.6 V | 1.1904 V | | 1.2088 V | 1.164 to 1.236 V |
-| Phase margin, 50 uA to 5 mA | 51.8 deg | 56.0 deg | | at least 45 deg |
-| Undershoot, 50 uA to 5 mA in 1 us | 80.1 mV | 106.4 mV | 154.4 mV | at most 200 mV |
-| PSRR at 10 kHz, 5 mA | 71.1 dB | 76.3 dB | 81.0 dB | at least 40 dB |
-| Start-up peak, four bias orders | 1.221 V | 1.261 V | 1.319 V | at most 1.4 V |
+| Output with 20 mismatch samples, 2.7 and 3.6 V | 1.1927 V | | 1.2049 V | 1.164 to 1.236 V |
+| Phase margin, 50 uA to 5 mA | 51.8 deg | 56.1 deg | | at least 45 deg |
+| Undershoot, 50 uA to 5 mA in 1 us | 77.8 mV | 103.5 mV | 150.6 mV | at most 200 mV |
+| PSRR at 10 kHz, 5 mA | 71.6 dB | 77.3 dB | 82.6 dB | at least 40 dB |
+| Start-up peak, four bias orders | STARTUP_MIN | STARTUP_TT | STARTUP_MAX | at most 1.4 V |
 | Ground current, EN pull-down and current limit included | | 89.9 uA | | at most 120 uA |
-| Output noise at 100 kHz | 91.2 nV/rtHz | 120.2 nV/rtHz | 170.2 nV/rtHz | stretch, at most 200 |
-| Line step, 2.7 to 3.6 V and back in 1 us, each edge | 58.6 mV | 74.5 mV | 97.4 mV | own row, at most 150 mV |
-| Short-circuit current through 1 ohm | 13.27 mA | 13.90 mA | 14.52 mA | own row, at most 20 mA |
-| Onset of the current limit | 10.18 mA | 10.70 mA | 11.18 mA | own row, at least 7.5 mA |
-| Shutdown current | 0.0007 uA | 0.0011 uA | 0.084 uA | own row, at most 1 uA |
-| Wake-up to within 1 % | 12.9 us | 15.1 us | 17.6 us | own row, at most 25 us |
+| Output noise at 100 kHz | 91.2 nV/rtHz | 120.1 nV/rtHz | 170.0 nV/rtHz | stretch, at most 200 |
+| Line step, 2.7 to 3.6 V and back in 1 us, each edge | 57.2 mV | 72.6 mV | 94.7 mV | own row, at most 150 mV |
+| Short-circuit current through 1 ohm | 13.19 mA | 13.85 mA | 14.50 mA | own row, at most 20 mA |
+| Onset of the current limit | 10.17 mA | 10.70 mA | 11.17 mA | own row, at least 7.5 mA |
+| Shutdown current | 0.0008 uA | 0.0010 uA | 0.073 uA | own row, at most 1 uA |
+| Wake-up to within 1 % | 13.3 us | 15.5 us | 18.1 us | own row, at most 25 us |
 
-The table below gives the worst figure of every row. The schematic column takes every block as its schematic with estimated wire loads (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all benches in one command). The extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, verdict SIGNOFF PASS, where the error amplifier, the gain stage and the divider are their extracted netlists (capacitance only) and the pass device, Cc1 with Rz, the output capacitor, the bias cell, the enable block and the current limit stay schematics with estimated wire loads. Both cover the five corners of the specification. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit. The current limit and the enable block are schematics in both columns.
+The table below gives the worst figure of every row in three views, each over the five corners of the specification. The schematic column takes every block as its schematic (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all row benches in one command, before the last fix of the Via3 landings of the top level, which touches no schematic). The leaf-extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, where every block is its extracted netlist (capacitance only), joined by plain nodes except in `loop` and `inner_step`, which add the estimated wire loads between blocks of `ldo_open`. The macro-extracted column is the `signoff run signoff/ldo_macro.toml` of `.ci/run`, on the whole macro extracted flat, for the four rows that configuration judges. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
@@ -100,25 +100,45 @@ The table below gives the worst figure of every row. The schematic column takes 
 | Output after a 10 us short is released (`short_recovery_peak`) | at most 1.4 V | 1.273 V (ff_hot) | 1.276 V (ff_hot) |
 | Load step from 5 to 30 mA into the limit, settling (`limit_step_settling`) | at most 10 us | 1.50 us (ff_cold) | 1.47 us (ff_cold) |
 
-The drawn blocks pass the kit's DRC and LVS in their own configurations, each with a row on the block alone at every corner (extracted, from the `signoff run` of each in `.ci/run`):
+Every block passes the kit's DRC and LVS in its own configuration, with a row on the block alone at every corner, and the macro passes DRC, LVS and the LEF check in its own (extracted, from the `signoff run` of each in `.ci/run`). The EA, gain-stage, limit and enable benches take their bias from the drawn `ldo_bias`.
 
 | Block | Area | Wiring | Row | Worst |
 |---|---|---|---|---|
-| `ldo_ea` | 32390 um2 | 509 fF | input offset, 30 mismatch samples, within 6.5 mV | 2.08 mV |
-| `ldo_gain` | 9113 um2 | 235 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB |
-| | | | the same at ff_hot, output 0.437 V under VIN | 48.2 dB |
-| `ldo_divider` | 5709 um2 | 160 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41434 |
-| `ldo_enable` | 37116 um2 | 678 fF | EN on threshold, bias line released, 0.5 to 0.95 V | 0.589 V (ff_hot) |
+| `ldo_bias` | 182 um2 | 10 fF | VIN less IBIAS at 2 uA, 0.6 to 1.0 V | 0.935 V (ss_cold) |
+| `ldo_ea` | 32390 um2 | 522 fF | input offset, 30 mismatch samples, within 6.5 mV | -3.64 mV (ff_hot) |
+| `ldo_gain` | 9113 um2 | 249 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB (ss_hot) |
+| | | | the same at ff_hot, output 0.437 V under VIN | 48.3 dB |
+| `ldo_divider` | 6195 um2 | 175 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41434 (ss_hot) |
+| `ldo_limit` | 1586 um2 | 50 fF | threshold current at ISENSE, 11.6 to 12.9 uA | 12.23 to 12.25 uA |
+| `ldo_pass` | 15923 um2 | 399 fF | sense current at 5 mA, 4.5 to 7.5 uA | 5.52 to 6.22 uA |
+| `ldo_cout` | 154326 um2 | 1575 fF | capacitance at 100 kHz, 175 to 225 pF | 180.6 to 220.7 pF |
+| `ldo_enable` | 37116 um2 | 678 fF | EN level that releases the bias line, 0.5 to 0.95 V | 0.589 V (ff_hot) |
+| `ldo` (macro) | 414569 um2 | 3238 fF | the four rows of the macro-extracted column above | |
+
+The area is that of the devices as LVS counts it. The macro's outline is 758.3 um by 546.7 um (0.415 mm2).
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, the findings of the design review that wait for the whole macro and for a reverse-current mode (DR20, DR28), and one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gives a partial response, READY low with a 24 mV dip of the output and no full off. It lies outside every row, and the two attempts at it are in the design note on the EN filter. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, the finding of the design review that waits for a reverse-current mode (DR28), and one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gives a partial response, READY low with a 24 mV dip of the output and no full off. It lies outside every row, and the two attempts at it are in the design note on the EN filter. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed.
 
 ## Layout
 
-The pictures are made by `make plots` from the GDS that `make layout` writes (`build/layout/`, never committed).
+The pictures are made by `make plots` from the GDS that `make layout` writes (`build/layout/`, never committed). The macro has two rows of blocks with one routing channel between them: the output capacitor and the pass block below, and the divider, the EA, the gain stage, the limit, the bias cell and the enable block above. Every block has its pins on the edge that faces the channel, and each net has one Metal4 track there (design note on the whole macro). The seven ports are Metal4 pins at the right edge, and `build/layout/ldo.lef` gives them as PINs with every other metal as OBS.
+
+![ldo](doc/layout_ldo.png)
+
+| Port | Metal | Place (um, from the lower left corner) |
+|---|---|---|
+| READY | Metal4 | x 754.3 to 758.3, y 341.4 to 342.4 |
+| EN | Metal4 | x 754.3 to 758.3, y 339.2 to 340.2 |
+| VREF | Metal4 | x 754.3 to 758.3, y 337.0 to 338.0 |
+| IBIAS | Metal4 | x 754.3 to 758.3, y 334.8 to 335.8 |
+| VIN | Metal4 | x 754.3 to 758.3, y 300.4 to 320.4 |
+| VSS | Metal4 | x 754.3 to 758.3, y 279.2 to 299.2 |
+| VOUT | Metal4 | x 754.3 to 758.3, y 258.0 to 278.0 |
 
 ![ldo_ea](doc/layout_ldo_ea.png) ![ldo_gain](doc/layout_ldo_gain.png) ![ldo_divider](doc/layout_ldo_divider.png) ![ldo_enable](doc/layout_ldo_enable.png)
+![ldo_pass](doc/layout_ldo_pass.png) ![ldo_cout](doc/layout_ldo_cout.png) ![ldo_limit](doc/layout_ldo_limit.png) ![ldo_bias](doc/layout_ldo_bias.png)
 
 ## Ports
 
