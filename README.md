@@ -158,14 +158,15 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of the core with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make test` | the tests: pytest on the measurement code and the rule script, then the same layout and sign-off runs |
+| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of every block, the macro and its LEF with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
+| `make test` | the tests: pytest on the measurement code, the rule script and the LEF writer, then the same layout and sign-off runs |
 | `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
 | `make bias_range` | `loop`, `load_step`, `startup`, `limit` and `limit_step` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
 | `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
+| `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1652 s, 27.5 min, on 8 cores in the run from a clean clone at commit 6e636a3, with an empty HOME, while a single-threaded `make datasheet` shared the machine for its first 15 minutes; later commits change only documents, plots, comments and the headings of the pending list, and drop two figures of `bench/line_step.sp` that nothing reads, after which `line_step` at tt gave the same `line_transient` figures). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator and for each drawn block.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (CI_TIME). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. LAST_RUN
 
 ## Project layout
 
@@ -175,9 +176,9 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `bench/` | ngspice testbenches, one a figure group |
 | `sizing/` | gm/ID sweep deck and sizing script |
 | `model/` | the loop model, its block decks, the command bench `model` and the long records |
-| `measure/` | phase-margin extraction (post script of `loop`) and the gm/ID lookup |
-| `layout/` | one gdstk script a drawn block, the kit PCell wrapper, the rule script and the picture script |
+| `measure/` | phase-margin extraction (post script of `loop`), the gm/ID lookup, the netlist reader and the wire-load comparison |
+| `layout/` | one gdstk script a block, the top level `ldo.py`, the LEF writer, the shared layer and via module `draw.py`, the kit PCell wrapper, the rule script and the picture script |
 | `sweeps/` | corner sets for the runs outside CI |
-| `signoff/` | configurations of the regulator and of each drawn block, copied limits files, pending list |
+| `signoff/` | configurations of the regulator, of the macro and of each block, copied limits files, pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted faults |
 | `doc/` | datasheet, design review table, design notes, runs outside CI, layout pictures and the datasheet's curves (`doc/plots.py`) |
