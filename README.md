@@ -119,7 +119,7 @@ The area is that of the devices as LVS counts it. The macro's outline is 758.3 u
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, the finding of the design review that waits for a reverse-current mode (DR28), and one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gives a partial response, READY low with a 24 mV dip of the output and no full off. It lies outside every row, and the two attempts at it are in the design note on the EN filter. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, the finding of the design review that waits for a reverse-current mode (DR28), and one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn. It lies outside every row, and the two attempts at it are in the design note on the EN filter. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. Two weak points are recorded in the design note on the whole macro: `off_during_ramp` is met by only 0.15 mV (0.0999 V against 0.1 V at ss_hot, 3.6 V), and the schematic view of `shutdown` stops with a timestep too small at ff_cold, 3.6 V, where the extracted core goes through.
 
 ## Layout
 

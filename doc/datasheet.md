@@ -51,7 +51,7 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Electrical characteristics
 
-Each figure below comes from the extracted core, that is the `signoff run signoff/ldo.toml` of `.ci/run`. That run takes the error amplifier, the gain stage and the divider with Cf2 as their extracted netlists, which hold capacitance only. The bias cell, the pass device with Cc1 and Rz, the output capacitor, the enable block and the current limit stay schematics, with the estimated wire loads between blocks. EN is tied to VIN in every row of this table. Min and max are taken over the five corners of the specification: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C). Where the bench sweeps them, they are also taken over loads, supplies and samples. Typ is the worst figure at tt. The bias current is 2 uA.
+Each figure below comes from the extracted core, that is the `signoff run signoff/ldo.toml` of `.ci/run`. That run takes every block as its extracted netlist, which holds capacitance only. The blocks are joined by plain nodes, except in the loop benches, which add the estimated wire loads between blocks (design note on the whole macro). The load step, the start-up and the wake-up were also run on the whole extracted macro (`signoff run signoff/ldo_macro.toml` of `.ci/run`), and the macro's figures are given beside the table. EN is tied to VIN in every row of this table. Min and max are taken over the five corners of the specification: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C). Where the bench sweeps them, they are also taken over loads, supplies and samples. Typ is the worst figure at tt. The bias current is 2 uA.
 
 | Parameter | Conditions | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
@@ -114,11 +114,11 @@ In regulation the mode lowers the loop margin by at most 0.06 deg and adds 1.16 
 | ff_cold | 0.64 to 1.99 nA | 0.17 to 1.41 nA | the pass device and the rest, not apportioned |
 | ff_hot | 66.5 to 83.7 nA | 61.2 to 76.7 nA | the pass device |
 
-At 125 C the pass device's leakage is 79 to 92 % of the shutdown current. Below it, about 0.5 to 0.8 nA comes from the rest of the circuit. Before the EN filter and the current limit were added the cold figures were 7 to 8 pA (ss_cold), so the new devices are the likely source, but the rest of the shutdown current is not broken down further here. The pass device's leakage is from the `pass_leakage` run made before those changes, which do not touch the pass device.
+This table comes from the CI run before the blocks other than the EA, the gain stage and the divider were drawn, and it was not made again. At 125 C the pass device's leakage is 79 to 92 % of the shutdown current. Below it, about 0.5 to 0.8 nA comes from the rest of the circuit. Before the EN filter and the current limit were added the cold figures were 7 to 8 pA (ss_cold), so the new devices are the likely source, but the rest of the shutdown current is not broken down further here. The pass device's leakage is from the `pass_leakage` run made before those changes, which do not touch the pass device.
 
 ## Current limit
 
-A sense finger MS at the pass gate and source, 1/1000 of the pass width, carries a copy of the pass current. Its drain is held near VSS by twelve copies of 1 uA from the bias line, and the excess above that threshold is mirrored four times onto the EA output, so that the gain stage lifts the pass gate (design note on the current limit). The limit therefore follows IBIAS, and it does not act at the rated 5 mA at any corner. The rows are the project's own, from the CI run on the extracted core (`limit` and `limit_step`), where the limit block itself is a schematic with its estimated wire loads.
+A sense finger MS at the pass gate and source, 1/1000 of the pass width, carries a copy of the pass current. Its drain is held near VSS by twelve copies of 1 uA from the bias line, and the excess above that threshold is mirrored four times onto the EA output, so that the gain stage lifts the pass gate (design note on the current limit). The limit therefore follows IBIAS, and it does not act at the rated 5 mA at any corner. The rows are the project's own, from the CI run on the extracted core (`limit`, `limit_standing` and `limit_step`). The sense finger is drawn inside the pass array, between its two halves, so that both see the same gradient (design note on the pass device layout).
 
 | Corner | Short current through 1 ohm, 2.7 / 3.6 V | Onset (output 1 % low), 2.7 / 3.6 V | Limit's own current at 5 mA | Peak after a 10 us short | Settling after 5 to 30 mA in 1 us |
 |---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The datasheet bench `en_pulse` (`signoff sim signoff/ldo.toml en_pulse`, and `--
 | ff_cold (3.6 V) | 550 / 575 ns, partial at 562 ns | 431 / 437 ns | 350 / 356 ns |
 | ff_hot (2.7 V) | 643 / 650 ns | 506 / 512 ns | 418 / 425 ns |
 
-Every pulse of 350 ns or less is ignored at every corner and bias, and every pulse of 781 ns or more turns the regulator off. The filter's own time is set by C VREF / I, so it scales with the bias current and the MIM corner. One width gave a partial response: at ff_cold with 1.5 uA, a 562 ns pulse took READY low and dipped the output by 24 mV without a full off, because the latch stopped near its balance point. It stands on the pending list (design note on the EN filter). These widths come from runs of the EN filter before the current limit was merged in; the limit does not act in these runs. At the crossings of the ranges no width gave a partial response (design note on the EN filter).
+Every pulse of 350 ns or less is ignored at every corner and bias, and every pulse of 781 ns or more turns the regulator off. The filter's own time is set by C VREF / I, so it scales with the bias current and the MIM corner. One width gave a partial response: at ff_cold with 1.5 uA, a 562 ns pulse took READY low and dipped the output by 24 mV without a full off, because the latch stopped near its balance point. It stands on the pending list (design note on the EN filter). These widths come from runs of the EN filter before the current limit was merged in and before the enable block was drawn, and `en_pulse` was not run again after either. The drawn block raised the departure of `en_glitch` from 0.0025 % to 0.12 %, so the widths may have moved. At the crossings of the ranges no width gave a partial response (design note on the EN filter).
 
 ## Bias range
 
@@ -172,11 +172,11 @@ IBIAS may lie anywhere from 1.5 to 2.5 uA. `make bias_range` runs `loop`, `load_
 | Peak after a 10 us short | 1.280 V | ff_hot, 1.5 uA, 3.6 V | at most 1.4 V |
 | Settling after 5 to 30 mA into the limit | 1.77 us | ss_cold, 1.5 uA | at most 10 us |
 
-The figures are the row lines that `signoff sim` prints over the ten runs of each bench. A lower bias current slows the loop, so the load step tightens there, and a higher one speeds it up towards the doublet, so the margin and p_f tighten. The limit's threshold is a copy of the bias current, so its onset is lowest at 1.5 uA (0.13 mA of room at ff_cold) and its short current highest at 2.5 uA. The wake-up was run at both ends before the slope detector, the EN filter and the current limit (settling 24.2 us and READY 26.9 us at worst, ss_hot, 1.5 uA) and was not run again after them. The other rows of the power-down were run at 2 uA only.
+The figures are the row lines that `signoff sim` prints over the ten runs of each bench, from runs made before the pass device, the capacitor array and the enable block were drawn. With the bias cell, the limit and the capacitor array drawn, `loop` and `limit` at both ends gave the same worst figures (design note on those blocks). A lower bias current slows the loop, so the load step tightens there, and a higher one speeds it up towards the doublet, so the margin and p_f tighten. The limit's threshold is a copy of the bias current, so its onset is lowest at 1.5 uA (0.13 mA of room at ff_cold) and its short current highest at 2.5 uA. The wake-up was run at both ends before the slope detector, the EN filter and the current limit (settling 24.2 us and READY 26.9 us at worst, ss_hot, 1.5 uA) and was not run again after them. The other rows of the power-down were run at 2 uA only.
 
 ## Beyond the specification
 
-These figures come from the extracted core, in runs that CI does not make.
+These figures come from the extracted core, in runs that CI does not make. They were made with only the EA, the gain stage and the divider drawn (the other blocks as schematics with estimated wire loads), and were not made again once every block was drawn.
 
 **Minimum load.** The loop stays stable down to zero load, but the margin falls below 45 degrees somewhere between 10 and 25 uA. `make minload` runs `loop` at the five corners and the twelve crossings of the ranges. The worst margins are 33.9 deg at no load, 39.5 deg at 10 uA and 46.0 deg at 25 uA (ff transistors with worst-case passives at 125 C and 2.7 V, and ss_hot). We state 50 uA as the minimum load. Below it the output still regulates, with less damping. The model reads 0.03 to 1.5 deg below these figures (`make records`, notes on the runs outside CI).
 
@@ -230,7 +230,7 @@ With EN tied to VIN the wake-up delay holds the pass gate at VIN until the suppl
 
 **Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA, run before the slope detector, the EN filter and the current limit and not run again since): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
 
-**Area.** The drawn core is 47 212 um2: the error amplifier 32 390 um2, the gain stage 9 113 um2 (with the 1.45 pF of its slope detector) and the divider with Cf2 5 709 um2 (CI runs of their own configurations). The pass device, Cc1 with Rz, the output capacitor, the bias cell, the enable block and the current limit are not drawn. Their MIM plates alone take 0.147 mm2 (200 pF, 16 pF, and the enable block's 4 pF soft-start with 1.3 pF of timing and coupling capacitors, at 1.5 fF/um2).
+**Area.** The macro is 758.3 um by 546.7 um (0.415 mm2), and its blocks take 256 831 um2 as LVS counts their devices: the output capacitor 154 326 um2, the enable block 37 116 um2, the error amplifier 32 390 um2, the pass device with Cc1 and Rz 15 923 um2, the gain stage 9 113 um2, the divider with Cf2 6 195 um2, the current limit 1 586 um2 and the bias cell 182 um2 (CI runs of their own configurations). The rest is the routing channel and the space that the row heights leave.
 
 ## Curves
 
@@ -245,9 +245,9 @@ All curves are at tt on the extracted core. They are made by `make datasheet` (`
 | ![wake-up](plots/wakeup.png) | ![shutdown and wake-up](plots/mode_timing.png) |
 | ![current limit](plots/current_limit.png) | |
 
-The drawn core (`make plots`):
+The macro (`make plots`):
 
-![ldo_ea](layout_ldo_ea.png) ![ldo_gain](layout_ldo_gain.png) ![ldo_divider](layout_ldo_divider.png)
+![ldo](layout_ldo.png)
 
 ## How far the model is trusted
 
