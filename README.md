@@ -46,7 +46,7 @@ The headline figures over the five corners of the specification on the extracted
 | Phase margin, 50 uA to 5 mA | 51.8 deg | 56.1 deg | | at least 45 deg |
 | Undershoot, 50 uA to 5 mA in 1 us | 77.8 mV | 103.5 mV | 150.6 mV | at most 200 mV |
 | PSRR at 10 kHz, 5 mA | 71.6 dB | 77.3 dB | 82.6 dB | at least 40 dB |
-| Start-up peak, four bias orders | STARTUP_MIN | STARTUP_TT | STARTUP_MAX | at most 1.4 V |
+| Start-up peak, four bias orders | 1.207 V | 1.252 V | 1.311 V | at most 1.4 V |
 | Ground current, EN pull-down and current limit included | | 89.9 uA | | at most 120 uA |
 | Output noise at 100 kHz | 91.2 nV/rtHz | 120.1 nV/rtHz | 170.0 nV/rtHz | stretch, at most 200 |
 | Line step, 2.7 to 3.6 V and back in 1 us, each edge | 57.2 mV | 72.6 mV | 94.7 mV | own row, at most 150 mV |
@@ -57,48 +57,48 @@ The headline figures over the five corners of the specification on the extracted
 
 The table below gives the worst figure of every row in three views, each over the five corners of the specification. The schematic column takes every block as its schematic (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all row benches in one command, before the last fix of the Via3 landings of the top level, which touches no schematic). The leaf-extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, where every block is its extracted netlist (capacitance only), joined by plain nodes except in `loop` and `inner_step`, which add the estimated wire loads between blocks of `ldo_open`. The macro-extracted column is the `signoff run signoff/ldo_macro.toml` of `.ci/run`, on the whole macro extracted flat, for the four rows that configuration judges. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit.
 
-| Row | Limit | Schematic, worst | Extracted, worst |
-|---|---|---|---|
-| Output at 50 uA and 5 mA, typical corner (`regulates_tt`) | 1.164 to 1.236 V | 1.2001 V (tt) | 1.2001 V (tt) |
-| Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2000 to 1.2001 V | 1.2000 to 1.2001 V |
-| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1888 to 1.2111 V | 1.1904 to 1.2088 V |
-| Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 54.9 deg (ff_hot) | 51.8 deg (ff_hot, outer loop, 50 uA) |
-| Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 150.5 mV (ss_hot) | 154.4 mV (ss_hot) |
-| Settling within 1 % (`load_settling`) | at most 5 us | 3.44 us (ss_hot) | 3.43 us (ss_hot) |
-| PSRR at 10 kHz and 5 mA (`psrr`) | at least 40 dB | 70.6 dB (ss_hot, 3.6 V) | 71.1 dB (ss_hot, 3.6 V) |
-| Start-up peak, four orders (`startup_peak`) | at most 1.4 V | 1.302 V (ff_hot) | 1.319 V (ff_hot) |
-| Start-up error at 30 us (`startup_settling`) | at most 1 % | 0.0009 % (ff_cold) | 0.0006 % (ss_hot) |
-| Ground current (`ground_current`) | at most 120 uA | 89.9 uA (tt) | 89.9 uA (tt) |
-| Model against transistors (`model_agreement`) | at most 3 mV | not run | 0.020 mV (tt) |
-| Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 170.1 nV/rtHz (ss_hot) | 170.2 nV/rtHz (ss_hot) |
-| Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 54.9 deg, missed | 51.8 deg, missed |
-| Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 3.3 % (ff_cold) | 3.3 % (ff_cold) |
-| p_f over the outer crossover (own row `doublet_above_crossover`) | at least 1 | 1.991 (ss_cold) | 1.991 (ss_cold) |
-| Start-up with no bias current (own row `startup_no_bias`) | at most 1.4 V | 0.055 V (ss_hot) | 0.055 V (ss_hot) |
-| EN on threshold (`en_on_threshold`) | at most 1.0 V | 0.854 V (ss_cold) | 0.854 V (ss_cold) |
-| EN off threshold (`en_off_threshold`) | at least 0.4 V | 0.496 V (ff_hot) | 0.496 V (ff_hot) |
-| EN hysteresis (`en_hysteresis`) | at least 50 mV | 64.4 mV (ff_cold) | 64.4 mV (ff_cold) |
-| EN input current (`en_input_current`) | at most 1 uA | 0.738 uA (ff_cold) | 0.738 uA (ff_cold) |
-| Shutdown current, 100 us after EN falls from 5 mA (`shutdown_current`) | at most 1 uA | 0.085 uA (ff_hot) | 0.084 uA (ff_hot) |
-| Discharge below 0.1 V (`discharge_time`) | at most 10 us | 0.87 us (ss_hot) | 0.87 us (ss_hot) |
-| READY fall after EN (`ready_fall`) | at most 1 us | 0.65 us (ss_hot) | 0.65 us (ss_hot) |
-| Wake-up to within 1 % (`wakeup_settling`) | at most 25 us | 17.6 us (ss_hot) | 17.6 us (ss_hot) |
-| Wake-up peak (`wakeup_peak`) | at most 1.26 V | 1.2007 V (ss_cold) | 1.2007 V (ss_cold) |
-| Output error when READY rises (`ready_error`) | at most 1 % | 0.052 % (ss_cold) | 0.052 % (ss_cold) |
-| READY rise after EN (`ready_delay`) | at most 30 us | 19.7 us (ss_hot) | 19.8 us (ss_hot) |
-| EN toggled at 5 mA and during a wake-up (`mode_change_peak`) | at most 1.26 V | 1.2042 V (ff_cold) | 1.2024 V (ff_cold) |
-| EN low for 200 ns, output departure (`en_glitch`) | at most 1 % | 0.0025 % (ff_cold) | 0.0025 % (ff_cold) |
-| EN low for 200 ns, lowest READY over the supply (`en_glitch_ready`) | at least 0.5 | 0.99995 (ff_cold) | 0.99995 (ff_cold) |
-| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.093 V (ss_hot) | 0.093 V (ss_hot) |
-| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.094 V (ss_hot) | 0.094 V (ss_hot) |
-| Output on a 1 us supply ramp, EN tied to VIN (`fast_ramp_peak`) | at most 1.4 V | 1.2007 V (ss_cold) | 1.2007 V (ss_cold) |
-| Output after a 20 us dip to 2.0 V (`dip_recovery_peak`) | at most 1.4 V | 1.307 V (ss_hot) | 1.314 V (ss_hot) |
-| Line step, each edge (`line_transient`) | at most 150 mV | 93.0 mV (ss_hot) | 97.4 mV (ss_hot) |
-| Output shorted through 1 ohm (`short_current`) | at most 20 mA | 14.52 mA (ss_hot) | 14.52 mA (ss_hot) |
-| Load at which the output is 1 % low (`limit_onset`) | at least 7.5 mA | 10.18 mA (ff_cold) | 10.18 mA (ff_cold) |
-| Current of the limit itself at 5 mA (`limit_standing_current`) | at most 10 uA | 7.29 uA (ff_cold) | 7.29 uA (ff_cold) |
-| Output after a 10 us short is released (`short_recovery_peak`) | at most 1.4 V | 1.273 V (ff_hot) | 1.276 V (ff_hot) |
-| Load step from 5 to 30 mA into the limit, settling (`limit_step_settling`) | at most 10 us | 1.50 us (ff_cold) | 1.47 us (ff_cold) |
+| Row | Limit | Schematic, worst | Leaf-extracted, worst | Macro-extracted, worst |
+|---|---|---|---|---|
+| Output at 50 uA and 5 mA, typical corner (`regulates_tt`) | 1.164 to 1.236 V | 1.2001 V (tt) | 1.2001 V (tt) | not run |
+| Output at 50 uA and 5 mA, every corner (`regulates`) | 1.164 to 1.236 V | 1.2000 to 1.2001 V | 1.2000 to 1.2001 V | not run |
+| Output over line, load and 20 mismatch samples (`vout_accuracy`) | 1.164 to 1.236 V | 1.1889 to 1.2126 V | 1.1927 to 1.2049 V | not run |
+| Phase margin, 50 uA to 5 mA (`phase_margin`) | at least 45 deg | 54.8 deg (ff_hot) | 51.8 deg (ff_hot) | not run |
+| Undershoot, 50 uA to 5 mA in 1 us (`undershoot`) | at most 200 mV | 148.7 mV (ss_hot) | 150.6 mV (ss_hot) | 151.9 mV (ss_hot) |
+| Settling within 1 % (`load_settling`) | at most 5 us | 3.42 us (ss_hot) | 3.40 us (ss_hot) | 3.40 us (ss_hot) |
+| PSRR at 10 kHz and 5 mA (`psrr`) | at least 40 dB | 70.5 dB (ss_hot, 3.6 V) | 71.6 dB (ss_hot, 3.6 V) | not run |
+| Start-up peak, four orders (`startup_peak`) | at most 1.4 V | 1.298 V (ff_hot, 3.3 V) | 1.311 V (ff_hot, 3.3 V) | 1.315 V (ff_hot, 3.3 V) |
+| Start-up error at 30 us (`startup_settling`) | at most 1 % | 0.0009 % (ff_cold, 3.3 V) | 0.0007 % (ss_hot, 3.3 V) | not run |
+| Ground current (`ground_current`) | at most 120 uA | 89.9 uA (tt) | 89.9 uA (tt) | not run |
+| Model against transistors (`model_agreement`) | at most 3 mV | not run | 0.020 mV (tt) | not run |
+| Output noise at 100 kHz, stretch (`noise`) | at most 200 nV/rtHz | 169.9 nV/rtHz (ss_hot) | 170.0 nV/rtHz (ss_hot) | not run |
+| Phase margin, stretch (`phase_margin_60`) | at least 60 deg | 54.8 deg (ff_hot), missed | 51.8 deg (ff_hot), missed | not run |
+| Miller loop alone, overshoot (own row `inner_loop_overshoot`) | at most 25 % | 3.3 % (ff_cold) | 3.3 % (ff_cold) | not run |
+| p_f over the outer crossover (own row `doublet_above_crossover`) | at least 1 | 1.996 (ss_cold) | 1.991 (ss_cold) | not run |
+| Start-up with no bias current (own row `startup_no_bias`) | at most 1.4 V | 0.044 V (ss_hot, 3.3 V) | 0.068 V (ss_hot, 3.3 V) | not run |
+| EN on threshold (`en_on_threshold`) | at most 1.0 V | 0.855 V (ss_cold, 3.6 V) | 0.856 V (ss_cold, 3.6 V) | not run |
+| EN off threshold (`en_off_threshold`) | at least 0.4 V | 0.496 V (ff_hot, 2.7 V) | 0.494 V (ff_hot, 2.7 V) | not run |
+| EN hysteresis (`en_hysteresis`) | at least 50 mV | 65.3 mV (ff_cold, 2.7 V) | 67.5 mV (ff_cold, 2.7 V) | not run |
+| EN input current (`en_input_current`) | at most 1 uA | 0.738 uA (ff_cold, 3.6 V) | 0.738 uA (ff_cold, 3.6 V) | not run |
+| Shutdown current, 100 us after EN falls from 5 mA (`shutdown_current`) | at most 1 uA | 0.085 uA (ff_hot, 3.6 V), ff_cold 3.6 V not measured | 0.073 uA (ff_hot, 3.6 V) | not run |
+| Discharge below 0.1 V (`discharge_time`) | at most 10 us | 1.10 us (ss_hot, 2.7 V), ff_cold 3.6 V not measured | 1.37 us (ss_hot, 2.7 V) | not run |
+| READY fall after EN (`ready_fall`) | at most 1 us | 0.67 us (ss_hot, 2.7 V), ff_cold 3.6 V not measured | 0.85 us (ss_hot, 2.7 V) | not run |
+| Wake-up to within 1 % (`wakeup_settling`) | at most 25 us | 17.7 us (ss_hot, 3.6 V) | 18.1 us (ss_hot, 3.6 V) | 18.1 us (ss_hot, 3.6 V) |
+| Wake-up peak (`wakeup_peak`) | at most 1.26 V | 1.2007 V (ss_cold, 3.6 V) | 1.2008 V (ss_cold, 3.6 V) | not run |
+| Output error when READY rises (`ready_error`) | at most 1 % | 0.054 % (ss_cold, 2.7 V) | 0.023 % (ss_cold, 2.7 V) | not run |
+| READY rise after EN (`ready_delay`) | at most 30 us | 19.8 us (ss_hot, 3.6 V) | 21.3 us (ss_hot, 3.6 V) | not run |
+| EN toggled at 5 mA and during a wake-up (`mode_change_peak`) | at most 1.26 V | 1.2047 V (ff_cold, 3.6 V) | 1.2027 V (ff_cold, 3.6 V) | not run |
+| EN low for 200 ns, output departure (`en_glitch`) | at most 1 % | 0.0027 % (ff_cold, 3.6 V) | 0.1177 % (ff_cold, 3.6 V) | not run |
+| EN low for 200 ns, lowest READY over the supply (`en_glitch_ready`) | at least 0.5 | 0.99994 (ff_cold, 2.7 V) | 0.99117 (ss_cold, 2.7 V) | not run |
+| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.071 V (ss_hot, 3.6 V) | 0.100 V (ss_hot, 3.6 V) | not run |
+| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.066 V (ff_hot, 3.6 V) | 0.096 V (ss_hot, 3.6 V) | not run |
+| Output on a 1 us supply ramp, EN tied to VIN (`fast_ramp_peak`) | at most 1.4 V | 1.2007 V (ss_cold, 3.6 V) | 1.2008 V (ss_cold, 3.6 V) | not run |
+| Output after a 20 us dip to 2.0 V (`dip_recovery_peak`) | at most 1.4 V | 1.304 V (ss_hot, 3.6 V) | 1.313 V (ss_hot, 3.6 V) | not run |
+| Line step, each edge (`line_transient`) | at most 150 mV | 89.6 mV (ss_hot) | 94.7 mV (ss_hot) | not run |
+| Output shorted through 1 ohm (`short_current`) | at most 20 mA | 14.52 mA (ss_hot, 3.6 V) | 14.50 mA (ss_hot, 2.7 V) | not run |
+| Load at which the output is 1 % low (`limit_onset`) | at least 7.5 mA | 10.17 mA (ff_cold, 2.7 V) | 10.17 mA (ff_cold, 2.7 V) | not run |
+| Current of the limit itself at 5 mA (`limit_standing_current`) | at most 10 uA | 7.24 uA (ff_cold, 3.6 V) | 7.24 uA (ff_cold, 3.6 V) | not run |
+| Output after a 10 us short is released (`short_recovery_peak`) | at most 1.4 V | 1.273 V (ff_hot, 3.6 V) | 1.276 V (ff_hot, 3.6 V) | not run |
+| Load step from 5 to 30 mA into the limit, settling (`limit_step_settling`) | at most 10 us | 1.56 us (ss_cold) | 1.50 us (ss_cold) | not run |
 
 Every block passes the kit's DRC and LVS in its own configuration, with a row on the block alone at every corner, and the macro passes DRC, LVS and the LEF check in its own (extracted, from the `signoff run` of each in `.ci/run`). The EA, gain-stage, limit and enable benches take their bias from the drawn `ldo_bias`.
 

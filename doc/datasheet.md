@@ -45,8 +45,8 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 | VSS | ground | |
 | VREF | input | 0.5 V. It drives a PMOS gate and draws no DC current. Every figure is taken with a 10 kohm source, whose thermal noise (12.9 nV/rtHz) is part of the noise figure. |
 | IBIAS | input | 2 uA nominal, sunk from the pin. The loop, load-step, start-up and current-limit rows are met from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
-| EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 64 mV of hysteresis. A low pulse on EN acts only once it has lasted for the filter's time (EN filter below). An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
-| READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). High once the soft-start has ended, with the output within 0.06 % of its final value; low within 1 us after EN falls, and low throughout shutdown. |
+| EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 67 mV of hysteresis. A low pulse on EN acts only once it has lasted for the filter's time (EN filter below). An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
+| READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). High once the soft-start has ended, with the output within 0.03 % of its final value; low within 1 us after EN falls, and low throughout shutdown. |
 | VOUT | output | 1.2 V, 50 uA to 5 mA. No external capacitor is needed, and none has been simulated. Pulled to VSS in shutdown. |
 
 ## Electrical characteristics
@@ -56,22 +56,22 @@ Each figure below comes from the extracted core, that is the `signoff run signof
 | Parameter | Conditions | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
 | Output voltage | 50 uA and 5 mA, no mismatch | 1.20004 V | 1.20007 V | 1.20009 V | 1.164 to 1.236 V |
-| Output voltage with mismatch | 2.7 and 3.6 V, 50 uA and 5 mA, 20 samples | 1.1904 V | | 1.2088 V | 1.164 to 1.236 V |
-| Phase margin | 50 uA to 5 mA, worst of the outer loop and every loop | 51.8 deg (ff_hot) | 56.0 deg | | at least 45 deg |
-| Undershoot | 50 uA to 5 mA in 1 us | 80.1 mV | 106.4 mV | 154.4 mV (ss_hot) | at most 200 mV |
-| Settling to 1 % | same step, from the start of the edge | 1.92 us | 2.47 us | 3.43 us (ss_hot) | at most 5 us |
-| Overshoot on release | 5 mA to 50 uA in 1 us | 69.6 mV | 95.9 mV | 141.0 mV (ss_hot) | none, datasheet figure |
-| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.1 dB (ss_hot) | 76.3 dB | 81.0 dB | at least 40 dB |
-| Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.221 V | 1.261 V | 1.319 V (ff_hot) | at most 1.4 V |
-| Start-up error at 30 us | first two orders | 0.0001 % | 0.0002 % | 0.0006 % (ss_hot) | at most 1 % |
+| Output voltage with mismatch | 2.7 and 3.6 V, 50 uA and 5 mA, 20 samples | 1.1927 V | | 1.2049 V | 1.164 to 1.236 V |
+| Phase margin | 50 uA to 5 mA, worst of the outer loop and every loop | 51.8 deg (ff_hot) | 56.1 deg | | at least 45 deg |
+| Undershoot | 50 uA to 5 mA in 1 us | 77.8 mV | 103.5 mV | 150.6 mV (ss_hot) | at most 200 mV |
+| Settling to 1 % | same step, from the start of the edge | 1.91 us | 2.46 us | 3.40 us (ss_hot) | at most 5 us |
+| Overshoot on release | 5 mA to 50 uA in 1 us | 68.0 mV | 93.8 mV | 138.1 mV (ss_hot) | none, datasheet figure |
+| PSRR at 10 kHz | 5 mA, 2.7 and 3.6 V | 71.6 dB (ss_hot) | 77.3 dB | 82.6 dB | at least 40 dB |
+| Start-up peak | 10 us ramp to 3.3 V, four bias orders, 50 uA and 5 mA | 1.207 V | 1.252 V | 1.311 V (ff_hot) | at most 1.4 V |
+| Start-up error at 30 us | first two orders | 0.0000 % | 0.0002 % | 0.0007 % (ss_hot) | at most 1 % |
 | Ground current | 50 uA and 5 mA, divider, EN pull-down and current limit included, tt only | | 89.9 uA | | at most 120 uA |
-| Output noise at 100 kHz | 5 mA, estimate from .noise | 91.2 nV/rtHz | 120.2 nV/rtHz | 170.2 nV/rtHz (ss_hot) | stretch, at most 200 |
-| Phase margin, stretch | as above | 51.8 deg | 56.0 deg | | stretch, at least 60 deg, missed |
+| Output noise at 100 kHz | 5 mA, estimate from .noise | 91.2 nV/rtHz | 120.1 nV/rtHz | 170.0 nV/rtHz (ss_hot) | stretch, at most 200 |
+| Phase margin, stretch | as above | 51.8 deg | 56.1 deg | | stretch, at least 60 deg, missed |
 | Model against transistors | static output, no mismatch | 0.00001 mV | 0.020 mV | 0.020 mV (tt) | at most 3 mV |
-| Inner loop overshoot | EA input held, small load steps | 1.70 % | 2.32 % | 3.28 % | own row, at most 25 % |
-| p_f over the crossover | every load | 1.99 (ss_cold) | 3.87 | 8.11 | own row, at least 1 |
-| Output with no bias current | 10 us ramp to 3.3 V | 0.024 V | 0.038 V | 0.055 V | own row, at most 1.4 V |
-| Line step | 2.7 to 3.6 V and back in 1 us, 50 uA and 5 mA, each edge | 58.6 mV | 74.5 mV | 97.4 mV (ss_hot) | own row, at most 150 mV |
+| Inner loop overshoot | EA input held, small load steps | 1.73 % | 2.35 % | 3.32 % (ff_cold) | own row, at most 25 % |
+| p_f over the crossover | every load | 1.99 (ss_cold) | 3.87 | 8.10 | own row, at least 1 |
+| Output with no bias current | 10 us ramp to 3.3 V | 0.055 V | 0.066 V | 0.068 V (ss_hot) | own row, at most 1.4 V |
+| Line step | 2.7 to 3.6 V and back in 1 us, 50 uA and 5 mA, each edge | 57.2 mV | 72.6 mV | 94.7 mV (ss_hot) | own row, at most 150 mV |
 
 The phase margin, p_f, inner-loop, start-up and no-bias rows take the worst figure at each corner, and min and max are then taken over the corners. The 60-degree stretch row is missed by 8.2 degrees. Three recorded attempts and the ground-current room show it is out of reach with this topology (design note on the 60-degree stretch row); Cf2 at 5 pF, which holds p_f over the bias range, cost about 1.4 degrees of it.
 
@@ -81,24 +81,24 @@ The rows of the mode are the project's own, in `signoff/ldo.toml`. Every figure 
 
 | Parameter | Conditions | Bench | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|---|
-| EN on threshold | EN rising slowly | `enable` | 0.654 V | 0.775 V | 0.854 V (ss_cold) | at most 1.0 V |
-| EN off threshold | EN falling slowly | `enable` | 0.496 V (ff_hot) | 0.640 V | 0.736 V | at least 0.4 V |
-| EN hysteresis | on less off | `enable` | 64.4 mV (ff_cold) | 75.4 mV | 92.6 mV | at least 50 mV |
+| EN on threshold | EN rising slowly | `enable` | 0.656 V | 0.776 V | 0.856 V (ss_cold) | at most 1.0 V |
+| EN off threshold | EN falling slowly | `enable` | 0.494 V (ff_hot) | 0.638 V | 0.734 V | at least 0.4 V |
+| EN hysteresis | on less off | `enable` | 67.5 mV (ff_cold) | 79.6 mV | 98.4 mV | at least 50 mV |
 | EN input current | EN at VIN; at 3.6 V with VIN at 2.7 V; at 1.2 V with VIN at 0 | `enable` | below 0.001 uA | 0.505 uA | 0.738 uA (ff_cold) | at most 1 uA |
-| EN low for 200 ns | 1 kohm, 10 ns edges, 50 uA and 5 mA: output departure | `en_glitch` | 0.0014 % | 0.0018 % | 0.0025 % (ff_cold) | at most 1 % |
-| EN low for 200 ns | same runs: lowest READY over the supply | `en_glitch` | 0.99995 (ff_cold) | 0.99996 | 0.99997 | at least 0.5 |
-| Shutdown current | 100 us after EN falls from 5 mA, beyond the sink's own current, sink held and cut | `shutdown` | 0.0007 uA (ss_cold) | 0.0011 uA | 0.084 uA (ff_hot) | at most 1 uA |
-| Discharge time | EN falls at no load, output below 0.1 V | `shutdown` | 0.56 us | 0.68 us | 0.87 us (ss_hot) | at most 10 us |
-| READY fall | after EN falls | `shutdown` | 0.46 us | 0.54 us | 0.65 us (ss_hot) | at most 1 us |
-| Wake-up settling | EN rises, supply, VREF and bias settled, to within 1 %, 50 uA and 5 mA | `wakeup` | 12.9 us | 15.1 us | 17.6 us (ss_hot) | at most 25 us |
-| Wake-up peak | same runs | `wakeup` | 1.20026 V | 1.20046 V | 1.20073 V (ss_cold) | at most 1.26 V |
-| READY delay | after EN rises | `wakeup` | 14.6 us | 17.0 us | 19.8 us (ss_hot) | at most 30 us |
-| Output error at READY | when READY rises | `wakeup` | 0.019 % | 0.028 % | 0.052 % (ss_cold) | at most 1 % |
-| Mode change peak | EN low for 2 us at 5 mA; EN low 10 us into a wake-up, high 2 us later | `mode_change` | 1.2014 V | 1.2019 V | 1.2024 V (ff_cold) | at most 1.26 V |
-| Output while off, 10 us ramp | EN low, VIN to 3.6 V | `off_ramp` | 0.034 V | 0.058 V | 0.093 V (ss_hot) | at most 0.1 V |
-| Output while off, 1 us ramp | EN low, VIN to 3.6 V | `off_ramp` | 0.047 V | 0.066 V | 0.094 V (ss_hot) | at most 0.2 V |
-| Output on a 1 us supply ramp | EN tied to VIN, to 2.7 and 3.6 V, 50 uA and 5 mA | `fast_ramp` | 1.20026 V | 1.20046 V | 1.20073 V (ss_cold) | at most 1.4 V |
-| Output after a supply dip | from 3.3 or 3.6 V to 2.0 V for 20 us, 1 us edges, 50 uA and 5 mA | `supply_dip` | 1.270 V | 1.287 V | 1.314 V (ss_hot) | at most 1.4 V |
+| EN low for 200 ns | 1 kohm, 10 ns edges, 50 uA and 5 mA: output departure | `en_glitch` | 0.0962 % | 0.1082 % | 0.1177 % (ff_cold) | at most 1 % |
+| EN low for 200 ns | same runs: lowest READY over the supply | `en_glitch` | 0.99117 (ss_cold) | 0.99183 | 0.99272 | at least 0.5 |
+| Shutdown current | 100 us after EN falls from 5 mA, beyond the sink's own current, sink held and cut | `shutdown` | 0.0008 uA (ss_cold) | 0.0010 uA | 0.0730 uA (ff_hot) | at most 1 uA |
+| Discharge time | EN falls at no load, output below 0.1 V | `shutdown` | 0.83 us | 1.04 us | 1.37 us (ss_hot) | at most 10 us |
+| READY fall | after EN falls | `shutdown` | 0.61 us | 0.71 us | 0.85 us (ss_hot) | at most 1 us |
+| Wake-up settling | EN rises, supply, VREF and bias settled, to within 1 %, 50 uA and 5 mA | `wakeup` | 13.3 us | 15.5 us | 18.1 us (ss_hot) | at most 25 us |
+| Wake-up peak | same runs | `wakeup` | 1.20044 V | 1.20055 V | 1.20076 V (ss_cold) | at most 1.26 V |
+| READY delay | after EN rises | `wakeup` | 16.0 us | 18.4 us | 21.3 us (ss_hot) | at most 30 us |
+| Output error at READY | when READY rises | `wakeup` | 0.009 % | 0.018 % | 0.023 % (ss_cold) | at most 1 % |
+| Mode change peak | EN low for 2 us at 5 mA; EN low 10 us into a wake-up, high 2 us later | `mode_change` | 1.2016 V | 1.2022 V | 1.2027 V (ff_cold) | at most 1.26 V |
+| Output while off, 10 us ramp | EN low, VIN to 3.6 V | `off_ramp` | 0.0740 V | 0.0861 V | 0.0999 V (ss_hot) | at most 0.1 V |
+| Output while off, 1 us ramp | EN low, VIN to 3.6 V | `off_ramp` | 0.0690 V | 0.0817 V | 0.0958 V (ss_hot) | at most 0.2 V |
+| Output on a 1 us supply ramp | EN tied to VIN, to 2.7 and 3.6 V, 50 uA and 5 mA | `fast_ramp` | 1.20044 V | 1.20055 V | 1.20076 V (ss_cold) | at most 1.4 V |
+| Output after a supply dip | from 3.3 or 3.6 V to 2.0 V for 20 us, 1 us edges, 50 uA and 5 mA | `supply_dip` | 1.269 V | 1.286 V | 1.313 V (ss_hot) | at most 1.4 V |
 
 With EN tied to VIN the regulator wakes up by itself as the supply rises: the wake-up delay holds the pass gate at VIN for about 7 us (tt) after the supply passes the on threshold, and the soft-start then lifts the output from zero. On a 1 us supply ramp the output therefore never passes its regulated value.
 
@@ -122,11 +122,11 @@ A sense finger MS at the pass gate and source, 1/1000 of the pass width, carries
 
 | Corner | Short current through 1 ohm, 2.7 / 3.6 V | Onset (output 1 % low), 2.7 / 3.6 V | Limit's own current at 5 mA | Peak after a 10 us short | Settling after 5 to 30 mA in 1 us |
 |---|---|---|---|---|---|
-| tt | 13.85 / 13.90 mA | 10.70 / 10.75 mA | 6.91 uA | 1.268 V | 1.04 us |
-| ss_hot | 14.51 / 14.52 mA | 11.18 / 11.26 mA | 6.59 uA | 1.268 V | 1.07 us |
-| ss_cold | 13.76 / 13.82 mA | 10.70 / 10.75 mA | 6.87 uA | 1.259 V | 1.42 us |
-| ff_cold | 13.19 / 13.27 mA | 10.18 / 10.21 mA | 7.29 uA | 1.266 V | 1.47 us |
-| ff_hot | 14.03 / 14.07 mA | 10.72 / 10.79 mA | 6.92 uA | 1.276 V | 1.03 us |
+| tt | 13.85 / 13.84 mA | 10.70 / 10.75 mA | 6.88 uA | 1.268 V | 1.03 us |
+| ss_hot | 14.50 / 14.48 mA | 11.17 / 11.26 mA | 6.56 uA | 1.269 V | 1.06 us |
+| ss_cold | 13.76 / 13.75 mA | 10.70 / 10.74 mA | 6.85 uA | 1.259 V | 1.50 us |
+| ff_cold | 13.19 / 13.19 mA | 10.17 / 10.21 mA | 7.24 uA | 1.266 V | 1.50 us |
+| ff_hot | 14.03 / 14.03 mA | 10.72 / 10.79 mA | 6.86 uA | 1.276 V | 1.02 us |
 | Limit | at most 20 mA | at least 7.5 mA | at most 10 uA | at most 1.4 V | at most 10 us |
 
 The short current is the mean over the last 2 us of the short, worst of a short from 50 uA and from 5 mA. For the first 0.3 us of a short the current peaks at 33 to 51 mA (tt, ss_hot and ff_cold), while the output capacitor discharges and the EA output swings. The limit is soft: between the onset and a shorted output the current rises by about 3 mA. The settling is read to within 1 % of the limited output, with no overshoot. The curve of the output against load current is under Curves.
@@ -139,8 +139,8 @@ EN must stay low for a time set by a 0.25 uA copy of the bias current charging 1
 
 | Parameter | Worst | Limit |
 |---|---|---|
-| Output departure from its settled value | 0.0025 % (ff_cold, 3.6 V) | at most 1 % |
-| Lowest READY, over the supply | 0.99995 (ff_cold, 2.7 V) | at least 0.5 |
+| Output departure from its settled value | 0.118 % (ff_cold, 3.6 V) | at most 1 % |
+| Lowest READY, over the supply | 0.99117 (ss_cold, 2.7 V) | at least 0.5 |
 
 The datasheet bench `en_pulse` (`signoff sim signoff/ldo.toml en_pulse`, and `--at ibias=1.5u,2.5u`, on the extracted core, 5 mA, each corner at its own supply) steps the width of the EN low pulse from 50 ns to 2 us and then halves the step. A width is ignored when the output stays within 1 % with READY high, and obeyed when READY falls, the output falls below 0.1 V and a full wake-up follows. The widths are at the source, before 1 kohm and 10 ns edges.
 
@@ -176,7 +176,7 @@ The figures are the row lines that `signoff sim` prints over the ten runs of eac
 
 ## Beyond the specification
 
-These figures come from the extracted core, in runs that CI does not make. They were made with only the EA, the gain stage and the divider drawn (the other blocks as schematics with estimated wire loads), and were not made again once every block was drawn.
+These figures come from the extracted core. The line-step and start-up tables are taken from the CI run with every block drawn. The other figures come from runs that CI does not make, made with only the EA, the gain stage and the divider drawn (the other blocks as schematics with estimated wire loads), and not made again once every block was drawn.
 
 **Minimum load.** The loop stays stable down to zero load, but the margin falls below 45 degrees somewhere between 10 and 25 uA. `make minload` runs `loop` at the five corners and the twelve crossings of the ranges. The worst margins are 33.9 deg at no load, 39.5 deg at 10 uA and 46.0 deg at 25 uA (ff transistors with worst-case passives at 125 C and 2.7 V, and ss_hot). We state 50 uA as the minimum load. Below it the output still regulates, with less damping. The model reads 0.03 to 1.5 deg below these figures (`make records`, notes on the runs outside CI).
 
@@ -190,17 +190,17 @@ These figures come from the extracted core, in runs that CI does not make. They 
 | ff_cold | 266 mV | 1.69 us | 253 mV |
 | ff_hot | 410 mV | 2.50 us | 363 mV |
 
-A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A domain that cannot take that needs a slower load edge or more capacitance. With 1 us edges the release lifts it by 141 mV at most (electrical characteristics above).
+A load released in 100 ns lifts the output to 1.58 V for a moment at ss_hot. A domain that cannot take that needs a slower load edge or more capacitance. With 1 us edges the release lifts it by 138 mV at most (electrical characteristics above).
 
 **Line step** (`line_step` in the CI run, own row `line_transient`, VIN 2.7 to 3.6 V in 1 us and back). Each figure is the largest excursion of the output either way from its value settled before that edge, and the row allows 150 mV on every edge.
 
 | Corner | 50 uA, rising / falling edge | 5 mA, rising / falling edge |
 |---|---|---|
-| tt | 65.7 / 74.5 mV | 52.0 / 59.2 mV |
-| ss_hot | 96.8 / 97.4 mV | 65.6 / 74.3 mV |
-| ss_cold | 54.6 / 62.9 mV | 41.4 / 49.4 mV |
-| ff_cold | 49.6 / 58.6 mV | 42.4 / 48.4 mV |
-| ff_hot | 80.5 / 90.5 mV | 66.8 / 73.4 mV |
+| tt | 64.3 / 72.6 mV | 51.0 / 57.8 mV |
+| ss_hot | 94.1 / 94.7 mV | 64.0 / 72.6 mV |
+| ss_cold | 53.4 / 61.0 mV | 40.4 / 48.2 mV |
+| ff_cold | 48.8 / 57.2 mV | 41.7 / 47.2 mV |
+| ff_hot | 79.0 / 88.4 mV | 65.6 / 71.9 mV |
 
 The gain-stage load M7 follows the supply's slope through a biased slope detector (design note on the line transient), so the pull-up that the pass gate gets on a supply edge no longer depends on the resistor corner. Before it, the rising edge at 50 uA dipped the output by up to 272 mV (ss_cold). At the crossings of the ranges (`signoff sim sweeps/crossings.toml line_step`, before the current limit was added) no crossing was worse than the corners, 95.5 mV at most (fs_hot).
 
@@ -220,11 +220,11 @@ The slope detector of the gain stage makes the pass gate follow the supply's rip
 
 | Corner | VREF and IBIAS present | both ramp with VIN | VREF 15 us late | IBIAS 15 us late | no IBIAS |
 |---|---|---|---|---|---|
-| tt | 1.200 V | 1.200 V | 1.261 V | 1.200 V | 0.038 V |
-| ss_hot | 1.200 V | 1.200 V | 1.221 V | 1.200 V | 0.055 V |
-| ss_cold | 1.201 V | 1.201 V | 1.223 V | 1.201 V | 0.028 V |
-| ff_cold | 1.201 V | 1.201 V | 1.293 V | 1.201 V | 0.024 V |
-| ff_hot | 1.200 V | 1.200 V | 1.319 V | 1.200 V | 0.046 V |
+| tt | 1.201 V | 1.201 V | 1.252 V | 1.201 V | 0.066 V |
+| ss_hot | 1.201 V | 1.201 V | 1.207 V | 1.201 V | 0.068 V |
+| ss_cold | 1.201 V | 1.201 V | 1.212 V | 1.201 V | 0.066 V |
+| ff_cold | 1.201 V | 1.201 V | 1.288 V | 1.201 V | 0.058 V |
+| ff_hot | 1.200 V | 1.200 V | 1.311 V | 1.200 V | 0.055 V |
 
 With EN tied to VIN the wake-up delay holds the pass gate at VIN until the supply has passed the on threshold and the delay has run out, and the soft-start then follows the lower of SS and VREF, so the output does not overshoot while VREF and the bias are present. When VREF arrives 15 us late, the soft-start has already ended and the loop takes VREF's own 1 us edge, which gives the peaks of that column. Without bias current the hold never lets go.
 
