@@ -55,7 +55,7 @@ The headline figures over the five corners of the specification on the extracted
 | Shutdown current | 0.0008 uA | 0.0010 uA | 0.073 uA | own row, at most 1 uA |
 | Wake-up to within 1 % | 13.3 us | 15.5 us | 18.1 us | own row, at most 25 us |
 
-The table below gives the worst figure of every row in three views, each over the five corners of the specification. The schematic column takes every block as its schematic (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all row benches in one command, before the last fix of the Via3 landings of the top level, which touches no schematic). The leaf-extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, where every block is its extracted netlist (capacitance only), joined by plain nodes except in `loop` and `inner_step`, which add the estimated wire loads between blocks of `ldo_open`. The macro-extracted column is the `signoff run signoff/ldo_macro.toml` of `.ci/run`, on the whole macro extracted flat, for the four rows that configuration judges. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit.
+The table below gives the worst figure of every row in three views, each over the five corners of the specification. The schematic column takes every block as its schematic (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all row benches in one command, made before two later changes: the Via3 landings of the top level, which touch no schematic, and `rshunt` in the start-up bench, which moved no start-up peak of the extracted core by more than 0.1 mV). The leaf-extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, where every block is its extracted netlist (capacitance only), joined by plain nodes except in `loop` and `inner_step`, which add the estimated wire loads between blocks of `ldo_open`. The macro-extracted column is the `signoff run signoff/ldo_macro.toml` of `.ci/run`, on the whole macro extracted flat, for the four rows that configuration judges. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit.
 
 | Row | Limit | Schematic, worst | Leaf-extracted, worst | Macro-extracted, worst |
 |---|---|---|---|---|
