@@ -73,6 +73,8 @@ Each figure below comes from the extracted core, that is the `signoff run signof
 | Output with no bias current | 10 us ramp to 3.3 V | 0.055 V | 0.066 V | 0.068 V (ss_hot) | own row, at most 1.4 V |
 | Line step | 2.7 to 3.6 V and back in 1 us, 50 uA and 5 mA, each edge | 57.2 mV | 72.6 mV | 94.7 mV (ss_hot) | own row, at most 150 mV |
 
+The phase margin, p_f, inner-loop, start-up and no-bias rows take the worst figure at each corner, and min and max are then taken over the corners. The 60-degree stretch row is missed by 8.2 degrees. Three recorded attempts and the ground-current room show it is out of reach with this topology (design note on the 60-degree stretch row); Cf2 at 5 pF, which holds p_f over the bias range, cost about 1.4 degrees of it.
+
 **On the whole macro.** The four rows that `signoff/ldo_macro.toml` judges on the extracted macro, beside the same rows on the schematic (all row benches run with `--schematic`) and on the leaf-extracted core (the CI run), worst over the five corners:
 
 | Row | Schematic | Leaf-extracted | Macro-extracted | Limit |
@@ -81,8 +83,6 @@ Each figure below comes from the extracted core, that is the `signoff run signof
 | Settling to 1 % | 3.42 us (ss_hot) | 3.40 us (ss_hot) | 3.40 us (ss_hot) | at most 5 us |
 | Start-up peak, four orders | 1.298 V (ff_hot) | 1.311 V (ff_hot) | 1.315 V (ff_hot) | at most 1.4 V |
 | Wake-up to within 1 % | 17.7 us (ss_hot, 3.6 V) | 18.1 us (ss_hot, 3.6 V) | 18.1 us (ss_hot, 3.6 V) | at most 25 us |
-
-The phase margin, p_f, inner-loop, start-up and no-bias rows take the worst figure at each corner, and min and max are then taken over the corners. The 60-degree stretch row is missed by 8.2 degrees. Three recorded attempts and the ground-current room show it is out of reach with this topology (design note on the 60-degree stretch row); Cf2 at 5 pF, which holds p_f over the bias range, cost about 1.4 degrees of it.
 
 ## Power-down and wake-up
 
