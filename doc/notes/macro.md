@@ -55,4 +55,13 @@ No row moved by more than 1.1 mV or 0.1 us, and the peaks that moved up are the 
 - The first macro failed the kit's DRC on V3.b: a VSS pin of row B landed on the VSS track right over the landing of the pass block's VSS pin, and the two Via3 arrays, on different grids, put cuts 0.2 um apart. The top level now lands one Via3 array where two wires of a net meet on its track, since their Metal3 is one shape there anyway, and stops with an error where two landings of a net come within 0.5 um without touching.
 - With every block drawn, `startup` stopped with a timestep too small at ff_cold, 3.3 V, 17.8 us into the run with VREF 15 us late (50 uA), at steps of 40 ns and of 20 ns alike, while 10 ns went through. The bench now sets `rshunt=1e12`, as `dc` does, and runs at 40 ns; the peaks at the five corners are within 0.1 mV of the runs without it, and 1.1 mV below the 10 ns run at ff_cold.
 - The schematic run of every row bench (README, schematic column) stopped the same way in `shutdown` at ff_cold, 3.6 V, 0.45 us after EN fell, with the schematic of the enable block as it stands after the sizes its layout needed (design note on the enable layout). The extracted run of that case goes through, so no gate fails, but the three rows of that bench have no schematic figure for that case. We did not look further into it.
-- `off_during_ramp` reads 0.0999 V at ss_hot, 3.6 V on the extracted core with every block drawn, against 0.1 V. The enable block's sizes were chosen on a core with the pass device and the capacitor array as schematics, where it read 0.0967 V. The row is met, but only by 0.15 mV.
+- `off_during_ramp` reads 0.0999 V at ss_hot, 3.6 V on the extracted core with every block drawn, against 0.1 V. The enable block's sizes were chosen on a core with the pass device and the capacitor array as schematics, where it read 0.0967 V. The row is met, but only by 0.15 mV. Three changes were tried at ss_hot, 3.6 V on the extracted core with every block drawn, and withdrawn:
+
+  | Change | `off_during_ramp` | `off_during_fast_ramp` | Other rows |
+  |---|---|---|---|
+  | none | 0.0999 V | 0.0958 V | |
+  | MDIS 64 um, 16 fingers | 0.0966 V | 0.0961 V | `startup` at tt (3.3 V) and `mode_change` at ff_cold (2.7 V) stopped with a timestep too small |
+  | MDIS 64 um and MGH 64 um | 0.1047 V | 0.0996 V | not run |
+  | MDIS 64 um and MGH 16 um | 0.0996 V | 0.1042 V | not run |
+
+  A larger discharge device gains 3 mV but loads HOLD and brings back the convergence failures that the latch capacitors gave (design note on the enable layout). The gate hold is best at its present 32 um, so the margin stays as it is.
