@@ -243,7 +243,7 @@ With EN tied to VIN the wake-up delay holds the pass gate at VIN until the suppl
 
 ## Curves
 
-All curves are at tt on the extracted core. They are made by `make datasheet` (`doc/plots.py`) from the benches named under each plot, except the model's margin, which `make records` makes from the model and which was last made before the slope detector, the EN filter and the current limit.
+All curves are at tt on the extracted core with every block drawn. They are made by `make datasheet` (`doc/plots.py`) from the benches named under each plot, run once more after the CI run at commit 14b2ee1, except the model's margin, which `make records` makes from the model and which was last made before the slope detector, the EN filter and the current limit, with only the EA, the gain stage and the divider drawn.
 
 | | |
 |---|---|
