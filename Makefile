@@ -23,6 +23,8 @@ sizing: tables
 	$(PYTHON) sizing/size.py --corner ss_cold
 
 # LAYOUT
+# Every block, then the macro that joins them and its LEF, written to build/layout and checked
+# by the project's own rule script.
 LAYOUT_CELLS := ldo_bias ldo_ea ldo_gain ldo_divider ldo_limit ldo_pass ldo_cout ldo_enable
 
 layout: $(PYTHON)

@@ -128,12 +128,6 @@ class Block:
         (bx0, by0), _ = boxes(cell, LAYER["Activ"], 0)[0]
         self.place(cell, x0 - bx0, y0 - by0)
 
-    def label(self, net, layer, x, y):
-        """A port's name with a small pin shape under it, at a point of its metal."""
-        number, _ = layer_of(layer)
-        self.rect((number, PIN), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=TEXT))
-
     def port(self, net, layer, x0, y0, x1, y1):
         """A port drawn as a metal rectangle, a pin shape over all of it and its name in the middle."""
         number, _ = layer_of(layer)
@@ -216,3 +210,19 @@ class Mos:
         for index in indices:
             self.block.via1(self.strip_x(index), y)
         self.block.rect("Metal2", self.strip_x(indices[0]) - 0.15, y - 0.25, self.strip_x(indices[-1]) + 0.15, y + 0.25)
+
+
+def pins(cell):
+    """(port, metal, pin shapes) for each name of a port on a metal, from the pin shapes under it."""
+    metal_of = {LAYER[metal][0]: metal for metal in METALS}
+    found = []
+    for label in cell.labels:
+        if label.texttype != TEXT or label.layer not in metal_of:
+            continue
+        shapes = [polygon for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == (label.layer, PIN)
+                  and gdstk.inside([label.origin], polygon)[0]]
+        if not shapes:
+            raise ValueError(f"port {label.text} of {cell.name} has no pin shape under its name")
+        found.append((label.text, metal_of[label.layer], shapes))
+    return found

@@ -4,7 +4,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import LAYER, METALS, PIN, ROOT, TEXT, Block, snap  # noqa: E402
+import draw  # noqa: E402
+from draw import ROOT, Block, snap  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from measure.netlist import connections, subcircuits  # noqa: E402
@@ -58,31 +59,24 @@ def read_block(name):
 
 
 def pins(cell):
-    """(port, metal, box) for every pin shape that carries a port's name."""
-    metal_of = {LAYER[metal][0]: metal for metal in METALS}
-    found = []
-    for label in cell.labels:
-        if label.texttype != TEXT or label.layer not in metal_of:
-            continue
-        shapes = [polygon.bounding_box() for polygon in cell.polygons
-                  if (polygon.layer, polygon.datatype) == (label.layer, PIN)
-                  and gdstk.inside([label.origin], polygon)[0]]
-        if not shapes:
-            raise SystemExit(f"ldo.py: port {label.text} of {cell.name} has no pin shape under its name")
-        found.append((label.text, metal_of[label.layer], shapes[0]))
-    return found
+    """(port, metal, box) for every port of a block, the box of the first pin shape under its name."""
+    try:
+        return [(port, metal, shapes[0].bounding_box()) for port, metal, shapes in draw.pins(cell)]
+    except ValueError as error:
+        raise SystemExit(f"ldo.py: {error}")
 
 
 macro_ports, nets = block_nets()
 block = Block("ldo")
 rect, via = block.rect, block.via
 cells = {name: read_block(name) for name in ROW_A + ROW_B}
+ports = {name: pins(cell) for name, cell in cells.items()}
 missing = set(nets) - set(cells)
 if missing:
     raise SystemExit(f"ldo.py: no place for {', '.join(sorted(missing))}")
 
 # CHANNEL
-used = {nets[name][port] for name in cells for port, _, _ in pins(cells[name])}
+used = {nets[name][port] for name in cells for port, _, _ in ports[name]}
 unknown = used - set(ORDER)
 if unknown:
     raise SystemExit(f"ldo.py: no track for {', '.join(sorted(unknown))}")
@@ -95,7 +89,7 @@ for net in ORDER:
 channel_top = y - TRACK_GAP + EDGE_GAP
 
 # BLOCKS
-placed = []  # (name, dx, dy)
+placed = []  # (name, row, dx, dy)
 for row, names in (("A", ROW_A), ("B", ROW_B)):
     x = 0.0
     for name in names:
@@ -129,7 +123,7 @@ def land(net, x0, x1, columns):
     landings.setdefault(net, []).append((x0, x1))
 
 for name, row, dx, dy in placed:
-    for port, metal, ((px0, py0), (px1, py1)) in pins(cells[name]):
+    for port, metal, ((px0, py0), (px1, py1)) in ports[name]:
         net = nets[name][port]
         x0, x1 = px0 + dx, px1 + dx
         width = x1 - x0

@@ -4,7 +4,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import LAYER, METALS, PIN, TEXT  # noqa: E402
+from draw import LAYER, METALS  # noqa: E402
+from draw import pins as pin_shapes  # noqa: E402
 
 # PORT KINDS
 # Direction and use of each port of the macro, as the port table of the regulator gives them.
@@ -34,20 +35,15 @@ def abstract(gds):
     (x0, y0), (x1, y1) = cell.bounding_box()
     if abs(x0) > 1e-6 or abs(y0) > 1e-6:
         raise ValueError(f"{gds}: the lower left corner is at ({x0:g}, {y0:g}), not at the origin")
-    metal_of = {LAYER[metal][0]: metal for metal in METALS}
-
     pins = {}
-    for label in cell.labels:
-        if label.texttype != TEXT or label.layer not in metal_of:
-            continue
-        shapes = [polygon for polygon in cell.polygons
-                  if (polygon.layer, polygon.datatype) == (label.layer, PIN)
-                  and gdstk.inside([label.origin], polygon)[0]]
-        if not shapes:
-            raise ValueError(f"{gds}: port {label.text} has no pin shape under its name")
-        if label.text not in KIND:
-            raise ValueError(f"{gds}: port {label.text} has no direction and use")
-        pins.setdefault(label.text, []).extend((metal_of[label.layer], shape) for shape in shapes)
+    try:
+        found = pin_shapes(cell)
+    except ValueError as error:
+        raise ValueError(f"{gds}: {error}")
+    for port, metal, shapes in found:
+        if port not in KIND:
+            raise ValueError(f"{gds}: port {port} has no direction and use")
+        pins.setdefault(port, []).extend((metal, shape) for shape in shapes)
 
     obstructions = []
     for metal in METALS:
