@@ -53,6 +53,7 @@ No row moved by more than 1.1 mV or 0.1 us, and the peaks that moved up are the 
 - The first macro failed the project's rule script on M3.f: the Via2 pad where a 20 um Metal3 pin of the capacitor array steps down to Metal2 sat 0.355 um beyond the pin's end, against 0.6 um beside a wide line. The pin metal now runs on over the pad, so the two are one shape.
 - The block scripts each had their own layer table and via helpers (DR20). `layout/draw.py` now holds the layer numbers, the via, pin and placement helpers and the transistor placement class, and the three older scripts were rewritten on it. The gain stage's script gives the same GDS as before, and the EA and the divider gained only their edge pins.
 - The first macro failed the kit's DRC on V3.b: a VSS pin of row B landed on the VSS track right over the landing of the pass block's VSS pin, and the two Via3 arrays, on different grids, put cuts 0.2 um apart. The top level now lands one Via3 array where two wires of a net meet on its track, since their Metal3 is one shape there anyway, and stops with an error where two landings of a net come within 0.5 um without touching.
+- In the first full run with every block drawn, the planted fault `cf2_across_lower_resistor` no longer applied, because its patch still named the divider script's own helpers, which the shared module had replaced. The patch now follows the script, and since the stack that joined the OUT pin's Metal3 run to the OUT track moves with the fault, the patch adds a Via2 of its own there, so that LVS still matches and `phase_margin` is what catches it.
 - With every block drawn, `startup` stopped with a timestep too small at ff_cold, 3.3 V, 17.8 us into the run with VREF 15 us late (50 uA), at steps of 40 ns and of 20 ns alike, while 10 ns went through. The bench now sets `rshunt=1e12`, as `dc` does, and runs at 40 ns; the peaks at the five corners are within 0.1 mV of the runs without it, and 1.1 mV below the 10 ns run at ff_cold.
 - The schematic run of every row bench (README, schematic column) stopped the same way in `shutdown` at ff_cold, 3.6 V, 0.45 us after EN fell, with the schematic of the enable block as it stands after the sizes its layout needed (design note on the enable layout). The extracted run of that case goes through, so no gate fails, but the three rows of that bench have no schematic figure for that case. We did not look further into it.
 - `off_during_ramp` reads 0.0999 V at ss_hot, 3.6 V on the extracted core with every block drawn, against 0.1 V. The enable block's sizes were chosen on a core with the pass device and the capacitor array as schematics, where it read 0.0967 V. The row is met, but only by 0.15 mV. Three changes were tried at ss_hot, 3.6 V on the extracted core with every block drawn, and withdrawn:
