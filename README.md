@@ -166,7 +166,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 | `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1335 s, 22.3 min, on 8 cores in the run from a clean clone at commit 14b2ee1 with an empty HOME and nothing else on the machine; later commits change documents, curves and the reason texts of the pending list, and one commit gives the top level and the LEF writer one shared pin reader, after which `build/layout/ldo.gds` and `ldo.lef` were compared with the CI run's and found identical, and pytest, `make layout` and the macro's LEF, LVS and DRC checks passed). An earlier run of the same design, with other simulations sharing the machine, took 1968 s and gave the same figures. The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator, for the macro and for each block.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1335 s, 22.3 min, on 8 cores in the run from a clean clone at commit 14b2ee1 with an empty HOME and nothing else on the machine; later commits change documents, curves and the reason texts of the pending list, and one commit gives the top level and the LEF writer one shared pin reader, after which `build/layout/ldo.gds` and `ldo.lef` were compared with those of the code that CI ran and found identical, and pytest, `make layout` and the macro's LEF, LVS and DRC checks passed). An earlier run of the same design, with other simulations sharing the machine, took 1968 s and gave the same figures. The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator, for the macro and for each block.
 
 ## Project layout
 
