@@ -5,19 +5,21 @@
 * cextra adds capacitance at EAOUT and FB, for the margin that layout must leave (0 in the product).
 * ldo is the macro: the core with both breaks tied to VOUT and no estimated loads, since its drawn and
 * extracted layout brings the real ones.
-.subckt ldo_core VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE
+.subckt ldo_core VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE VB RAIL FWD PG
 XBIAS VIN IBIAS ldo_bias
 XEA VIN VSS IBIAS VREF FB EAOUT SS ldo_ea
-XGAIN VIN VSS IBIAS EAOUT GATE HOLD_N ldo_gain
-XPASS VIN VSS GATE PASSOUT VOUT ISENSE ldo_pass
-XDIV SENSE FB VSS ldo_divider
+XGAIN VIN VSS IBIAS EAOUT GATE HOLD_N RAIL VB ldo_gain
+XPASS VIN VSS GATE PASSOUT VOUT ISENSE VB ldo_pass
+XDIV SENSE FB VSS FWD ldo_divider
 XCOUT VOUT VSS ldo_cout
-XEN VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY ldo_enable
+XEN VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY RAIL VB FWD PG ldo_enable
 XLIM VIN VSS IBIAS EAOUT ISENSE ldo_limit
+XREV VIN VSS VOUT GATE EAOUT VB RAIL FWD ldo_reverse
+XRDY VIN VSS IBIAS VREF VOUT FWD PG ldo_ready
 .ends ldo_core
 
 .subckt ldo_open VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE cextra=0
-XCORE VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE ldo_core
+XCORE VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISENSE VB RAIL FWD PG ldo_core
 
 * ESTIMATED WIRE LOADS
 * The runs between blocks, at least what the extracted macro puts on each net beyond the blocks'
@@ -35,5 +37,5 @@ XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass block to the 
 .ends ldo_open
 
 .subckt ldo VIN VSS VREF IBIAS EN VOUT READY
-XCORE VIN VSS VREF IBIAS EN VOUT READY VOUT VOUT FB EAOUT GATE SS HOLD_N ISENSE ldo_core
+XCORE VIN VSS VREF IBIAS EN VOUT READY VOUT VOUT FB EAOUT GATE SS HOLD_N ISENSE VB RAIL FWD PG ldo_core
 .ends ldo

@@ -1,5 +1,5 @@
 * Enable, soft-start and READY
-.subckt ldo_enable VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY
+.subckt ldo_enable VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY RAIL VB FWD PG
 * EN PULL-DOWN
 * Six long devices in series keep an open pin low with well under 1 uA at EN = VIN = 3.6 V.
 XMPD1 EN VIN PD1 VSS sg13_hv_nmos w=0.3u l=40u
@@ -72,16 +72,26 @@ XMPL DLYB DLY VIN VIN sg13_hv_pmos w=0.5u l=20u    ; weak, so the trip is near t
 XCDB DLYB VIN cap_cmim w=12u l=12u                ; 216 fF, so that DLYB follows a supply ramp against its drawn wiring
 XMN3 HOLDB DLYB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP3 HOLDB DLYB VIN VIN sg13_hv_pmos w=2u l=0.5u
-XCHB HOLDB VSS cap_cmim w=9u l=9u
+XCHB HOLDB VSS cap_cmim w=25u l=25u
 XMN4 HOLD HOLDB VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMP4 HOLD HOLDB VIN VIN sg13_hv_pmos w=4u l=0.5u
 XCH HOLD VIN cap_cmim w=10u l=10u
 
 * HOLD
 XMHN HOLD_N HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u  ; overrides the 8 uA of M11
-XMGH GATE HOLDB VIN VIN sg13_hv_pmos w=32u l=0.5u ng=4  ; carries Cc1 dVIN/dt on a 1 us supply ramp
+XMGH GATE HOLDB RAIL VB sg13_hv_pmos w=64u l=0.5u ng=8  ; carries Cc1 dVIN/dt on a 1 us supply ramp
 XMEA EAOUT HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u   ; M6 off while the EA has no bias
-XMDIS VOUT HOLD VSS VSS sg13_hv_nmos w=32u l=0.5u ng=8  ; 200 pF to 0.1 V in 10 us, and the supply ramp coupled through Cc1 while the hold is still weak
+XMDL DF HOLD VSS VSS sg13_hv_nmos w=1u l=2u           ; limited path, 90 to 145 uA at 1.2 V at tt, so it cannot pull a backup supply down
+XMDE DF LOWV DS VSS sg13_hv_nmos w=48u l=0.5u ng=8
+XMDIS DS HOLD VSS VSS sg13_hv_nmos w=48u l=0.5u ng=8
+XMDF VOUT FWD DF VSS sg13_hv_nmos w=48u l=0.5u ng=8
+
+* OUTPUT LOW
+* LOWV is HOLD while the output is below about 0.6 V, and joins the strong path of the
+* discharge, which then holds the output against a supply ramp coupled through Cc1.
+XMLP LOWV VOUT HOLD VIN sg13_hv_pmos w=0.5u l=20u   ; weak, so the trip stays near the NMOS threshold
+XMLN LOWV VOUT VSS VSS sg13_hv_nmos w=2u l=0.5u
+XCLV LOWV HOLD cap_cmim w=10u l=10u                ; LOWV follows HOLD on a supply ramp
 
 * SOFT-START
 XMSC SS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA into 4 pF, VREF in 8 us at 2 uA and 10.7 us at 1.5 uA
@@ -108,8 +118,12 @@ XMP5 NRB NR VIN VIN sg13_hv_pmos w=2u l=0.5u
 * SD pulls READY low at once, ahead of the hold, to keep the delay from EN short.
 XMRP0 RQ SD VIN VIN sg13_hv_pmos w=4u l=0.5u
 XMRP1 RP HOLD RQ VIN sg13_hv_pmos w=4u l=0.5u
-XMRP2 READY NRB RP VIN sg13_hv_pmos w=4u l=0.5u
+XMRP2 RR NRB RP VIN sg13_hv_pmos w=4u l=0.5u
 XMRN1 READY HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMRN2 READY NRB VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMRN3 READY SD VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMRP3 READY PGB RR VIN sg13_hv_pmos w=4u l=0.5u
+XMRN4 READY PGB VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMN8 PGB PG VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP8 PGB PG VIN VIN sg13_hv_pmos w=2u l=0.5u
 .ends ldo_enable
