@@ -11,7 +11,8 @@ RDRIVE DRIVE GATE 1k
 VOUT OUT 0 1.2
 VSENSE ISENSE 0 50m
 
-XDUT VIN 0 GATE OUT OUT ISENSE ldo_pass
+* VB is tied to VIN, where the well switch holds it in forward operation.
+XDUT VIN 0 GATE OUT OUT ISENSE VIN ldo_pass
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Feedback divider, 7 + 5 rhigh units with Cf2
-.subckt ldo_divider OUT FB VSS
+.subckt ldo_divider OUT FB VSS FWD
 * RF2 (OUT TO FB)
 XR1 OUT N1 VSS rhigh w=5u l=9u b=0  ; 2.5 kohm units of 45 um2 for 3 sigma near 9 mV at the output
 XR2 N1 N2 VSS rhigh w=5u l=9u b=0
@@ -14,7 +14,11 @@ XR8 FB N8 VSS rhigh w=5u l=9u b=0
 XR9 N8 N9 VSS rhigh w=5u l=9u b=0
 XR10 N9 N10 VSS rhigh w=5u l=9u b=0
 XR11 N10 N11 VSS rhigh w=5u l=9u b=0
-XR12 N11 VSS VSS rhigh w=5u l=9u b=0
+XR12 N11 FOOT VSS rhigh w=5u l=9u b=0
+
+* FOOT SWITCH
+* FWD low opens the foot, so that a held output in reverse does not feed the divider.
+XMF FOOT FWD VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; 16 ohm at tt and 23 ohm at ss_hot with 2.7 V on the gate, under 0.2 % of Rf1
 
 * DUMMIES
 * One at each end of the row and one in its centre, around which Rf2 and Rf1 share a centroid

@@ -12,7 +12,8 @@ RZ = dict(w="2u", l="15.2u", b="0")
 
 # PLACEMENT (um)
 ACTIV_GAP = 0.6      # MS to the pass fingers on either side
-TAP_GAP = 1.2        # pass Activ to the well tie
+VIN_GAP = 1.2        # pass Activ to the VIN bus
+TAP_DROP = 2.3       # pass Activ to the top of the well tie, under the OUT bus
 BUS = 5.0            # height of the VIN and OUT buses
 PIN = 3.5            # pins reach this far into the block
 PIN_GAP = 4.0        # pin to pin, edge to edge
@@ -48,10 +49,15 @@ pass_halves = (left, right)
 rect("pSD", left.x1, -0.4, right.x0, pass_height + 0.4)
 
 # WELL AND WELL TIE
-tap_y = pass_height + TAP_GAP
-rect("NWell", row_left - 1.0, -1.0, row_right + 1.0, tap_y + 1.8)
-rect("ThickGateOx", row_left - 1.0, -1.0, row_right + 1.0, tap_y + 1.8)
-block.tap("ntap1", row_left, row_right, tap_y)
+# The well is VB, apart from the sources at VIN, so its tie runs under the row, below the gate
+# strap, where only the Metal2 drain straps cross it. It reaches past the row's right end, where
+# VB climbs to its pin.
+tap_y = -TAP_DROP - 1.0
+tap_right = row_right + 3.5
+vb_x = row_right + 2.0
+rect("NWell", row_left - 1.0, tap_y - 1.0, tap_right + 1.0, pass_height + 1.0)
+rect("ThickGateOx", row_left - 1.0, tap_y - 1.0, tap_right + 1.0, pass_height + 1.0)
+block.tap("ntap1", row_left, tap_right, tap_y)
 
 # GATE BUS
 # One poly bar under every finger, MS's gates reaching it past the bottom of its Activ.
@@ -68,9 +74,10 @@ for mos in (left, sense, right):
             rect("Cont", x - 0.08, -0.46, x + 0.08, -0.30)
 
 # VIN BUS
-# Source strips rise on Metal1 through the well tie into a Metal1, Metal2 and Metal3 bus.
-# Metal2 leaves a slot where ISENSE climbs through the bus.
-vin_y0, vin_y1 = tap_y, tap_y + BUS
+# Source strips rise on Metal1 into a Metal1, Metal2 and Metal3 bus. Metal2 leaves a slot where
+# ISENSE climbs through the bus.
+vin_y0 = pass_height + VIN_GAP
+vin_y1 = vin_y0 + BUS
 for mos in (left, sense, right):
     for index in range(0, len(mos.strips), 2):
         x = mos.strip_x(index)
@@ -107,7 +114,7 @@ for index in range(1, len(sense.strips), 2):
     rect("Metal2", x - 0.15, sense.middle - 0.2, isense_x + 0.15, sense.middle + 0.2)
 
 # PINS
-# Left to right along the top edge: GATE, MILLER, VSS, VIN, ISENSE and OUT.
+# Left to right along the top edge: GATE, MILLER, VSS, VIN, ISENSE, OUT and VB.
 top = vin_y1 + 1.0 + PIN
 isense_pin = (isense_x - 0.3, isense_x + 0.3)
 vin_pin = (isense_pin[0] - PIN_GAP - 20.0, isense_pin[0] - PIN_GAP)
@@ -127,6 +134,12 @@ block.port("VIN", "Metal3", vin_pin[0], top - PIN, vin_pin[1], top)
 rect("Metal4", row_left, out_y0, row_right, top - 1.2)
 block.port("OUT", "Metal3", out_pin[0], top - PIN, out_pin[1], top)
 array("Via3", out_pin[0], top - 3.2, out_pin[1], top - 1.5)
+
+tap_middle = tap_y + 0.5
+via("Via1", vb_x, tap_middle, 3, 1)
+via("Via2", vb_x, tap_middle, 3, 1)
+rect("Metal3", vb_x - 1.0, tap_middle - 0.4, vb_x + 1.0, top - PIN)
+block.port("VB", "Metal3", vb_x - 1.0, top - PIN, vb_x + 1.0, top)
 
 # The substrate tie of VSS lies under its own pin, since the block's only substrate
 # terminal is Rz's body.
