@@ -160,8 +160,8 @@ rect("TopMetal1", fb_x - 1.0, cap_top - 5.0, fb_x + 1.0, fb_y + 0.82)
 
 # PORTS
 # FWD drops from the gate bar of MF to the bottom edge left of Cf2. The other three ports drop
-# to the bottom edge right of Cf2. OUT leaves its track on Metal3 and FB
-# on Metal4, so that the two runs never cross on one metal.
+# to the bottom edge right of Cf2. OUT leaves its track on Metal3 and FB on Metal4, so that the
+# two runs never cross on one metal.
 edge = block.cell.bounding_box()[0][1]
 
 
