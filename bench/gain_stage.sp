@@ -8,8 +8,9 @@ IBIAS PBIAS 0 2u
 * INPUT
 VDRIVE IN 0 0.8
 
-* The pass gate draws no DC current, so OUT is left unloaded
-XDUT VIN 0 PBIAS IN OUT HOLD_N ldo_gain
+* The pass gate draws no DC current, so OUT is left unloaded. RAIL and VB sit on VIN as in
+* regulation, where the reverse-blocking switch is closed.
+XDUT VIN 0 PBIAS IN OUT HOLD_N VIN VIN ldo_gain
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ GAP = 2.5       # between devices of a row
 ROW_GAP = 6.0   # bottom of the NMOS row to bottom of the PMOS row, past M6
 
 block = Block("ldo_gain")
-rect, via1, via2, stack, tap = block.rect, block.via1, block.via2, block.stack, block.tap
+rect, via, via1, via2, stack, tap = block.rect, block.via, block.via1, block.via2, block.stack, block.tap
 
 
 def Mos(kind, params, x, y):
@@ -35,29 +35,34 @@ m12b = Mos("nmosHV", M12, m6.x1 + GAP, 0)
 m12a = Mos("nmosHV", M12, m12b.x1 + GAP, 0)
 
 # PMOS ROW
-# Tops aligned, so sources face the VIN bus above and gate bars the channel below.
+# Tops aligned, so sources face the buses above and gate bars the channel below. The devices
+# on RAIL (M13, M7 and M18) come first, then those on VIN (M11 and M15), so each bus is one run.
 m7_height = float(M7["w"][:-1]) / int(M7["ng"])
 m13_height = float(M13["w"][:-1]) / int(M13["ng"])
 pmos_y = ROW_GAP
 pmos_top = pmos_y + m7_height
 m13 = Mos("pmosHV", M13, 0.5, pmos_top - m13_height)
 m7 = Mos("pmosHV", M7, m13.x1 + 4.0, pmos_y)
-m11 = Mos("pmosHV", M11, m7.x1 + GAP, pmos_y)
+m18 = Mos("pmosHV", M18, m7.x1 + GAP, pmos_y)
+m11 = Mos("pmosHV", M11, m18.x1 + GAP, pmos_y)
 
-# SLOPE DETECTOR COLUMNS
-# M15 over M16 and M18 over M17, past the end of both rows, so that NREF and PLOAD each
-# drop straight down on Metal2.
-column = max(m11.x1, m12a.x1) + GAP
+# SLOPE DETECTOR
+# M17 follows the NMOS row, and M15 sits over M16 past the end of both rows, so that NREF
+# drops straight down on Metal2.
+m17 = Mos("nmosHV", M17, m12a.x1 + GAP, 0)
+column = max(m11.x1, m17.x1) + GAP
 m15 = Mos("pmosHV", M15, column, pmos_y)
 m16 = Mos("nmosHV", M16, column, 0)
-column = max(m15.x1, m16.x1) + GAP
-m18 = Mos("pmosHV", M18, column, pmos_y)
-m17 = Mos("nmosHV", M17, column, 0)
-right = max(m18.x1, m17.x1)
+right = max(m15.x1, m16.x1)
 
 # WELLS
-rect("NWell", -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
-rect("ThickGateOx", -1.5, pmos_y - 1.0, right + 1.5, pmos_top + 3.0)
+# Above the PMOS row come the source bus, the RAIL strap and the well tie.
+bus_y0, bus_y1 = pmos_top + 0.5, pmos_top + 1.5
+strap_y1 = bus_y0 + 3.0
+tap_y = strap_y1 + 0.5
+well_top = tap_y + 1.8
+rect("NWell", -1.5, pmos_y - 1.0, right + 1.5, well_top)
+rect("ThickGateOx", -1.5, pmos_y - 1.0, right + 1.5, well_top)
 
 # VSS BUS AND SUBSTRATE TIE
 vss_y0, vss_y1 = -0.9, -0.5
@@ -68,12 +73,26 @@ for mos in (m16, m17):
 tap("ptap1", -0.5, right + 0.5, -2.4)
 rect("Metal1", -0.5, -2.3, right + 0.5, vss_y1)
 
-# VIN BUS AND WELL TIE
-vin_y0, vin_y1 = pmos_top + 0.5, pmos_top + 0.9
-for mos in (m13, m7, m11, m15, m18):
-    mos.to_bus(range(0, len(mos.strips), 2), "top", vin_y0, vin_y1)
-tap("ntap1", -0.5, right + 0.5, pmos_top + 1.2)
-rect("Metal1", -0.5, vin_y0, right + 0.5, pmos_top + 2.1)
+# RAIL AND VIN BUSES
+# Both share one Metal1 track, parted between M18 and M11. RAIL also has a 3 um Metal2 strap
+# with vias at every source, because M7 mirrors M18 across it: a few hundred uA in M7 on a
+# supply edge then puts about half a millivolt between their sources.
+for mos in (m13, m7, m18, m11, m15):
+    mos.to_bus(range(0, len(mos.strips), 2), "top", bus_y0, bus_y1)
+rail_x1 = m18.x1 + 0.3
+vin_x0 = m11.x0 - 0.3
+rect("Metal1", -0.5, bus_y0, rail_x1, bus_y1)
+rect("Metal1", vin_x0, bus_y0, right + 0.5, bus_y1)
+bus_y = (bus_y0 + bus_y1) / 2
+rect("Metal2", -0.5, bus_y0, rail_x1, strap_y1)
+for mos in (m13, m7, m18):
+    for index in range(0, len(mos.strips), 2):
+        via("Via1", mos.strip_x(index), bus_y, 3, 2)
+
+# WELL TIE
+# The whole NWell is on VB.
+vb_y = tap_y + 0.5
+tap("ntap1", -0.5, right + 0.5, tap_y)
 
 # OUT
 m6.drain_bus(range(1, len(m6.strips), 2), m6.middle)
@@ -96,18 +115,13 @@ pbias_bar = m11.gate_bar("bottom")
 hold_bar = m13.gate_bar("bottom")
 
 # M12 PULL-DOWN
-# The stack's middle node HOLD_M joins M12B's drain to M12A's source on Metal1 beside the actives.
+# The stack's middle node HOLD_M joins M12B's drain to M12A's source on Metal1 beside the
+# actives. The gates reach VIN where the VIN port crosses M12A.
 rect("Metal1", m12b.strips[1][0][0], m12b.y0, m12a.strips[0][1][0], m12b.y1)
 vin_gate = m12b.gate_bar("top")
 m12a.gate_bar("top")
 rect("Metal1", vin_gate[2] - 0.1, vin_gate[1], m12a.fingers[0][0][0] + 0.1, vin_gate[3])
 gate_y = (vin_gate[1] + vin_gate[3]) / 2
-for x in (m12b.x0 + 10.0, m12a.x0 + 10.0):
-    via1(x, gate_y, along="x")
-    via2(x, gate_y)
-    via1(x, pmos_top + 1.5)
-    via2(x, pmos_top + 1.5)
-    rect("Metal3", x - 0.25, gate_y - 0.15, x + 0.25, pmos_top + 1.65)
 
 # HOLD_N
 # Kept on Metal2 along the channel out to the left edge, where the port is labelled.
@@ -124,38 +138,40 @@ rect("Metal2", drain - 0.15, m12a.middle, drain + 0.15, hold_y + 0.2)
 rect("Metal2", -1.5, hold_y - 0.2, max(drain, stub) + 0.15, hold_y + 0.2)
 
 # NREF
-# M16's drain rises on Metal1 into the bar that joins the gates of M16 and M17, and one
-# Metal2 run takes it up to M15's drain.
+# M16's drain rises on Metal1 into the bar that joins the gates of M17 and M16, and one
+# Metal2 run takes it straight up to M15's drain.
 m15_bar = m15.gate_bar("bottom")
 rect("Metal1", pbias_bar[2] - 0.1, pbias_bar[1], m15_bar[0] + 0.1, pbias_bar[3])
 m16_bar = m16.gate_bar("top")
 m17_bar = m17.gate_bar("top")
 nref_y0, nref_y1 = max(m16_bar[1], m17_bar[1]), max(m16_bar[3], m17_bar[3])  # clear of the source strips below
-rect("Metal1", m16_bar[2] - 0.1, nref_y0, m17_bar[0] + 0.1, nref_y1)
+rect("Metal1", m17_bar[2] - 0.1, nref_y0, m16_bar[0] + 0.1, nref_y1)
 (sx0, _), (sx1, sy1) = m16.strips[1]
 rect("Metal1", sx0, sy1 - 0.1, sx1, nref_y0 + 0.05)
 nref_x = m16.strip_x(1)
 nref_y = (nref_y0 + nref_y1) / 2
 via1(nref_x, nref_y, along="x")
 via1(m15.strip_x(1), m15.middle)
-rect("Metal2", nref_x - 0.15, nref_y, nref_x + 0.15, m15.middle - 1.0)
-rect("Metal2", min(nref_x, m15.strip_x(1)) - 0.15, m15.middle - 1.3,
-     max(nref_x, m15.strip_x(1)) + 0.15, m15.middle - 1.0)
-rect("Metal2", m15.strip_x(1) - 0.15, m15.middle - 1.3, m15.strip_x(1) + 0.15, m15.middle)
+rect("Metal2", nref_x - 0.15, nref_y, nref_x + 0.15, m15.middle)
 
 # PLOAD
-# M17's drains, M18's drain and M18's gate bar meet on one Metal2 run. Metal4 carries PLOAD
-# along the channel between the rows to M7's gate, and down to Cd's top plate.
-m18_bar = m18.gate_bar("bottom")
-m17.drain_bus(range(1, len(m17.strips), 2), m17.middle)
-pload_x = m18.strip_x(1)
-rect("Metal2", min(pload_x, m17.strip_x(1)) - 0.15, m17.middle - 0.25,
-     max(pload_x, m17.strip_x(3)) + 0.15, m17.middle + 0.25)
-via1(pload_x, m18.middle)
-via1(pload_x, (m18_bar[1] + m18_bar[3]) / 2, along="x")
-rect("Metal2", pload_x - 0.15, m17.middle, pload_x + 0.15, m18.middle)
+# Metal4 carries PLOAD along the channel between the rows from M17's drains to M18, M7's gate
+# and, below the ties, Cd's top plate. M18's drain and gate bar meet on Metal2 and climb to
+# Metal4 inside the device, clear of HOLD_N in the channel.
 channel_y = 3.4
+m17.drain_bus(range(1, len(m17.strips), 2), m17.middle)
+pload_x = m17.strip_x(1)
+rect("Metal2", pload_x - 0.15, m17.middle, pload_x + 0.15, channel_y)
 stack("Metal2", "Metal4", pload_x, channel_y)
+
+m18_bar = m18.gate_bar("bottom")
+diode_x = m18.strip_x(1)
+diode_y = m18.middle - 2.0
+via1(diode_x, m18.middle)
+via1(diode_x, (m18_bar[1] + m18_bar[3]) / 2, along="x")
+rect("Metal2", diode_x - 0.15, m18_bar[1], diode_x + 0.15, m18.middle)
+stack("Metal2", "Metal4", diode_x, diode_y)
+rect("Metal4", diode_x - 0.3, channel_y, diode_x + 0.3, diode_y)
 
 band_y = -3.3
 cap_top = -6.2
@@ -178,8 +194,8 @@ stack("Metal1", "Metal5", vss_x, -1.4)
 rect("Metal5", vss_x - 0.3, cap_top + 0.3, vss_x + 0.3, -1.1)
 
 # PORTS
-# Every port drops on Metal3 to the bottom edge, left of Cd or, for PBIAS, right of it. VIN
-# crosses the rows on Metal4, which is free left of Cd.
+# Every port drops on Metal3 to the bottom edge, left of Cd or, for RAIL, PBIAS and VIN,
+# right of it. VB crosses the rows on Metal4, which is free left of Cd.
 edge = block.cell.bounding_box()[0][1]
 
 
@@ -207,14 +223,27 @@ pin("VSS", vss_pin, -1.0, width=1.2)
 out_pin = (m6.strip_x(3) + m6.strip_x(4)) / 2  # the first OUT strap, extended down
 pin("OUT", out_pin, m6.middle)
 
-vin_pin, vin_y, vin_turn = 20.0, pmos_top + 1.3, -4.0
-block.climb(vin_pin, vin_y, "Metal1", "Metal4")
-rect("Metal4", vin_pin - 0.3, vin_turn - 0.3, vin_pin + 0.3, vin_y + 0.3)
-block.via("Via3", vin_pin, vin_turn, 2, 2)
-pin("VIN", vin_pin, vin_turn + 0.5, width=2.0)
+vb_pin, vb_turn = 20.0, -4.0
+block.climb(vb_pin, vb_y, "Metal1", "Metal4")
+rect("Metal4", vb_pin - 0.3, vb_turn - 0.3, vb_pin + 0.3, vb_y + 0.3)
+via("Via3", vb_pin, vb_turn, 2, 2)
+pin("VB", vb_pin, vb_turn + 0.5, width=1.2)
+
+# RAIL leaves the strap between M7 and M18.
+rail_pin = (m7.x1 + m18.x0) / 2
+strap_y = (bus_y0 + strap_y1) / 2
+via("Via2", rail_pin, strap_y, 3, 3)
+pin("RAIL", rail_pin, strap_y + 0.5, width=2.0)
 
 pbias_pin = 110.0
 drop(pbias_pin, (pbias_bar[1] + pbias_bar[3]) / 2)
 pin("PBIAS", pbias_pin, (pbias_bar[1] + pbias_bar[3]) / 2 + 0.2)
+
+vin_pin = 120.0
+via1(vin_pin, gate_y, along="x")
+via2(vin_pin, gate_y)
+via("Via1", vin_pin, bus_y, 3, 2)
+via("Via2", vin_pin, bus_y, 3, 2)
+pin("VIN", vin_pin, bus_y + 0.35, width=2.0)
 
 block.write()
