@@ -115,15 +115,17 @@ XMN5 NRB NR VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMP5 NRB NR VIN VIN sg13_hv_pmos w=2u l=0.5u
 
 * READY DRIVER
-* SD pulls READY low at once, ahead of the hold, to keep the delay from EN short.
-XMRP0 RQ SD VIN VIN sg13_hv_pmos w=4u l=0.5u
+* SD pulls READY low at once, ahead of the hold, to keep the delay from EN short. PG, the
+* output's own comparator, joins at the top of the stack, where its node sits at VIN while the
+* output is good; at the bottom its node floated near a threshold and stopped the simulator.
+XMN8 PGB PG VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMP8 PGB PG VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMRP3 RG PGB VIN VIN sg13_hv_pmos w=4u l=0.5u
+XMRP0 RQ SD RG VIN sg13_hv_pmos w=4u l=0.5u
 XMRP1 RP HOLD RQ VIN sg13_hv_pmos w=4u l=0.5u
-XMRP2 RR NRB RP VIN sg13_hv_pmos w=4u l=0.5u
+XMRP2 READY NRB RP VIN sg13_hv_pmos w=4u l=0.5u
 XMRN1 READY HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMRN2 READY NRB VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMRN3 READY SD VSS VSS sg13_hv_nmos w=2u l=0.5u
-XMRP3 READY PGB RR VIN sg13_hv_pmos w=4u l=0.5u
 XMRN4 READY PGB VSS VSS sg13_hv_nmos w=2u l=0.5u
-XMN8 PGB PG VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMP8 PGB PG VIN VIN sg13_hv_pmos w=2u l=0.5u
 .ends ldo_enable

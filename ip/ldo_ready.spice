@@ -54,9 +54,11 @@ XMN3B XS FO VSS VSS sg13_hv_nmos w=1u l=2u
 * Both inverters take their supply through a bias copy, so that nothing flows from VIN while
 * the bias line is cut and X floats.
 XMH4 VL4 PBIAS VIN VIN sg13_hv_pmos w=2u l=0.5u
+XCV4 VL4 VSS cap_cmim w=12u l=12u                  ; steadies the starved supply when X switches, which stopped
 XMP4 XB X VL4 VIN sg13_hv_pmos w=1u l=0.5u
 XMN4 XB X VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMH5 VL5 PBIAS VIN VIN sg13_hv_pmos w=2u l=0.5u
+XCV5 VL5 VSS cap_cmim w=12u l=12u                  ; the simulator with a timestep too small
 XMP5 PG XB VL5 VIN sg13_hv_pmos w=2u l=0.5u
 XMN5 PG XB VSS VSS sg13_hv_nmos w=1u l=0.5u
 .ends ldo_ready

@@ -1,18 +1,17 @@
 * Reverse blocking: well node, local rail and reverse flag
 .subckt ldo_reverse VIN VSS VOUT GATE EAOUT VB RAIL FWD
 * COMPARATOR
-* A common-gate comparator powered from VB. MCA sits at VIN, MCB at VOUT, and both sinks match,
-* so MCB outruns its sink once VOUT is within n Vt ln(4), about 50 mV, of VIN. In reverse MCH
-* joins MCB, which holds the flag until VIN is about 25 mV further above VOUT.
-XMCA NA NA VIN VB sg13_hv_pmos w=20u l=1u ng=4         ; wide, so the pair stays in weak inversion even with the sinks at a few uA
-XMCB NB NA VOUT VB sg13_hv_pmos w=80u l=1u ng=16     ; four times MCA sets the 50 mV lead
-XMCH NB NA HS VB sg13_hv_pmos w=80u l=1u ng=16
-XMCHS HS FWDB VOUT VB sg13_hv_pmos w=2u l=0.5u
+* A common-gate comparator powered from VB. MCA sits at VIN, MCB at VOUT, and the sinks match.
+* While forward, MLB doubles the sink at NB, so MCB outruns it once VOUT is within n Vt ln(4),
+* about 40 mV, of VIN. In reverse MLB lets go, which holds the flag until VIN is about 20 mV
+* further above VOUT. Every node is driven in both states, which the simulator needs.
+XMCA NA NA VIN VB sg13_hv_pmos w=10u l=1u ng=2         ; wide, so the pair stays in weak inversion even with the sinks at a few uA
+XMCB NB NA VOUT VB sg13_hv_pmos w=80u l=1u ng=16     ; eight times MCA
 XMSA NA VOUT VSS VSS sg13_hv_nmos w=0.3u l=40u       ; gated by VOUT, so off in shutdown and at start-up, 0.1 uA at 1.2 V
 XMSB NB VOUT VSS VSS sg13_hv_nmos w=0.3u l=40u
 XCNA NA VIN cap_cmim w=7u l=7u                    ; NA follows a falling VIN while the sinks are weak
 XCNB NB VSS cap_cmim w=7u l=7u                    ; forward by default on a supply ramp
-XMLB NB FWDB VSS VSS sg13_hv_nmos w=0.3u l=40u       ; holds NB low while forward, against the well's coupling; no current then
+XMLB NB FWDB VSS VSS sg13_hv_nmos w=0.3u l=40u      ; also holds NB low against the well's coupling on a supply ramp
 
 * FLAGS
 * FWDB is high at VB forward and low in reverse, REV is its inverse, and FWD copies FWDB in the
