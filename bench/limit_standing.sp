@@ -15,7 +15,7 @@ RBIAS IBIAS 0 100meg
 VDROP PASSVIN DRIVE 1
 RDRIVE DRIVE GATE 1k
 VOUT OUT 0 1.2
-XPASS PASSVIN 0 GATE OUT OUT PASSSENSE ldo_pass
+XPASS PASSVIN 0 GATE OUT OUT PASSSENSE PASSVIN ldo_pass
 
 * LIMIT
 * An ammeter joins the sense drain to the limit, and EAOUT is held where the EA leaves it.

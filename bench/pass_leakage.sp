@@ -5,7 +5,7 @@ LDO pass device in shutdown: its leakage with the gate held at VIN and the outpu
 * so the pass device leaks from VIN into the output node and on through the discharge device to VSS.
 VSUP VIN 0 {vdd}   ; set to each end of the supply range in turn below
 VOUTSRC VOUT 0 0
-XPASS VIN 0 VIN VOUT VOUT 0 ldo_pass
+XPASS VIN 0 VIN VOUT VOUT 0 VIN ldo_pass
 
 .control
 set num_threads=1

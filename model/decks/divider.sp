@@ -5,12 +5,13 @@ Divider with Cf2: ratio, admittances and noise at the output voltage
 
 * RATIO AND NOISE, FB LOADED BY THE EA INPUT ONLY
 VOUTA SENSEA 0 DC {v_out} AC 0
-XDIVA SENSEA FBA 0 ldo_divider
+VFWD FWD 0 {vdd}
+XDIVA SENSEA FBA 0 FWD ldo_divider
 
 * ADMITTANCES, BOTH PORTS HELD
 VOUTB SENSEB 0 DC {v_out} AC 0
 VFBB FB 0 DC {v_fb} AC 0
-XDIVB SENSEB FB 0 ldo_divider
+XDIVB SENSEB FB 0 FWD ldo_divider
 @wire FB@
 
 .control

@@ -18,8 +18,8 @@ VFB FB 0 0.5
 * EA WITH ITS LOADS
 XEA VIN 0 IBIAS VREF FB EAOUT VIN ldo_ea
 @wire EAOUT@
-XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
-XPASS VIN 0 GATE PASSOUT PASSOUT 0 ldo_pass
+XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N VIN VIN ldo_gain
+XPASS VIN 0 GATE PASSOUT PASSOUT 0 VIN ldo_pass
 VOUT PASSOUT 0 1.2
 
 .control

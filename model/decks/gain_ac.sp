@@ -13,14 +13,14 @@ XBIAS VIN IBIAS ldo_bias
 * ADMITTANCES, EAOUT AND GATE HELD
 VEA EAOUT 0 DC {v_ea} AC 0
 VGATE GATE 0 DC {v_gate} AC 0
-XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
+XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N VIN VIN ldo_gain
 @wire GATE@
 
 * NOISE, GATE FED THROUGH A CHOKE
 VEAN EAN 0 DC {v_ea} AC 0
 VGN GN_FEED 0 {v_gate}
 LGN GN_FEED GN 1e9
-XGAINN VIN 0 IBIAS EAN GN HOLD_NN ldo_gain
+XGAINN VIN 0 IBIAS EAN GN HOLD_NN VIN VIN ldo_gain
 
 .control
 set num_threads=1

@@ -12,9 +12,9 @@ XBIAS VIN IBIAS ldo_bias
 
 * GAIN STAGE WITH ITS LOAD
 VEA EAOUT 0 0.8
-XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N ldo_gain
+XGAIN VIN 0 IBIAS EAOUT GATE HOLD_N VIN VIN ldo_gain
 @wire GATE@
-XPASS VIN 0 GATE PASSOUT PASSOUT 0 ldo_pass
+XPASS VIN 0 GATE PASSOUT PASSOUT 0 VIN ldo_pass
 VOUT PASSOUT 0 1.2
 
 .control

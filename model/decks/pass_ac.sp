@@ -9,14 +9,14 @@ VSUP VIN 0 DC {vdd} AC 0
 VGATE GATE 0 DC {v_gate} AC 0
 VOUT PASSOUT 0 DC {v_out} AC 0
 VMILLER MILLER 0 DC {v_out} AC 0
-XPASS VIN 0 GATE PASSOUT MILLER 0 ldo_pass
+XPASS VIN 0 GATE PASSOUT MILLER 0 VIN ldo_pass
 
 * NOISE, DRAIN FED THROUGH A CHOKE
 VGN GN 0 DC {v_gate} AC 0
 VON ON_FEED 0 {v_out}
 LON ON_FEED ON 1e9
 VMN MN 0 {v_out}
-XPASSN VIN 0 GN ON MN 0 ldo_pass
+XPASSN VIN 0 GN ON MN 0 VIN ldo_pass
 
 * OUTPUT CAPACITOR
 VCOUT VOUT 0 DC {v_out} AC 0

@@ -5,7 +5,7 @@ Pass device current against its gate with the output held
 
 VSUP VIN 0 {vdd}
 VGATE GATE 0 {vdd-1}
-XPASS VIN 0 GATE PASSOUT MILLER 0 ldo_pass
+XPASS VIN 0 GATE PASSOUT MILLER 0 VIN ldo_pass
 VOUT PASSOUT 0 {v_out}
 VMILLER MILLER 0 {v_out}
 
