@@ -20,7 +20,14 @@ REAOUT EAOUT VIN 1meg
 RVOUT VOUT VIN 1meg
 CREADY READY 0 100f
 
-XDUT VIN 0 EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY ldo_enable
+* REVERSE BLOCKING AND READY INPUTS
+* Forward operation: the local rail and the well at VIN, the forward flag and the output comparator high.
+RRAIL RAIL VIN 10
+RVB VB VIN 10
+RFWD FWD VIN 1k
+RPG PG VIN 1k
+
+XDUT VIN 0 EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY RAIL VB FWD PG ldo_enable
 
 .control
 set num_threads=1

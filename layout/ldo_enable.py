@@ -4,113 +4,223 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import Block, Mos, boxes  # noqa: E402
 
-# DEVICES
-# name, kind, w, l, fingers, drain, gate, source (w in um over all fingers)
+# SIZES
+# As in ip/ldo_enable.spice. MOS: w over all fingers and l in um, then fingers. MIM: w and l in um.
+SIZES = {
+    "MPD1": (0.3, 40, 1),
+    "MPD2": (0.3, 40, 1),
+    "MPD3": (0.3, 40, 1),
+    "MPD4": (0.3, 40, 1),
+    "MPD5": (0.3, 40, 1),
+    "MPD6": (0.3, 40, 1),
+    "MI": (1, 1.4, 1),
+    "MIS": (2, 0.5, 1),
+    "MI2": (1.5, 1.2, 1),
+    "MLA2": (0.5, 20, 1),
+    "MLA1": (0.5, 20, 1),
+    "MN1": (2, 0.5, 1),
+    "MP1": (0.5, 2, 1),
+    "MFC": (2, 4, 1),
+    "MFR": (1, 0.5, 1),
+    "MFT": (2, 4, 1),
+    "MFA": (1, 2, 1),
+    "MFB": (1, 2, 1),
+    "MFD": (2, 2, 1),
+    "MFM": (2, 2, 1),
+    "MFO": (1, 0.5, 1),
+    "MSET": (2, 0.5, 1),
+    "MPB": (1, 0.5, 1),
+    "MNB": (0.5, 2, 1),
+    "MPA": (0.5, 2, 1),
+    "MNA": (1, 0.5, 1),
+    "MRS": (4, 0.5, 1),
+    "MN6": (1, 0.5, 1),
+    "MP6": (2, 0.5, 1),
+    "MN7": (1, 0.5, 1),
+    "MP7": (0.5, 20, 1),
+    "MN2": (1, 0.5, 1),
+    "MP2": (2, 0.5, 1),
+    "MBC": (2, 0.5, 1),
+    "MDC": (2, 4, 1),
+    "MDR": (2, 0.5, 1),
+    "MNL": (1, 1, 1),
+    "MPL": (0.5, 20, 1),
+    "MN3": (1, 0.5, 1),
+    "MP3": (2, 0.5, 1),
+    "MN4": (2, 0.5, 1),
+    "MP4": (4, 0.5, 1),
+    "MHN": (2, 0.5, 1),
+    "MGH": (64, 0.5, 8),
+    "MEA": (1, 0.5, 1),
+    "MDL": (1, 2, 1),
+    "MDE": (48, 0.5, 8),
+    "MDIS": (48, 0.5, 8),
+    "MDF": (48, 0.5, 8),
+    "MLP": (0.5, 20, 1),
+    "MLN": (2, 0.5, 1),
+    "MSC": (2, 4, 1),
+    "MSR": (1, 0.5, 1),
+    "MCT": (4, 4, 1),
+    "MCA": (1, 2, 1),
+    "MCB": (1, 2, 1),
+    "MCD": (8, 2, 1),
+    "MCM": (0.5, 4, 1),
+    "MCBR": (1, 0.5, 1),
+    "MNR": (1, 1, 1),
+    "MPR1": (1, 1, 1),
+    "MPR2": (0.5, 20, 1),
+    "MNRR": (1, 0.5, 1),
+    "MN5": (1, 0.5, 1),
+    "MP5": (2, 0.5, 1),
+    "MRP0": (4, 0.5, 1),
+    "MRP1": (4, 0.5, 1),
+    "MRP2": (4, 0.5, 1),
+    "MRP3": (4, 0.5, 1),
+    "MRN1": (2, 0.5, 1),
+    "MRN2": (2, 0.5, 1),
+    "MRN3": (2, 0.5, 1),
+    "MRN4": (2, 0.5, 1),
+    "MN8": (1, 0.5, 1),
+    "MP8": (2, 0.5, 1),
+    "XCX": (6, 6),
+    "XCON": (4, 4),
+    "XCF": (11, 11),
+    "XCSD": (5, 5),
+    "XCSDB": (5, 5),
+    "XCRD": (10, 10),
+    "XCD": (25.8, 25.8),
+    "XCDB": (12, 12),
+    "XCHB": (25, 25),
+    "XCH": (10, 10),
+    "XCLV": (10, 10),
+    "XCSS": (51.6, 51.6),
+}
+
+# ROWS
+# name, drain, gate, source; the bulk is the row's substrate or well
+DISCHARGE_N = [
+    ("MDL", "DF", "HOLD", "VSS"),
+    ("MDF", "VOUT", "FWD", "DF"),
+    ("MDE", "DF", "LOWV", "DS"),
+    ("MDIS", "DS", "HOLD", "VSS"),
+]
 PULL_DOWN_LOW = [
-    ("MPD1", "nmosHV", 0.3, 40, 1, "EN", "VIN", "PD1"),
-    ("MPD2", "nmosHV", 0.3, 40, 1, "PD1", "VIN", "PD2"),
-    ("MPD3", "nmosHV", 0.3, 40, 1, "PD2", "VIN", "PD3"),
+    ("MPD1", "EN", "VIN", "PD1"),
+    ("MPD2", "PD1", "VIN", "PD2"),
+    ("MPD3", "PD2", "VIN", "PD3"),
 ]
 PULL_DOWN_HIGH = [
-    ("MPD4", "nmosHV", 0.3, 40, 1, "PD3", "VIN", "PD4"),
-    ("MPD5", "nmosHV", 0.3, 40, 1, "PD4", "VIN", "PD5"),
-    ("MPD6", "nmosHV", 0.3, 40, 1, "PD5", "VIN", "VSS"),
+    ("MPD4", "PD3", "VIN", "PD4"),
+    ("MPD5", "PD4", "VIN", "PD5"),
+    ("MPD6", "PD5", "VIN", "VSS"),
 ]
 RECEIVER_LATCH_N = [
-    ("MI", "nmosHV", 1, 1.4, 1, "X", "EN", "VSS"),
-    ("MI2", "nmosHV", 1.5, 1.2, 1, "XN", "EN", "VSS"),
-    ("MIS", "nmosHV", 2, 0.5, 1, "X", "ON", "XN"),
-    ("MN1", "nmosHV", 2, 0.5, 1, "ON", "X", "VSS"),
-    ("MFR", "nmosHV", 1, 0.5, 1, "FC", "ON", "VSS"),
-    ("MFD", "nmosHV", 2, 2, 1, "FD", "FD", "VSS"),
-    ("MFM", "nmosHV", 2, 2, 1, "FO", "FD", "VSS"),
-    ("MFO", "nmosHV", 1, 0.5, 1, "FO", "ON", "VSS"),
-    ("MSET", "nmosHV", 2, 0.5, 1, "SDB", "FO", "VSS"),
-    ("MNB", "nmosHV", 0.5, 2, 1, "SDB", "SD", "VSS"),
-    ("MNA", "nmosHV", 1, 0.5, 1, "SD", "SDB", "VSS"),
-    ("MRS", "nmosHV", 4, 0.5, 1, "SD", "RD", "VSS"),
-    ("MN6", "nmosHV", 1, 0.5, 1, "ONB", "ON", "VSS"),
-    ("MN7", "nmosHV", 1, 0.5, 1, "RD", "ONB", "VSS"),
-    ("MN2", "nmosHV", 1, 0.5, 1, "RUN", "SD", "VSS"),
+    ("MI", "X", "EN", "VSS"),
+    ("MI2", "XN", "EN", "VSS"),
+    ("MIS", "X", "ON", "XN"),
+    ("MN1", "ON", "X", "VSS"),
+    ("MFR", "FC", "ON", "VSS"),
+    ("MFD", "FD", "FD", "VSS"),
+    ("MFM", "FO", "FD", "VSS"),
+    ("MFO", "FO", "ON", "VSS"),
+    ("MSET", "SDB", "FO", "VSS"),
+    ("MNB", "SDB", "SD", "VSS"),
+    ("MNA", "SD", "SDB", "VSS"),
+    ("MRS", "SD", "RD", "VSS"),
+    ("MN6", "ONB", "ON", "VSS"),
+    ("MN7", "RD", "ONB", "VSS"),
+    ("MN2", "RUN", "SD", "VSS"),
 ]
 HOLD_READY_N = [
-    ("MDR", "nmosHV", 2, 0.5, 1, "DLY", "SD", "VSS"),
-    ("MNL", "nmosHV", 1, 1, 1, "DLYB", "DLY", "VSS"),
-    ("MN3", "nmosHV", 1, 0.5, 1, "HOLDB", "DLYB", "VSS"),
-    ("MN4", "nmosHV", 2, 0.5, 1, "HOLD", "HOLDB", "VSS"),
-    ("MHN", "nmosHV", 2, 0.5, 1, "HOLD_N", "HOLD", "VSS"),
-    ("MEA", "nmosHV", 1, 0.5, 1, "EAOUT", "HOLD", "VSS"),
-    ("MDIS", "nmosHV", 32, 0.5, 8, "VOUT", "HOLD", "VSS"),
-    ("MSR", "nmosHV", 1, 0.5, 1, "SS", "HOLD", "VSS"),
-    ("MCD", "nmosHV", 8, 2, 1, "CA", "CA", "VSS"),
-    ("MCM", "nmosHV", 0.5, 4, 1, "CB", "CA", "VSS"),
-    ("MCBR", "nmosHV", 1, 0.5, 1, "CB", "SD", "VSS"),
-    ("MNR", "nmosHV", 1, 1, 1, "NR", "CB", "VSS"),
-    ("MNRR", "nmosHV", 1, 0.5, 1, "NR", "HOLD", "VSS"),
-    ("MN5", "nmosHV", 1, 0.5, 1, "NRB", "NR", "VSS"),
-    ("MRN1", "nmosHV", 2, 0.5, 1, "READY", "HOLD", "VSS"),
-    ("MRN2", "nmosHV", 2, 0.5, 1, "READY", "NRB", "VSS"),
-    ("MRN3", "nmosHV", 2, 0.5, 1, "READY", "SD", "VSS"),
+    ("MDR", "DLY", "SD", "VSS"),
+    ("MNL", "DLYB", "DLY", "VSS"),
+    ("MN3", "HOLDB", "DLYB", "VSS"),
+    ("MN4", "HOLD", "HOLDB", "VSS"),
+    ("MHN", "HOLD_N", "HOLD", "VSS"),
+    ("MEA", "EAOUT", "HOLD", "VSS"),
+    ("MLN", "LOWV", "VOUT", "VSS"),
+    ("MSR", "SS", "HOLD", "VSS"),
+    ("MCD", "CA", "CA", "VSS"),
+    ("MCM", "CB", "CA", "VSS"),
+    ("MCBR", "CB", "SD", "VSS"),
+    ("MNR", "NR", "CB", "VSS"),
+    ("MNRR", "NR", "HOLD", "VSS"),
+    ("MN5", "NRB", "NR", "VSS"),
+    ("MN8", "PGB", "PG", "VSS"),
+    ("MRN1", "READY", "HOLD", "VSS"),
+    ("MRN2", "READY", "NRB", "VSS"),
+    ("MRN3", "READY", "SD", "VSS"),
+    ("MRN4", "READY", "PGB", "VSS"),
 ]
 FILTER_LATCH_P = [
-    ("MP1", "pmosHV", 0.5, 2, 1, "ON", "X", "VIN"),
-    ("MFC", "pmosHV", 2, 4, 1, "FC", "IBIAS", "VIN"),
-    ("MFT", "pmosHV", 2, 4, 1, "FT", "IBIAS", "VIN"),
-    ("MFA", "pmosHV", 1, 2, 1, "FO", "VREF", "FT"),
-    ("MFB", "pmosHV", 1, 2, 1, "FD", "FC", "FT"),
-    ("MPB", "pmosHV", 1, 0.5, 1, "SDB", "SD", "VIN"),
-    ("MPA", "pmosHV", 0.5, 2, 1, "SD", "SDB", "VIN"),
-    ("MP6", "pmosHV", 2, 0.5, 1, "ONB", "ON", "VIN"),
-    ("MP2", "pmosHV", 2, 0.5, 1, "RUN", "SD", "VIN"),
-    ("MBC", "pmosHV", 2, 0.5, 1, "IBIAS", "RUN", "VIN"),
-    ("MDC", "pmosHV", 2, 4, 1, "DLY", "IBIAS", "VIN"),
-    ("MP3", "pmosHV", 2, 0.5, 1, "HOLDB", "DLYB", "VIN"),
-    ("MP4", "pmosHV", 4, 0.5, 1, "HOLD", "HOLDB", "VIN"),
-    ("MSC", "pmosHV", 2, 4, 1, "SS", "IBIAS", "VIN"),
-    ("MCT", "pmosHV", 4, 4, 1, "CT", "IBIAS", "VIN"),
-    ("MCA", "pmosHV", 1, 2, 1, "CA", "VREF", "CT"),
-    ("MCB", "pmosHV", 1, 2, 1, "CB", "SS", "CT"),
+    ("MP1", "ON", "X", "VIN"),
+    ("MFC", "FC", "IBIAS", "VIN"),
+    ("MFT", "FT", "IBIAS", "VIN"),
+    ("MFA", "FO", "VREF", "FT"),
+    ("MFB", "FD", "FC", "FT"),
+    ("MPB", "SDB", "SD", "VIN"),
+    ("MPA", "SD", "SDB", "VIN"),
+    ("MP6", "ONB", "ON", "VIN"),
+    ("MP2", "RUN", "SD", "VIN"),
+    ("MBC", "IBIAS", "RUN", "VIN"),
+    ("MDC", "DLY", "IBIAS", "VIN"),
+    ("MP3", "HOLDB", "DLYB", "VIN"),
+    ("MP4", "HOLD", "HOLDB", "VIN"),
+    ("MSC", "SS", "IBIAS", "VIN"),
+    ("MCT", "CT", "IBIAS", "VIN"),
+    ("MCA", "CA", "VREF", "CT"),
+    ("MCB", "CB", "SS", "CT"),
 ]
 LOADS_DRIVERS_P = [
-    ("MLA2", "pmosHV", 0.5, 20, 1, "XA", "VSS", "VIN"),
-    ("MLA1", "pmosHV", 0.5, 20, 1, "X", "VSS", "XA"),
-    ("MP7", "pmosHV", 0.5, 20, 1, "RD", "ONB", "VIN"),
-    ("MPL", "pmosHV", 0.5, 20, 1, "DLYB", "DLY", "VIN"),
-    ("MPR1", "pmosHV", 1, 1, 1, "NRP", "HOLD", "VIN"),
-    ("MPR2", "pmosHV", 0.5, 20, 1, "NR", "VSS", "NRP"),
-    ("MP5", "pmosHV", 2, 0.5, 1, "NRB", "NR", "VIN"),
-    ("MRP0", "pmosHV", 4, 0.5, 1, "RQ", "SD", "VIN"),
-    ("MRP1", "pmosHV", 4, 0.5, 1, "RP", "HOLD", "RQ"),
-    ("MRP2", "pmosHV", 4, 0.5, 1, "READY", "NRB", "RP"),
-    ("MGH", "pmosHV", 32, 0.5, 4, "GATE", "HOLDB", "VIN"),
+    ("MLA2", "XA", "VSS", "VIN"),
+    ("MLA1", "X", "VSS", "XA"),
+    ("MP7", "RD", "ONB", "VIN"),
+    ("MPL", "DLYB", "DLY", "VIN"),
+    ("MLP", "LOWV", "VOUT", "HOLD"),
+    ("MPR1", "NRP", "HOLD", "VIN"),
+    ("MPR2", "NR", "VSS", "NRP"),
+    ("MP5", "NRB", "NR", "VIN"),
+    ("MP8", "PGB", "PG", "VIN"),
+    ("MRP0", "RQ", "SD", "VIN"),
+    ("MRP1", "RP", "HOLD", "RQ"),
+    ("MRP2", "RR", "NRB", "RP"),
+    ("MRP3", "READY", "PGB", "RR"),
+]
+# In a reverse state VIN is at 0 while VB and GATE stay up, so the gate hold has a well of its own.
+GATE_HOLD_P = [
+    ("MGH", "GATE", "HOLDB", "RAIL"),
 ]
 
 # MIM CAPACITORS
-# name, top plate, bottom plate, side (um), from left to right
+# name, top plate, bottom plate, from left to right. XCHB comes last, over the gate hold.
 CAPACITORS = [
-    ("XCON", "ON", "VSS", 4),
-    ("XCSD", "SD", "VIN", 5),
-    ("XCSDB", "SDB", "VSS", 5),
-    ("XCX", "X", "VIN", 6),
-    ("XCHB", "HOLDB", "VSS", 9),
-    ("XCRD", "RD", "VSS", 10),
-    ("XCH", "HOLD", "VIN", 10),
-    ("XCF", "FC", "VSS", 11),
-    ("XCDB", "DLYB", "VIN", 12),
-    ("XCD", "DLY", "VSS", 25.8),
-    ("XCSS", "SS", "VSS", 51.6),
+    ("XCON", "ON", "VSS"),
+    ("XCSD", "SD", "VIN"),
+    ("XCSDB", "SDB", "VSS"),
+    ("XCX", "X", "VIN"),
+    ("XCRD", "RD", "VSS"),
+    ("XCH", "HOLD", "VIN"),
+    ("XCLV", "LOWV", "HOLD"),
+    ("XCF", "FC", "VSS"),
+    ("XCDB", "DLYB", "VIN"),
+    ("XCD", "DLY", "VSS"),
+    ("XCSS", "SS", "VSS"),
+    ("XCHB", "HOLDB", "VSS"),
 ]
 
 # PORTS
-# Pins on the bottom edge from left to right. The supplies and the nets that carry
-# the discharge and hold currents get 1 um spines.
-PORTS = ["VSS", "EN", "IBIAS", "VREF", "SS", "HOLD_N", "EAOUT", "GATE", "VOUT", "READY", "VIN"]
-WIDE = {"VSS", "VIN", "GATE", "VOUT"}
+# Pins on the bottom edge. The supplies and the nets that carry the discharge and hold
+# currents get wide spines, and their diffusion tracks are wide too.
+PORTS = ["VSS", "EN", "IBIAS", "VREF", "SS", "HOLD_N", "EAOUT", "GATE", "VOUT", "READY", "VIN",
+         "RAIL", "VB", "FWD", "PG"]
+SPINE_WIDTH = {"VSS": 1.0, "VIN": 1.0, "GATE": 1.0, "VOUT": 1.0, "RAIL": 2.0, "VB": 2.0}
+WIDE_TRACKS = {"VOUT": 1.5, "DF": 1.5, "DS": 1.5, "GATE": 2.0, "RAIL": 2.0}
 
 # PLACEMENT (um)
 DEVICE_GAP = 1.0      # Activ to Activ inside a row
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
+TRACK_SPACE = TRACK_PITCH - TRACK_WIDTH
 TAP_HEIGHT = 1.0
 TAP_TO_TRACK = 0.7    # tap Activ to the first diffusion track
 TRACK_TO_DEVICE = 0.9
@@ -125,34 +235,53 @@ PIN_HEIGHT = 3.0
 
 block = Block("ldo_enable")
 rect = block.rect
-tracks = []      # (group, net, y, x_left, x_right)
-vias = []        # (net, x, y) where a track meets its spine
+tracks = []      # (group, net, y, x_left, x_right, width)
+
+
+def cuts(length, space=0.22):
+    """Cuts of Via1 or Via2 that fit in a metal run of this length."""
+    return max(1, int((length - 0.1 + space) / (0.19 + space) + 1e-6))
+
+
+def array(cut, x, y, width, height):
+    """The largest via array that fits in a width by height crossing, with the wider space of
+    the rule b1 once it has more than three rows and columns."""
+    columns, rows = cuts(width), cuts(height)
+    if columns > 3 and rows > 3:
+        block.via(cut, x, y, cuts(width, 0.29), cuts(height, 0.29), space=0.29)
+    else:
+        block.via(cut, x, y, columns, rows)
 
 
 # ROWS
 # Devices stand on a common Activ bottom edge. Diffusion strips drop on Metal1 to Metal2 tracks
 # below, gates rise from a poly bar to tracks above, and the row's supply strips run straight
 # down past the tracks into the tap strip.
-def mos_row(group, y_tap, devices, supply):
-    tap_kind = "ptap1" if devices[0][1] == "nmosHV" else "ntap1"
+def mos_row(group, kind, supply, devices, x0, y_tap):
     diffusion_nets = []
     gate_nets = []
-    for _, _, _, _, _, drain, gate, source in devices:
+    for _, drain, gate, source in devices:
         for net in (source, drain):
             if net != supply and net not in diffusion_nets:
                 diffusion_nets.append(net)
         if gate not in gate_nets:
             gate_nets.append(gate)
-    diffusion_y = {net: y_tap + TAP_HEIGHT + TAP_TO_TRACK + index * TRACK_PITCH
-                   for index, net in enumerate(diffusion_nets)}
-    y_device = y_tap + TAP_HEIGHT + TAP_TO_TRACK + len(diffusion_nets) * TRACK_PITCH + TRACK_TO_DEVICE
-    height = max(w / fingers for _, _, w, _, fingers, _, _, _ in devices)
+    diffusion_y = {}
+    y = y_tap + TAP_HEIGHT + TAP_TO_TRACK - TRACK_WIDTH / 2
+    for net in diffusion_nets:
+        width = WIDE_TRACKS.get(net, TRACK_WIDTH)
+        diffusion_y[net] = y + width / 2
+        y += width + TRACK_SPACE
+    y_device = y + TRACK_WIDTH / 2 + TRACK_TO_DEVICE
+    height = max(SIZES[name][0] / SIZES[name][2] for name, _, _, _ in devices)
     gate_base = y_device + height + 0.18 + 0.4 + GATE_TO_TRACK
     gate_y = {net: gate_base + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
 
-    x = 0.0
+    x = x0
     placed = {}
-    for name, kind, w, l, fingers, drain, gate, source in devices:
+    gates = {}
+    for name, drain, gate, source in devices:
+        w, l, fingers = SIZES[name]
         mos = Mos(block, kind, dict(w=f"{w:g}u", l=f"{l:g}u", ng=str(fingers)), x, y_device)
         placed[name] = mos
         nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
@@ -162,51 +291,80 @@ def mos_row(group, y_tap, devices, supply):
                 rect("Metal1", centre - 0.1, y_tap + 0.5, centre + 0.1, mos.y0 + 0.1)
                 continue
             y_track = diffusion_y[net]
+            width = WIDE_TRACKS.get(net, TRACK_WIDTH)
             rect("Metal1", centre - 0.1, y_track, centre + 0.1, mos.y0 + 0.1)
-            block.via1(centre, y_track)
-            tracks.append((group, net, y_track, centre, centre))
+            if width > TRACK_WIDTH:
+                array("Via1", centre, y_track, 0.29, width)
+            else:
+                block.via1(centre, y_track)
+            tracks.append((group, net, y_track, centre, centre, width))
         bar = mos.gate_bar("top")
         centre = (bar[0] + bar[2]) / 2
+        gates[name] = centre
         y_track = gate_y[gate]
         rect("Metal1", centre - 0.1, bar[1], centre + 0.1, y_track)
         block.via1(centre, y_track)
-        tracks.append((group, gate, y_track, centre, centre))
+        tracks.append((group, gate, y_track, centre, centre, TRACK_WIDTH))
         x = mos.x1 + DEVICE_GAP
     top = max(gate_y.values()) + TRACK_WIDTH / 2
-    return dict(tap_kind=tap_kind, y_tap=y_tap, supply=supply, right=x - DEVICE_GAP, top=top, placed=placed)
+    return dict(kind=kind, y_tap=y_tap, supply=supply, left=x0, right=x - DEVICE_GAP, top=top, placed=placed,
+                gates=gates)
 
 
+# CAPACITOR COLUMNS
+# Each capacitor's x is fixed first, so that the gate hold can stand under XCHB.
+cap_cells = {}
+cap_x = {}
+x = 0.6
+for name, _, _ in CAPACITORS:
+    w, l = SIZES[name]
+    cap_cells[name] = block.kit("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    (mx0, _), (mx1, _) = boxes(cap_cells[name], "MIM")[0]
+    cap_x[name] = x
+    x += mx1 - mx0 + CAP_GAP
+caps_right = x - CAP_GAP
+
+# LEFT COLUMN
+# The discharge switches take the lowest row, next to the pins, then come the EN pull-down and
+# the other NMOS, and the PMOS in one NWell on VIN above them.
 rows = []
 y = 0.0
-for group, devices in [("pull_down_low", PULL_DOWN_LOW), ("pull_down_high", PULL_DOWN_HIGH),
-                       ("receiver_latch_n", RECEIVER_LATCH_N), ("hold_ready_n", HOLD_READY_N)]:
-    rows.append(mos_row(group, y, devices, "VSS"))
+for group, devices in [("discharge_n", DISCHARGE_N), ("pull_down_low", PULL_DOWN_LOW),
+                       ("pull_down_high", PULL_DOWN_HIGH), ("receiver_latch_n", RECEIVER_LATCH_N),
+                       ("hold_ready_n", HOLD_READY_N)]:
+    rows.append(mos_row(group, "nmosHV", "VSS", devices, 0.0, y))
     y = rows[-1]["top"] + ROW_GAP
 nmos_top = rows[-1]["top"]
 top_tie = nmos_top + 0.6       # MCD is 8 um tall, so the row's own strip alone is 20 um from its top corners
 nwell_bottom = nmos_top + WELL_GAP
 y = nwell_bottom + 1.0
 for group, devices in [("filter_latch_p", FILTER_LATCH_P), ("loads_drivers_p", LOADS_DRIVERS_P)]:
-    rows.append(mos_row(group, y, devices, "VIN"))
+    rows.append(mos_row(group, "pmosHV", "VIN", devices, 0.0, y))
     y = rows[-1]["top"] + ROW_GAP
 nwell_top = rows[-1]["top"] + 1.0
-rows_right = max(row["right"] for row in rows)
+left_right = max(row["right"] for row in rows)
+
+# GATE HOLD
+# MGH stands in its own NWell on VB under XCHB, level with the upper PMOS row. No track of the
+# left column crosses that band, so that only HOLDB, which joins both, runs over to it.
+hold_row = mos_row("gate_hold_p", "pmosHV", "VB", GATE_HOLD_P, cap_x["XCHB"] + 2.0, rows[-1]["y_tap"])
+well_top = max(nwell_top, hold_row["top"] + 1.0)
 
 # CAPACITORS
 # One row with the plates' tabs at each capacitor's left end. The bottom plate's Metal5 tab and
 # a TopMetal1 tab from the top plate each land on a stack down to Metal3, which drops to a
 # Metal2 track of its net below the row.
 cap_nets = []
-for _, top_net, bottom_net, _ in CAPACITORS:
+for _, top_net, bottom_net in CAPACITORS:
     for net in (top_net, bottom_net):
         if net not in cap_nets:
             cap_nets.append(net)
-cap_track_y = {net: nwell_top + 1.0 + index * TRACK_PITCH for index, net in enumerate(cap_nets)}
+cap_track_y = {net: well_top + 1.0 + index * TRACK_PITCH for index, net in enumerate(cap_nets)}
 stack_y = max(cap_track_y.values()) + CAP_TRACK_GAP
 mim_y = stack_y + CAP_TAB
-x = 0.6
-for name, top_net, bottom_net, side in CAPACITORS:
-    cap = block.kit("cmim", w=f"{side:g}u", l=f"{side:g}u")
+for name, top_net, bottom_net in CAPACITORS:
+    x = cap_x[name]
+    cap = cap_cells[name]
     (mx0, my0), _ = boxes(cap, "MIM")[0]
     block.place(cap, x - mx0, mim_y - my0)
     bottom_x, top_x = x + 0.6, x + 3.2
@@ -217,24 +375,39 @@ for name, top_net, bottom_net, side in CAPACITORS:
     for net, drop_x in ((bottom_net, bottom_x), (top_net, top_x)):
         rect("Metal3", drop_x - 0.15, cap_track_y[net] - 0.25, drop_x + 0.15, stack_y)
         block.via2(drop_x, cap_track_y[net])
-        tracks.append(("capacitors", net, cap_track_y[net], drop_x, drop_x))
-    x += side + CAP_GAP
-caps_right = x - CAP_GAP
+        tracks.append(("capacitors", net, cap_track_y[net], drop_x, drop_x, TRACK_WIDTH))
+block_right = max(caps_right, hold_row["right"])
+
 
 # SPINES
 # Nets with more than one track, and every port, get a Metal3 spine. A spine stands near the
 # middle of its net's terminals, so that the tracks of the filter and the latch stay short,
-# and a port's spine runs on down to its pin on the bottom edge.
+# and a port's spine runs on down to its pin on the bottom edge. Nets of the left column keep
+# their spines there, as the capacitor tracks run above every row. HOLDB's spine stands by the gate of MGH, which keeps the run from that
+# gate up to XCHB short, and VSS's by MDIS, which sinks the discharge current into the tap.
 def spine_width(net):
-    return 1.0 if net in WIDE else 0.6 if net in PORTS else TRACK_WIDTH
+    return SPINE_WIDTH.get(net, 0.6 if net in PORTS else TRACK_WIDTH)
 
 
 terminals = {}
-for _, net, y_track, x0, _ in tracks:
+for _, net, y_track, x0, _, _ in tracks:
     terminals.setdefault(net, []).append((y_track, x0))
 inner = [net for net in terminals if len({y for y, _ in terminals[net]}) > 1 and net not in PORTS]
-taken = [(x1, 0.15) for group, _, _, _, x1 in tracks if group == "capacitors"]
+taken = [(x1, 0.15) for group, _, _, _, x1, _ in tracks if group == "capacitors"]
+mdis = rows[0]["placed"]["MDIS"]
+wanted_x = {
+    "HOLDB": hold_row["gates"]["MGH"],
+    "VSS": mdis.strip_x(0),
+    "VB": (hold_row["left"] + hold_row["right"]) / 2,
+}
 spine_x = {}
+
+
+def span(net):
+    if net == "VB" or any(x > left_right for group, other, _, x, _, _ in tracks
+                          if other == net and group != "capacitors"):
+        return left_right + 2.0, block_right
+    return 0.0, left_right
 
 
 def free(x, half, pins):
@@ -244,9 +417,10 @@ def free(x, half, pins):
 
 
 for net in PORTS + inner:
-    own = sorted(x for _, x in terminals[net])
-    wanted = own[len(own) // 2]
+    own = sorted(x for _, x in terminals.get(net, []))
+    wanted = wanted_x.get(net, own[len(own) // 2] if own else 0.0)
     half = spine_width(net) / 2
+    low, high = span(net)
     pins = [port for port in PORTS if port in spine_x] if net in PORTS else []
     # A via2 pad a little beside a via1 pad of the same net leaves a Metal2 notch (M2.b), so a
     # spine stands exactly on or at least 0.65 um clear of each of its own terminals.
@@ -254,44 +428,58 @@ for net in PORTS + inner:
     candidates.sort(key=lambda x: abs(x - wanted))
     for x in candidates:
         clear = all(abs(x - terminal) < 1e-6 or abs(x - terminal) >= 0.65 for terminal in own)
-        if 0.0 < x < rows_right and clear and free(x, half, pins):
+        if low + half < x < high - half and clear and free(x, half, pins):
             break
+    else:
+        raise SystemExit(f"ldo_enable.py: no place for the spine of {net} ({low:.1f} to {high:.1f}, wanted {wanted:.1f})")
     spine_x[net] = x
     taken.append((x, half))
 
 
 # TRACKS
+# A wide track meets its spine with an array of Via2 as wide as both allow.
 spans = {}
-for group, net, y_track, x0, x1 in tracks:
-    low, high = spans.get((net, y_track), (x0, x1))
-    spans[(net, y_track)] = (min(low, x0), max(high, x1))
+for group, net, y_track, x0, x1, width in tracks:
+    low, high, _ = spans.get((net, y_track), (x0, x1, width))
+    spans[(net, y_track)] = (min(low, x0), max(high, x1), width)
 spine_ends = {net: [] for net in spine_x}
-for (net, y_track), (x0, x1) in spans.items():
+for (net, y_track), (x0, x1, width) in spans.items():
     if net in spine_x:
         x1 = max(x1, spine_x[net])
         x0 = min(x0, spine_x[net])
-        block.via2(spine_x[net], y_track)
-        spine_ends[net].append(y_track)
-    rect("Metal2", x0 - 0.15, y_track - TRACK_WIDTH / 2, x1 + 0.15, y_track + TRACK_WIDTH / 2)
+        if width > TRACK_WIDTH:
+            array("Via2", spine_x[net], y_track, spine_width(net), width)
+        else:
+            block.via2(spine_x[net], y_track)
+        spine_ends[net] += [y_track - width / 2 + 0.25, y_track + width / 2 - 0.25]
+    rect("Metal2", x0 - 0.15, y_track - width / 2, x1 + 0.15, y_track + width / 2)
 
 # TAPS
 # A strip under every row, joined on Metal1 to the row's supply spine.
-tap_right = max(rows_right, spine_x["VSS"], spine_x["VIN"]) + 1.0
+tap_right = max(left_right, spine_x["VSS"], spine_x["VIN"]) + 1.0
+hold_row["tap"] = (min(hold_row["left"], spine_x["VB"] - 1.0) - 1.0,
+                   max(hold_row["right"], spine_x["VB"] + 1.0) + 1.0)
 for row in rows:
-    x_spine = spine_x[row["supply"]]
-    block.tap(row["tap_kind"], -1.0, tap_right, row["y_tap"], TAP_HEIGHT)
-    y_centre = row["y_tap"] + TAP_HEIGHT / 2
-    block.via1(x_spine, y_centre, along="x")
-    block.via2(x_spine, y_centre)
-    spine_ends[row["supply"]].append(y_centre)
-block.tap("ptap1", -1.0, tap_right, top_tie, TAP_HEIGHT)
-block.via1(spine_x["VSS"], top_tie + TAP_HEIGHT / 2, along="x")
-block.via2(spine_x["VSS"], top_tie + TAP_HEIGHT / 2)
-spine_ends["VSS"].append(top_tie + TAP_HEIGHT / 2)
+    row["tap"] = (-1.0, tap_right)
+
+
+def tie(kind, supply, x0, x1, y_tap):
+    x_spine = spine_x[supply]
+    block.tap(kind, x0, x1, y_tap, TAP_HEIGHT)
+    y_centre = y_tap + TAP_HEIGHT / 2
+    array("Via1", x_spine, y_centre, spine_width(supply), 0.8)
+    array("Via2", x_spine, y_centre, spine_width(supply), 0.8)
+    spine_ends[supply].append(y_centre)
+
+
+for row in rows + [hold_row]:
+    tie("ptap1" if row["kind"] == "nmosHV" else "ntap1", row["supply"], *row["tap"], row["y_tap"])
+tie("ptap1", "VSS", -1.0, tap_right, top_tie)
 
 # WELLS
 rect("NWell", -1.8, nwell_bottom, tap_right + 1.0, nwell_top)
-rect("ThickGateOx", -1.8, -0.6, tap_right + 1.0, nwell_top)
+rect("NWell", hold_row["tap"][0] - 0.8, hold_row["y_tap"] - 1.0, hold_row["tap"][1] + 1.0, hold_row["top"] + 1.0)
+rect("ThickGateOx", -1.8, -0.6, max(tap_right, hold_row["tap"][1]) + 1.0, well_top)
 
 # SPINE METAL AND PINS
 (_, bottom), _ = block.cell.bounding_box()
