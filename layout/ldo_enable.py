@@ -7,12 +7,14 @@ from draw import Block, Mos, boxes  # noqa: E402
 # SIZES
 # As in ip/ldo_enable.spice. MOS: w over all fingers and l in um, then fingers. MIM: w and l in um.
 SIZES = {
+    # EN pull-down
     "MPD1": (0.3, 40, 1),
     "MPD2": (0.3, 40, 1),
     "MPD3": (0.3, 40, 1),
     "MPD4": (0.3, 40, 1),
     "MPD5": (0.3, 40, 1),
     "MPD6": (0.3, 40, 1),
+    # EN receiver
     "MI": (1, 1.4, 1),
     "MIS": (2, 0.5, 1),
     "MI2": (1.5, 1.2, 1),
@@ -20,6 +22,7 @@ SIZES = {
     "MLA1": (0.5, 20, 1),
     "MN1": (2, 0.5, 1),
     "MP1": (0.5, 2, 1),
+    # EN filter
     "MFC": (2, 4, 1),
     "MFR": (1, 0.5, 1),
     "MFT": (2, 4, 1),
@@ -28,6 +31,7 @@ SIZES = {
     "MFD": (2, 2, 1),
     "MFM": (2, 2, 1),
     "MFO": (1, 0.5, 1),
+    # shutdown latch
     "MSET": (2, 0.5, 1),
     "MPB": (1, 0.5, 1),
     "MNB": (0.5, 2, 1),
@@ -40,7 +44,9 @@ SIZES = {
     "MP7": (0.5, 20, 1),
     "MN2": (1, 0.5, 1),
     "MP2": (2, 0.5, 1),
+    # bias line cut
     "MBC": (2, 0.5, 1),
+    # wake-up delay
     "MDC": (2, 4, 1),
     "MDR": (2, 0.5, 1),
     "MNL": (1, 1, 1),
@@ -49,6 +55,7 @@ SIZES = {
     "MP3": (2, 0.5, 1),
     "MN4": (2, 0.5, 1),
     "MP4": (4, 0.5, 1),
+    # hold and discharge
     "MHN": (2, 0.5, 1),
     "MGH": (64, 0.5, 8),
     "MEA": (1, 0.5, 1),
@@ -56,10 +63,13 @@ SIZES = {
     "MDE": (48, 0.5, 8),
     "MDIS": (48, 0.5, 8),
     "MDF": (48, 0.5, 8),
+    # output low
     "MLP": (0.5, 20, 1),
     "MLN": (2, 0.5, 1),
+    # soft-start
     "MSC": (2, 4, 1),
     "MSR": (1, 0.5, 1),
+    # end of soft-start
     "MCT": (4, 4, 1),
     "MCA": (1, 2, 1),
     "MCB": (1, 2, 1),
@@ -72,6 +82,7 @@ SIZES = {
     "MNRR": (1, 0.5, 1),
     "MN5": (1, 0.5, 1),
     "MP5": (2, 0.5, 1),
+    # READY driver
     "MRP0": (4, 0.5, 1),
     "MRP1": (4, 0.5, 1),
     "MRP2": (4, 0.5, 1),
@@ -82,6 +93,7 @@ SIZES = {
     "MRN4": (2, 0.5, 1),
     "MN8": (1, 0.5, 1),
     "MP8": (2, 0.5, 1),
+    # MIM
     "XCX": (6, 6),
     "XCON": (4, 4),
     "XCF": (11, 11),
@@ -96,7 +108,7 @@ SIZES = {
     "XCSS": (51.6, 51.6),
 }
 
-# ROWS
+# CONNECTIONS
 # name, drain, gate, source; the bulk is the row's substrate or well
 DISCHARGE_N = [
     ("MDL", "DF", "HOLD", "VSS"),
