@@ -111,6 +111,7 @@ SIZES = {
 # CONNECTIONS
 # name, drain, gate, source; the bulk is the row's substrate or well
 DISCHARGE_N = [
+    ("MLN", "LOWV", "VOUT", "VSS"),
     ("MDL", "DF", "HOLD", "VSS"),
     ("MDF", "VOUT", "FWD", "DF"),
     ("MDE", "DF", "LOWV", "DS"),
@@ -150,7 +151,6 @@ HOLD_READY_N = [
     ("MN4", "HOLD", "HOLDB", "VSS"),
     ("MHN", "HOLD_N", "HOLD", "VSS"),
     ("MEA", "EAOUT", "HOLD", "VSS"),
-    ("MLN", "LOWV", "VOUT", "VSS"),
     ("MSR", "SS", "HOLD", "VSS"),
     ("MCD", "CA", "CA", "VSS"),
     ("MCM", "CB", "CA", "VSS"),
@@ -184,11 +184,11 @@ FILTER_LATCH_P = [
     ("MCB", "CB", "SS", "CT"),
 ]
 LOADS_DRIVERS_P = [
+    ("MLP", "LOWV", "VOUT", "HOLD"),
     ("MLA2", "XA", "VSS", "VIN"),
     ("MLA1", "X", "VSS", "XA"),
     ("MP7", "RD", "ONB", "VIN"),
     ("MPL", "DLYB", "DLY", "VIN"),
-    ("MLP", "LOWV", "VOUT", "HOLD"),
     ("MPR1", "NRP", "HOLD", "VIN"),
     ("MPR2", "NR", "VSS", "NRP"),
     ("MP5", "NRB", "NR", "VIN"),
@@ -204,15 +204,16 @@ GATE_HOLD_P = [
 ]
 
 # MIM CAPACITORS
-# name, top plate, bottom plate, from left to right. XCHB comes last, over the gate hold.
+# name, top plate, bottom plate, from left to right. XCLV comes first, over the other LOWV
+# terminals, and XCHB last, over the gate hold.
 CAPACITORS = [
+    ("XCLV", "LOWV", "HOLD"),
     ("XCON", "ON", "VSS"),
     ("XCSD", "SD", "VIN"),
     ("XCSDB", "SDB", "VSS"),
     ("XCX", "X", "VIN"),
     ("XCRD", "RD", "VSS"),
     ("XCH", "HOLD", "VIN"),
-    ("XCLV", "LOWV", "HOLD"),
     ("XCF", "FC", "VSS"),
     ("XCDB", "DLYB", "VIN"),
     ("XCD", "DLY", "VSS"),
@@ -337,17 +338,18 @@ for name, _, _ in CAPACITORS:
 caps_right = x - CAP_GAP
 
 # LEFT COLUMN
-# The discharge switches take the lowest row, next to the pins, then come the EN pull-down and
-# the other NMOS, and the PMOS in one NWell on VIN above them.
+# The NMOS rows from the EN pull-down up to the discharge switches, and the PMOS in one NWell on
+# VIN above them. The discharge row, with MLN, stands right under the NWell, and MLP and XCLV
+# at the left end of their rows, over MDE, which keeps LOWV short.
 rows = []
 y = 0.0
-for group, devices in [("discharge_n", DISCHARGE_N), ("pull_down_low", PULL_DOWN_LOW),
-                       ("pull_down_high", PULL_DOWN_HIGH), ("receiver_latch_n", RECEIVER_LATCH_N),
-                       ("hold_ready_n", HOLD_READY_N)]:
+for group, devices in [("pull_down_low", PULL_DOWN_LOW), ("pull_down_high", PULL_DOWN_HIGH),
+                       ("receiver_latch_n", RECEIVER_LATCH_N), ("hold_ready_n", HOLD_READY_N),
+                       ("discharge_n", DISCHARGE_N)]:
     rows.append(mos_row(group, "nmosHV", "VSS", devices, 0.0, y))
     y = rows[-1]["top"] + ROW_GAP
 nmos_top = rows[-1]["top"]
-top_tie = nmos_top + 0.6       # MCD is 8 um tall, so the row's own strip alone is 20 um from its top corners
+top_tie = nmos_top + 0.6
 nwell_bottom = nmos_top + WELL_GAP
 y = nwell_bottom + 1.0
 for group, devices in [("filter_latch_p", FILTER_LATCH_P), ("loads_drivers_p", LOADS_DRIVERS_P)]:
@@ -406,7 +408,7 @@ for _, net, y_track, x0, _, _ in tracks:
     terminals.setdefault(net, []).append((y_track, x0))
 inner = [net for net in terminals if len({y for y, _ in terminals[net]}) > 1 and net not in PORTS]
 taken = [(x1, 0.15) for group, _, _, _, x1, _ in tracks if group == "capacitors"]
-mdis = rows[0]["placed"]["MDIS"]
+mdis = rows[4]["placed"]["MDIS"]
 wanted_x = {
     "HOLDB": hold_row["gates"]["MGH"],
     "VSS": mdis.strip_x(0),
