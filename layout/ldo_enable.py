@@ -359,8 +359,8 @@ nwell_top = rows[-1]["top"] + 1.0
 left_right = max(row["right"] for row in rows)
 
 # GATE HOLD
-# MGH stands in its own NWell on VB under XCHB, level with the upper PMOS row. No track of the
-# left column crosses that band, so that only HOLDB, which joins both, runs over to it.
+# MGH stands in its own NWell on VB under XCHB, level with the upper PMOS row. The tracks of
+# the left column stay out of that band, and only HOLDB runs over to the gate hold, below it.
 hold_row = mos_row("gate_hold_p", "pmosHV", "VB", GATE_HOLD_P, cap_x["XCHB"] + 2.0, rows[-1]["y_tap"])
 well_top = max(nwell_top, hold_row["top"] + 1.0)
 
@@ -397,8 +397,9 @@ block_right = max(caps_right, hold_row["right"])
 # Nets with more than one track, and every port, get a Metal3 spine. A spine stands near the
 # middle of its net's terminals, so that the tracks of the filter and the latch stay short,
 # and a port's spine runs on down to its pin on the bottom edge. Nets of the left column keep
-# their spines there, as the capacitor tracks run above every row. HOLDB's spine stands by the gate of MGH, which keeps the run from that
-# gate up to XCHB short, and VSS's by MDIS, which sinks the discharge current into the tap.
+# their spines there, as the capacitor tracks run above every row. HOLDB's spine stands by the
+# gate of MGH, which keeps the run from that gate up to XCHB short, and VSS's by MDIS, which
+# sinks the discharge current into the tap.
 def spine_width(net):
     return SPINE_WIDTH.get(net, 0.6 if net in PORTS else TRACK_WIDTH)
 
@@ -408,7 +409,7 @@ for _, net, y_track, x0, _, _ in tracks:
     terminals.setdefault(net, []).append((y_track, x0))
 inner = [net for net in terminals if len({y for y, _ in terminals[net]}) > 1 and net not in PORTS]
 taken = [(x1, 0.15) for group, _, _, _, x1, _ in tracks if group == "capacitors"]
-mdis = rows[4]["placed"]["MDIS"]
+mdis = next(row["placed"]["MDIS"] for row in rows if "MDIS" in row["placed"])
 wanted_x = {
     "HOLDB": hold_row["gates"]["MGH"],
     "VSS": mdis.strip_x(0),

@@ -46,11 +46,11 @@ Every port is a Metal3 pin on the bottom edge, 3 um long, with at least 3.2 um b
 |---|---|---|
 | tt | 0.755 V | 0.756 V |
 | ss_hot | 0.667 V | 0.669 V |
-| ss_cold | 0.800 V | 0.801 V |
+| ss_cold | 0.800 V | 0.802 V |
 | ff_cold | 0.767 V | 0.768 V |
 | ff_hot | 0.587 V | 0.589 V |
 
-On the schematic the off threshold is 0.496 V at worst (ff_hot) and the hysteresis 64 to 93 mV. `signoff run signoff/ldo_enable.toml` ends in SIGNOFF PASS with DRC, LVS and the row.
+The off threshold is 0.496 V at worst on the schematic and 0.494 V extracted (both ff_hot), and the hysteresis is 64 to 93 mV on the schematic and 67 to 98 mV extracted. The extracted figures come from the final `signoff run signoff/ldo_enable.toml`, which ends in SIGNOFF PASS with DRC, LVS and the row.
 
 ## Output held low on a supply ramp
 
