@@ -8,7 +8,7 @@ Every W, L, finger count and MIM side is in the table `SIZES` at the top of the 
 
 - The left column holds the NMOS rows from the EN pull-down up to the discharge row, and the PMOS in two rows in one NWell on VIN above them. The lower PMOS row is unchanged. The upper one now also holds MLP, MP8 and MRP3.
 - The discharge row stands right under the NWell. It holds MLN, MDL, MDF, MDE and MDIS, in that order. DF, VOUT and DS run on 1.5 um Metal2 tracks with three Via1 on every strip, and VOUT meets its 1 um spine through a two by three Via2 array. DF and DS need no spine, because all their strips are in this row.
-- The VSS spine stands on the first source strip of MDIS, and the row's tap meets it through two by two arrays of Via1 and Via2. The current of the strong path therefore reaches the VSS spine through a few um of tap Metal1.
+- The VSS spine stands at the first source strip of MDIS, and the row's tap meets it through two by two arrays of Via1 and Via2. The current of the strong path therefore reaches the VSS spine through a few um of tap Metal1.
 - MGH has an NWell of its own on VB, at the top right, level with the upper PMOS row and under XCHB. It cannot share the VIN well, because in reverse VIN is at 0 V while VB and GATE stay near 1.2 V. RAIL and GATE run on 2 um Metal2 tracks. The VB well is 35 um from the VIN well, where NW.b1 needs 1.8 um.
 - The HOLDB spine stands on the gate contact of MGH. From the gate, HOLDB runs 0.7 um on its gate track, 22 um up the spine and 1.8 um along the capacitor track to the top plate of XCHB. MN3, MP3, MN4 and MP4 reach the same spine on Metal2 tracks through the empty band right of the left column.
 - The capacitor row has twelve MIM. XCLV comes first, over MLP and the discharge row, so that LOWV stays short. XCHB, now 25 um, comes last, over MGH.
