@@ -25,7 +25,7 @@ sizing: tables
 # LAYOUT
 # Every block, then the macro that joins them and its LEF, written to build/layout and checked
 # by the project's own rule script.
-LAYOUT_CELLS := ldo_bias ldo_ea ldo_gain ldo_divider ldo_limit ldo_pass ldo_cout ldo_enable ldo_ready
+LAYOUT_CELLS := ldo_bias ldo_ea ldo_gain ldo_divider ldo_limit ldo_pass ldo_cout ldo_enable ldo_ready ldo_reverse
 
 layout: $(PYTHON)
 	@for cell in $(LAYOUT_CELLS); do \

@@ -79,19 +79,19 @@ XCH HOLD VIN cap_cmim w=10u l=10u
 
 * HOLD
 XMHN HOLD_N HOLD VSS VSS sg13_hv_nmos w=2u l=0.5u  ; overrides the 8 uA of M11
-XMGH GATE HOLDB RAIL VB sg13_hv_pmos w=64u l=0.5u ng=8  ; carries Cc1 dVIN/dt on a 1 us supply ramp
+XMGH GATE HOLDB RAIL VB sg13_hv_pmos w=256u l=0.5u ng=32  ; wide, so the gate follows a supply ramp from 0.3 V, below the threshold
 XMEA EAOUT HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u   ; M6 off while the EA has no bias
 XMDL DF HOLD VSS VSS sg13_hv_nmos w=1u l=2u           ; limited path, 90 to 145 uA at 1.2 V at tt, so it cannot pull a backup supply down
 XMDE DF LOWV DS VSS sg13_hv_nmos w=48u l=0.5u ng=8
 XMDIS DS HOLD VSS VSS sg13_hv_nmos w=48u l=0.5u ng=8
-XMDF VOUT FWD DF VSS sg13_hv_nmos w=48u l=0.5u ng=8
+XMDF VOUT FWD DF VSS sg13_hv_nmos w=96u l=0.5u ng=16
 
 * OUTPUT LOW
 * LOWV is HOLD while the output is below about 0.6 V, and joins the strong path of the
 * discharge, which then holds the output against a supply ramp coupled through Cc1.
-XMLP LOWV VOUT HOLD VIN sg13_hv_pmos w=0.5u l=20u   ; weak, so the trip stays near the NMOS threshold
+XMLP LOWV VOUT HOLD VIN sg13_hv_pmos w=2u l=8u      ; weak, so the trip stays near the NMOS threshold
 XMLN LOWV VOUT VSS VSS sg13_hv_nmos w=2u l=0.5u
-XCLV LOWV HOLD cap_cmim w=10u l=10u                ; LOWV follows HOLD on a supply ramp
+XCLV LOWV HOLD cap_cmim w=25u l=25u                ; LOWV follows HOLD on a supply ramp
 
 * SOFT-START
 XMSC SS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u       ; 0.25 uA into 4 pF, VREF in 8 us at 2 uA and 10.7 us at 1.5 uA

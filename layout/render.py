@@ -11,7 +11,7 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import LAYER, ROOT  # noqa: E402
 
-CELLS = ("ldo_ea", "ldo_gain", "ldo_divider", "ldo_pass", "ldo_bias", "ldo_limit", "ldo_cout", "ldo_enable", "ldo")
+CELLS = ("ldo_ea", "ldo_gain", "ldo_divider", "ldo_pass", "ldo_bias", "ldo_limit", "ldo_cout", "ldo_enable", "ldo_ready", "ldo_reverse", "ldo")
 
 # LAYERS DRAWN, BOTTOM FIRST
 LAYERS = [
