@@ -66,7 +66,7 @@ signoff: sizing layout
 # Every bench at the crossings of the ranges (sweeps/crossings.toml), one bench at a time.
 VIEW ?=
 TAG := $(if $(VIEW),_schematic,)
-BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner_step line_step
+BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner_step line_step off_ramp
 
 crossings: layout
 	@mkdir -p build/crossings
@@ -74,18 +74,19 @@ crossings: layout
 	  $(SIGNOFF) sim sweeps/crossings.toml $$bench $(VIEW) | tee build/crossings/$${bench}$(TAG).txt || exit 1; \
 	done
 
-# 300 mismatch samples of dc at every corner, both supply ends.
+# 300 mismatch samples of dc at every corner, both supply ends, and 20 of READY's threshold at tt.
 mismatch: layout
 	@mkdir -p build/mismatch
 	$(SIGNOFF) sim signoff/ldo.toml dc --samples 300 $(VIEW) | tee build/mismatch/dc$(TAG).txt
+	$(SIGNOFF) sim sweeps/ready_mismatch.toml ready_output $(VIEW) | tee build/mismatch/ready_output$(TAG).txt
 
 # Loop margins below the specified load range, at every corner and crossing.
 minload: layout
 	@mkdir -p build/minload
 	$(SIGNOFF) sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
 
-# Loop, load step, start-up and the current limit at both ends of the bias current's range, at every corner.
-BIAS_BENCHES := loop load_step startup limit limit_step limit_standing
+# Loop, load step, start-up, the wake-up and the current limit at both ends of the bias current's range, at every corner.
+BIAS_BENCHES := loop load_step startup wakeup limit limit_step limit_standing
 BIAS_RANGE := 1.5u,2.5u
 JOBS ?= 2
 

@@ -5,6 +5,11 @@ LDO DC, output at 50 uA and 5 mA by operating points
 * gmin or source stepping. 1e12 ohm from every node to ground (3.6 pA at most) lets it converge.
 .option rshunt=1e12
 
+* With the reverse comparator and READY's divider in place, 8 of 40 mismatch samples at ff_cold
+* found no operating point with the default sparse solver (NaN in the rhigh divider models through
+* every homotopy). KLU's pivoting converges on all of them.
+.option klu
+
 * SUPPLY AND REFERENCES
 VSUP SUP 0 {vdd}
 RSUP SUP VIN 0.5

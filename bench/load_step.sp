@@ -21,7 +21,7 @@ XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VOUT)
+save v(VOUT) v(READY) v(VIN)
 tran 10n 160u
 wrdata load_step.dat v(VOUT)
 
@@ -49,5 +49,12 @@ meas tran v_before_down avg v(VOUT) from=90u to=100u
 meas tran v_max_down max v(VOUT) from=100u to=160u
 let overshoot = (v_max_down - v_before_down)*1000
 echo "overshoot_mv = $&overshoot"
+
+* READY THROUGH THE STEPS
+* Lowest READY from before the step up to the end, in % of the supply
+meas tran v_supply avg v(VIN) from=30u to=160u
+meas tran ready_low min v(READY) from=30u to=160u
+let ready_pct = 100*ready_low/v_supply
+echo "ready_min_pct = $&ready_pct"
 .endc
 .end
