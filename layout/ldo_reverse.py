@@ -7,10 +7,8 @@ from draw import Block, Mos, boxes  # noqa: E402
 # DEVICES
 # name: kind, w over all fingers (um), l (um), fingers, drain, gate, source
 DEVICES = {
-    "MCA": ("pmosHV", 20, 1, 4, "NA", "NA", "VIN"),
+    "MCA": ("pmosHV", 10, 1, 2, "NA", "NA", "VIN"),
     "MCB": ("pmosHV", 80, 1, 16, "NB", "NA", "VOUT"),
-    "MCH": ("pmosHV", 80, 1, 16, "NB", "NA", "HS"),
-    "MCHS": ("pmosHV", 2, 0.5, 1, "HS", "FWDB", "VOUT"),
     "MSA": ("nmosHV", 0.3, 40, 1, "NA", "VOUT", "VSS"),
     "MSB": ("nmosHV", 0.3, 40, 1, "NB", "VOUT", "VSS"),
     "MLB": ("nmosHV", 0.3, 40, 1, "NB", "FWDB", "VSS"),
@@ -34,11 +32,18 @@ CAPS = {
     "CFWD": (5, "FWDB", "VB"),
 }
 
+# CAPACITOR ROWS
+# from the top down
+CAP_ROWS = [["CREV", "CNB"], ["CNA", "CFWD"]]
+
 # ROWS
 # The sinks stand in a stack of their own at the bottom. The switch row holds the PMOS
-# switches and inverters in the well, then the NMOS halves of the inverters outside it.
+# switches and inverters in the well, then the NMOS halves of the inverters outside it. MWO and
+# MP3 flank the comparator, which keeps the two rows about as wide as the sinks.
 SINKS = ["MSA", "MSB", "MLB"]
-SWITCH_ROW = ["MWI", "MRL", "MGP", "MWO", "MCHS", "MP3", "MP2", "MP1", "MN1", "MN2", "MN3", "MEAR"]
+SWITCH_ROW = ["MWI", "MRL", "MGP", "MP2", "MP1", "MN1", "MN2", "MN3", "MEAR"]
+COMPARATOR_LEFT = ["MWO"]
+COMPARATOR_RIGHT = ["MP3"]
 SUPPLY = {"pmosHV": "VB", "nmosHV": "VSS"}
 
 # PORTS
@@ -60,6 +65,7 @@ PIN_SPACE = 1.5       # pin to pin, edge to edge
 PIN_HEIGHT = 2.0
 CAP_GAP = 1.2         # Metal5 to Metal5 between capacitors
 CAP_TRACK_PITCH = 1.2
+CAP_ROW_GAP = 3.0     # lowest track of a capacitor row to the MIM of the row below
 
 block = Block("ldo_reverse")
 rect = block.rect
@@ -80,23 +86,18 @@ def plain_unit(name):
 
 
 def comparator_units():
-    """MCB and MCH interleaved as BHHB in two halves, with MCA between them.
-
-    The halves share NB strips between B and H fingers, so each period of four fingers runs
-    VOUT, NB, HS, NB from the left and every finger is as wide and as long as MCA's.
-    """
+    """MCB in two halves on either side of MCA, every finger of MCA's size."""
     kind, a_w, length, a_fingers = DEVICES["MCA"][:4]
     _, b_w, b_length, b_fingers = DEVICES["MCB"][:4]
-    _, h_w, h_length, h_fingers = DEVICES["MCH"][:4]
     finger = a_w / a_fingers
-    if b_fingers != h_fingers or b_fingers % 4 or {b_w / b_fingers, h_w / h_fingers} != {finger} \
-            or {b_length, h_length} != {length}:
-        raise SystemExit("ldo_reverse.py: MCB and MCH need equal fingers, a multiple of four, of MCA's size")
-    half = b_fingers
-    strips = ["VOUT", "NB", "HS", "NB"] * (half // 4) + ["VOUT"]
-    pair = dict(name="MCB/MCH", kind=kind, params=dict(w=f"{finger * half:g}u", l=f"{length:g}u", ng=str(half)),
-                strips=strips, gate="NA")
-    return [pair, plain_unit("MCA"), dict(pair)]
+    if b_fingers % 2 or b_w / b_fingers != finger or b_length != length:
+        raise SystemExit("ldo_reverse.py: MCB needs an even number of fingers of MCA's size")
+    half = b_fingers // 2
+    drain, gate, source = DEVICES["MCB"][4:]
+    strips = [source if index % 2 == 0 else drain for index in range(half + 1)]
+    side = dict(name="MCB", kind=kind, params=dict(w=f"{finger * half:g}u", l=f"{length:g}u", ng=str(half)),
+                strips=strips, gate=gate)
+    return [side, plain_unit("MCA"), dict(side)]
 
 
 # ROW BUILDER
@@ -219,7 +220,9 @@ for name, mos in sinks.items():
 # SWITCH ROW AND COMPARATOR ROW
 switch_tap = sinks_top + 2.0     # the NWell then clears the sinks by 1.2 um
 switch = mos_row(switch_tap, [plain_unit(name) for name in SWITCH_ROW])
-comparator = mos_row(switch["top"] + ROW_GAP, comparator_units())
+comparator_row = [plain_unit(name) for name in COMPARATOR_LEFT] + comparator_units() \
+    + [plain_unit(name) for name in COMPARATOR_RIGHT]
+comparator = mos_row(switch["top"] + ROW_GAP, comparator_row)
 rows = [switch, comparator]
 right = max(sinks_right, switch["right"], comparator["right"])
 left = 0.0
@@ -240,31 +243,37 @@ for row in rows:
         taps.append((net, row["y_tap"], x0, x1))
 
 # CAPACITORS
-# One row along the top, over the transistor rows. Each plate has a tab down to a Metal4
-# track of its net below the row: the top plates on TopMetal1 to a via stack, the bottom plates
-# on Metal5 to a Via4 pair.
-cap_nets = []
-for _, top_net, bottom_net in CAPS.values():
-    for net in (top_net, bottom_net):
-        if net not in cap_nets:
-            cap_nets.append(net)
-cap_y = comparator["top"] + 0.6 - max(side for side, _, _ in CAPS.values())   # MIM bottom
-cap_track_y = {net: cap_y - 0.6 - 1.6 - index * CAP_TRACK_PITCH for index, net in enumerate(cap_nets)}
-cap_terminals = []     # (net, x)
-x = left
-for side, top_net, bottom_net in CAPS.values():
-    mim_x = x + 0.6
-    cap = block.kit("cmim", w=f"{side:g}u", l=f"{side:g}u")
-    block.place(cap, mim_x, cap_y)
-    (plate_x0, _), _ = boxes(cap, "TopMetal1")[0]
-    top_x = mim_x + plate_x0 + 0.82     # flush with the plate's edge, so the tab leaves no narrow step
-    bottom_x = mim_x + side - 0.6
-    rect("TopMetal1", top_x - 0.82, cap_track_y[top_net] - 0.82, top_x + 0.82, cap_y + 1.0)
-    block.stack("Metal4", "TopMetal1", top_x, cap_track_y[top_net])
-    rect("Metal5", bottom_x - 0.5, cap_track_y[bottom_net] - 0.3, bottom_x + 0.5, cap_y)
-    block.via("Via4", bottom_x, cap_track_y[bottom_net], 2, 1)
-    cap_terminals += [(top_net, top_x), (bottom_net, bottom_x)]
-    x = mim_x + side + 0.6 + CAP_GAP
+# Two rows over the transistor rows, the upper one flush with the block's top. Each plate has a
+# tab down to a Metal4 track of its net below its own row: the top plates on TopMetal1 to a via
+# stack, the bottom plates on Metal5 to a Via4 pair.
+cap_terminals = []     # (net, x, track y)
+cap_tracks = []        # (net, track y)
+mim_top = comparator["top"] + 0.6
+for row in CAP_ROWS:
+    nets = []
+    for name in row:
+        for net in CAPS[name][1:]:
+            if net not in nets:
+                nets.append(net)
+    cap_y = mim_top - max(CAPS[name][0] for name in row)    # MIM bottom
+    track_y = {net: cap_y - 0.6 - 1.6 - index * CAP_TRACK_PITCH for index, net in enumerate(nets)}
+    cap_tracks += list(track_y.items())
+    x = left
+    for name in row:
+        side, top_net, bottom_net = CAPS[name]
+        mim_x = x + 0.6
+        cap = block.kit("cmim", w=f"{side:g}u", l=f"{side:g}u")
+        block.place(cap, mim_x, cap_y)
+        (plate_x0, _), _ = boxes(cap, "TopMetal1")[0]
+        top_x = mim_x + plate_x0 + 0.82     # flush with the plate's edge, so the tab leaves no narrow step
+        bottom_x = mim_x + side - 0.6
+        rect("TopMetal1", top_x - 0.82, track_y[top_net] - 0.82, top_x + 0.82, cap_y + 1.0)
+        block.stack("Metal4", "TopMetal1", top_x, track_y[top_net])
+        rect("Metal5", bottom_x - 0.5, track_y[bottom_net] - 0.3, bottom_x + 0.5, cap_y)
+        block.via("Via4", bottom_x, track_y[bottom_net], 2, 1)
+        cap_terminals += [(top_net, top_x, track_y[top_net]), (bottom_net, bottom_x, track_y[bottom_net])]
+        x = mim_x + side + 0.6 + CAP_GAP
+    mim_top = min(track_y.values()) - CAP_ROW_GAP
 
 
 # SPINES
@@ -277,8 +286,8 @@ def spine_width(net):
 terminals = {}
 for net, y_track, x, _ in tracks:
     terminals.setdefault(net, []).append((y_track, x))
-for net, x_tap in cap_terminals:
-    terminals.setdefault(net, []).append((cap_track_y[net], x_tap))
+for net, x_tap, y_track in cap_terminals:
+    terminals.setdefault(net, []).append((y_track, x_tap))
 inner = [net for net in terminals if net not in PORTS and len({y for y, _ in terminals[net]}) > 1]
 taken = []
 spine_x = {}
@@ -342,8 +351,8 @@ for (net, y_track), (x0, x1, wide) in spans.items():
         spine_ends[net].append(y_track)
     rect("Metal2", x0 - 0.15, y_track - width / 2, x1 + 0.15, y_track + width / 2)
 
-for net, y_track in cap_track_y.items():
-    xs = [x for other, x in cap_terminals if other == net] + [spine_x[net]]
+for net, y_track in cap_tracks:
+    xs = [x for other, x, y in cap_terminals if (other, y) == (net, y_track)] + [spine_x[net]]
     rect("Metal4", min(xs) - 0.35, y_track - 0.3, max(xs) + 0.35, y_track + 0.3)
     columns = max(1, int((spine_width(net) - 0.1 + 0.22) / 0.41)) if net in WIDE else 1
     block.via("Via3", spine_x[net], y_track, columns, 1)
