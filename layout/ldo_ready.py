@@ -49,6 +49,11 @@ COPIES_P = [
     ("MH5", "pmosHV", 2, 0.5, 1, "VL5", "PBIAS", "VIN"),
     ("MP5", "pmosHV", 2, 0.5, 1, "PG", "XB", "VL5"),
 ]
+CAPACITORS = [  # name, top plate, side (um); every bottom plate is VSS
+    ("CF", "FC", 32),
+    ("CV4", "VL4", 12),
+    ("CV5", "VL5", 12),
+]
 
 # DIVIDER
 # A is the upper part (7 units, OUT to TAP), B the lower part (6 units, TAP to FOOT), D a dummy.
@@ -58,7 +63,6 @@ UNIT = dict(w="1.5u", l="82u", b="0")
 ORDER = "DABABABABABABAD"
 UPPER = [13, 11, 9, 7, 5, 3, 1]    # chain order from OUT to TAP
 LOWER = [2, 4, 6, 8, 10, 12]       # chain order from TAP to FOOT
-CF_SIDE = 32.0
 
 # PORTS
 # Pins on the bottom edge. The supplies get 1 um spines, the other ports 0.6 um.
@@ -80,6 +84,8 @@ WELL_GAP = 3.0        # NMOS rows to the NWell
 CHANNEL_PITCH = 2.0
 PIN_SPACE = 3.2       # pin to pin, edge to edge
 CAP_TAB = 2.6         # tab stacks below the MIM edge
+CAP_GAP = 1.2         # MIM to MIM, so the TopMetal1 plates stand 1.7 apart (TM1.b)
+TOP_SPACE = 1.7       # TopMetal1 lead to the plate it passes
 PIN_HEIGHT = 3.0
 
 block = Block("ldo_ready")
@@ -200,17 +206,36 @@ for group, devices in [("pair_p", PAIR_P), ("copies_p", COPIES_P)]:
 nwell_top = rows[-1]["top"] + 1.0
 rows_right = max(row["right"] for row in rows)
 
-# CF
-# The bottom plate's Metal5 tab and a TopMetal1 tab from the top plate each land on a stack down
-# to Metal3, which drops to a Metal2 track of its net below the capacitor.
+# CAPACITORS
+# CF sits above the PMOS rows, with CV4 and CV5 one above the other on its right. The bottom
+# plates overlap in one Metal5 sheet, which CF's Metal5 tab takes down to VSS. Each top plate
+# has a TopMetal1 tab onto a stack down to Metal3, which drops to a Metal2 track of its net below
+# the capacitors. VL4 and VL5 share the rows of the VSS and FC tracks, right of them.
 cap_track_y = {"VSS": nwell_top + 1.0, "FC": nwell_top + 1.0 + TRACK_PITCH}
+cap_track_y.update(VL4=cap_track_y["VSS"], VL5=cap_track_y["FC"])
 stack_y = cap_track_y["FC"] + 1.6
 mim_y = stack_y + CAP_TAB
-cap = block.kit("cmim", w=f"{CF_SIDE:g}u", l=f"{CF_SIDE:g}u")
-(mx0, my0), _ = boxes(cap, "MIM")[0]
+cap_side = {name: size for name, _, size in CAPACITORS}
+cells = {name: block.kit("cmim", w=f"{size:g}u", l=f"{size:g}u") for name, _, size in CAPACITORS}
 cap_x = rows_x + 0.6
-block.place(cap, cap_x - mx0, mim_y - my0)
-for net, drop_x in (("VSS", cap_x + 0.6), ("FC", cap_x + 3.2)):
+corner = {
+    "CF": (cap_x, mim_y),
+    "CV4": (cap_x + cap_side["CF"] + CAP_GAP, mim_y),
+    "CV5": (cap_x + cap_side["CF"] + CAP_GAP, mim_y + cap_side["CV4"] + CAP_GAP),
+}
+plate = {}
+for name, cell in cells.items():
+    (mx0, my0), _ = boxes(cell, "MIM")[0]
+    (px0, py0), (px1, py1) = boxes(cell, "TopMetal1")[0]
+    x0, y0 = corner[name]
+    block.place(cell, x0 - mx0, y0 - my0)
+    plate[name] = (x0 + px0 - mx0, y0 + py0 - my0, x0 + px1 - mx0, y0 + py1 - my0)
+sheet_x1 = corner["CV5"][0] + cap_side["CV5"] + 0.6
+rect("Metal5", cap_x + cap_side["CF"], mim_y - 0.6, sheet_x1, corner["CV5"][1] + cap_side["CV5"] + 0.6)
+
+drops = [("VSS", cap_x + 0.6), ("FC", cap_x + 3.2), ("VL4", corner["CV4"][0] + cap_side["CV4"] / 2),
+         ("VL5", plate["CV4"][2] + TOP_SPACE + 0.82)]
+for net, drop_x in drops:
     if net == "VSS":
         rect("Metal5", drop_x - 0.5, stack_y - 0.4, drop_x + 0.5, mim_y)
         block.stack("Metal3", "Metal5", drop_x, stack_y)
@@ -220,6 +245,11 @@ for net, drop_x in (("VSS", cap_x + 0.6), ("FC", cap_x + 3.2)):
     rect("Metal3", drop_x - 0.15, cap_track_y[net] - 0.25, drop_x + 0.15, stack_y)
     block.via2(drop_x, cap_track_y[net])
     tracks.append(("capacitor", net, cap_track_y[net], drop_x, drop_x))
+
+# CV5's lead runs up past CV4's plate and joins its own from the right.
+lead_x = drops[-1][1]
+rect("TopMetal1", lead_x - 0.82, mim_y, lead_x + 0.82, plate["CV5"][3])
+rect("TopMetal1", plate["CV5"][2] - 1.0, plate["CV5"][1], lead_x, plate["CV5"][3])
 
 
 # SPINES
