@@ -24,6 +24,10 @@ RLOAD VOUT 0 10meg
 
 XDUT VIN 0 VREF IBIAS EN VOUT READY ldo
 
+* At ff_cold, 3.6 V the default sparse solver stopped with a timestep too small as EN fell past
+* the off threshold; KLU carries the same transient through.
+.option klu
+
 .control
 set num_threads=1
 save v(EN) v(IBIAS) v(VIN) i(VENSRC)

@@ -26,6 +26,10 @@ BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 
 XDUT VIN 0 VREF IBIAS EN VOUT READY ldo
 
+* With no load, the operating point at ff_cold, 3.6 V found no solution by any homotopy (NaN in
+* the rhigh dividers) unless the output starts near its set value.
+.nodeset v(VOUT)=1.2
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -15,7 +15,7 @@ from measure.netlist import connections, subcircuits  # noqa: E402
 # its bottom edge. Each net has one horizontal Metal4 track in the channel, and every pin joins
 # its track with one straight vertical wire: Metal2 from row A, Metal3 from row B.
 ROW_A = ["ldo_cout", "ldo_pass"]
-ROW_B = ["ldo_ready", "ldo_divider", "ldo_ea", "ldo_gain", "ldo_reverse", "ldo_limit", "ldo_bias", "ldo_enable"]
+ROW_B = ["ldo_divider", "ldo_ea", "ldo_gain", "ldo_reverse", "ldo_limit", "ldo_bias", "ldo_ready", "ldo_enable"]
 BLOCK_GAP = 6.0     # between neighbours in a row
 EDGE_GAP = 3.0      # block edge to the nearest track
 TRACK_GAP = 1.2     # between tracks, above the 0.6 um that wide Metal4 needs (M4.f)

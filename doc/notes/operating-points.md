@@ -1,0 +1,23 @@
+# Operating points with the protections
+
+## Failure
+
+Once the reverse comparator, the divider feet and READY's divider were in, several benches of `signoff/ldo.toml` stopped before their first time point. The operating point went to NaN on every node through gmin stepping, source stepping and the transient fallback, and ngspice blamed node "vin". In every case the OSDI rhigh model (r3_cmc) of the dividers had reported voltages beyond its vmax in the first iterations.
+
+- Six decks on the schematic at the five corners, first seen after the new ports were wired.
+- `dc`: 8 of 40 mismatch samples at ff_cold, operating point or the sweep to 5 mA.
+- `shutdown`: the no-load case at ff_cold, 3.6 V.
+- `enable`: a timestep too small at ff_cold, 3.6 V, as EN fell past the off threshold.
+
+## Cause
+
+Both dividers hang from VOUT with feet that FWD opens. While Newton's iterates have FWD low, VOUT and every divider node have no path to ground but the solver's own shunt, so the step on those nodes is huge and the resistor model returns NaN. With either foot tied closed, or without READY's divider, the same samples converge.
+
+## Fix
+
+- `[spice] options` of `signoff/ldo.toml` is `method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12`, which solved the six decks. gminsteps=100 made them worse.
+- `bench/dc.sp` uses KLU, which converges on all 8 samples (the others were not rerun with it separately). KLU breaks `.noise`, so it is not a global option.
+- `bench/enable.sp` uses KLU, which carries the ff_cold transient through.
+- `bench/shutdown.sp` starts the output at 1.2 V with a nodeset. With it the no-load case converges, with a discharge of 0.65 us in a scratch run.
+
+Larger rshunt or gmin, nodesets on the comparator's nodes and itl1=1000 did not help the failing dc sample.
