@@ -57,14 +57,14 @@ SIZES = {
     "MP4": (4, 0.5, 1),
     # hold and discharge
     "MHN": (2, 0.5, 1),
-    "MGH": (64, 0.5, 8),
+    "MGH": (256, 0.5, 32),
     "MEA": (1, 0.5, 1),
     "MDL": (1, 2, 1),
     "MDE": (48, 0.5, 8),
     "MDIS": (48, 0.5, 8),
-    "MDF": (48, 0.5, 8),
+    "MDF": (96, 0.5, 16),
     # output low
-    "MLP": (0.5, 20, 1),
+    "MLP": (2, 8, 1),
     "MLN": (2, 0.5, 1),
     # soft-start
     "MSC": (2, 4, 1),
@@ -83,16 +83,16 @@ SIZES = {
     "MN5": (1, 0.5, 1),
     "MP5": (2, 0.5, 1),
     # READY driver
+    "MN8": (1, 0.5, 1),
+    "MP8": (2, 0.5, 1),
+    "MRP3": (4, 0.5, 1),
     "MRP0": (4, 0.5, 1),
     "MRP1": (4, 0.5, 1),
     "MRP2": (4, 0.5, 1),
-    "MRP3": (4, 0.5, 1),
     "MRN1": (2, 0.5, 1),
     "MRN2": (2, 0.5, 1),
     "MRN3": (2, 0.5, 1),
     "MRN4": (2, 0.5, 1),
-    "MN8": (1, 0.5, 1),
-    "MP8": (2, 0.5, 1),
     # MIM
     "XCX": (6, 6),
     "XCON": (4, 4),
@@ -104,7 +104,7 @@ SIZES = {
     "XCDB": (12, 12),
     "XCHB": (25, 25),
     "XCH": (10, 10),
-    "XCLV": (10, 10),
+    "XCLV": (25, 25),
     "XCSS": (51.6, 51.6),
 }
 
@@ -193,10 +193,10 @@ LOADS_DRIVERS_P = [
     ("MPR2", "NR", "VSS", "NRP"),
     ("MP5", "NRB", "NR", "VIN"),
     ("MP8", "PGB", "PG", "VIN"),
-    ("MRP0", "RQ", "SD", "VIN"),
+    ("MRP3", "RG", "PGB", "VIN"),
+    ("MRP0", "RQ", "SD", "RG"),
     ("MRP1", "RP", "HOLD", "RQ"),
-    ("MRP2", "RR", "NRB", "RP"),
-    ("MRP3", "READY", "PGB", "RR"),
+    ("MRP2", "READY", "NRB", "RP"),
 ]
 # In a reverse state VIN is at 0 while VB and GATE stay up, so the gate hold has a well of its own.
 GATE_HOLD_P = [
@@ -359,9 +359,14 @@ nwell_top = rows[-1]["top"] + 1.0
 left_right = max(row["right"] for row in rows)
 
 # GATE HOLD
-# MGH stands in its own NWell on VB under XCHB, level with the upper PMOS row. The tracks of
-# the left column stay out of that band, and only HOLDB runs over to the gate hold, below it.
-hold_row = mos_row("gate_hold_p", "pmosHV", "VB", GATE_HOLD_P, cap_x["XCHB"] + 2.0, rows[-1]["y_tap"])
+# MGH stands in its own NWell on VB under XCHB, level with the upper PMOS row. It is wider than
+# XCHB, so its well ends where the capacitor row does and it reaches left under XCSS. The tracks
+# of the left column stay out of that band, and only HOLDB runs over to the gate hold, below it.
+w, l, fingers = SIZES["MGH"]
+hold_cell = block.kit("pmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=str(fingers))
+(active_left, _), (active_right, _) = max(boxes(hold_cell, "Activ"), key=lambda box: box[1][0] - box[0][0])
+hold_x = min(cap_x["XCHB"] + 2.0, caps_right - 2.0 - (active_right - active_left))
+hold_row = mos_row("gate_hold_p", "pmosHV", "VB", GATE_HOLD_P, hold_x, rows[-1]["y_tap"])
 well_top = max(nwell_top, hold_row["top"] + 1.0)
 
 # CAPACITORS
