@@ -23,7 +23,8 @@ XCORE VIN VSS VREF IBIAS EN VOUT READY PASSOUT SENSE FB EAOUT GATE SS HOLD_N ISE
 
 * ESTIMATED WIRE LOADS
 * The runs between blocks, at least what the extracted macro puts on each net beyond the blocks'
-* own wiring (notes on the runs outside CI). The drawn blocks bring their own wiring.
+* own wiring (notes on the runs outside CI). The drawn blocks bring their own wiring. VB, RAIL,
+* FWD and PG are estimated from their track lengths and not yet compared with the extraction.
 XWBIAS IBIAS VSS cparasitic c=60f    ; bias line along both rows
 XWFB FB VSS cparasitic c={20f+cextra}   ; divider to EA input
 XWEAOUT EAOUT VSS cparasitic c={60f+cextra}   ; EA output to the gain stage, the limit and the enable block
@@ -34,6 +35,10 @@ XWHOLD HOLD_N VSS cparasitic c=50f  ; hold line to the gain stage
 XWEN EN VSS cparasitic c=20f
 XWREADY READY VSS cparasitic c=20f
 XWISENSE ISENSE VSS cparasitic c=60f   ; sense drain from the pass block to the limit
+XWVB VB VSS cparasitic c=150f       ; well node from the reverse block to the pass, gain and enable blocks
+XWRAIL RAIL VSS cparasitic c=100f    ; local rail from the reverse block to the gain stage and the hold
+XWFWD FWD VSS cparasitic c=100f      ; flag across row B, from the divider to the enable block
+XWPG PG VSS cparasitic c=40f        ; READY comparator to its neighbour, the enable block
 .ends ldo_open
 
 .subckt ldo VIN VSS VREF IBIAS EN VOUT READY
