@@ -5,11 +5,6 @@ LDO DC, output at 50 uA and 5 mA by operating points
 * gmin or source stepping. 1e12 ohm from every node to ground (3.6 pA at most) lets it converge.
 .option rshunt=1e12
 
-* With the reverse comparator and READY's divider in place, 8 of 40 mismatch samples at ff_cold
-* found no operating point with the default sparse solver (NaN in the rhigh divider models through
-* every homotopy). KLU's pivoting converges on all of them.
-.option klu
-
 * SUPPLY AND REFERENCES
 VSUP SUP 0 {vdd}
 RSUP SUP VIN 0.5
@@ -28,6 +23,12 @@ XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 .control
 set num_threads=1
+
+* ngspice falls back on a transient operating point once gmin and source stepping fail, and by
+* default that runs 10 us, which ends inside the wake-up delay. With the protections in place 3 of
+* 40 mismatch samples at ff_cold went that way and read 0.96 to 1.10 V with no warning. 100 us
+* covers the wake-up and the soft-start, and the same samples then read what their sweeps give.
+optran 1 1 1 100n 100u 0
 save v(VOUT) v(IBIAS)
 
 * LIGHT LOAD

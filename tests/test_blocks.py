@@ -197,8 +197,8 @@ def test_workspace_missing_file(tmp_path, missing):
 
 def test_top_level_wires():
     wires = top_level_wires(TOP)
-    assert sorted(wires) == ["EAOUT", "EN", "FB", "GATE", "HOLD_N", "IBIAS", "ISENSE", "READY", "SS",
-                            "VOUT"]
+    assert sorted(wires) == ["EAOUT", "EN", "FB", "FWD", "GATE", "HOLD_N", "IBIAS", "ISENSE", "PG", "RAIL",
+                            "READY", "SS", "VB", "VOUT"]
     assert wires["FB"] == "XWFB FB 0 cparasitic c={20f+cextra}"
     for node, line in wires.items():
         assert re.fullmatch(rf"XW\w+ {node} 0 cparasitic c=\S+", line)

@@ -29,10 +29,20 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
                         |      FB    +---------------------+        |
                         +------------+ ldo_divider         +--------+
                                      | Rf2 || Cf2, Rf1     |        |
-                                     +---------------------+  +-----+-----+
-                                                              | ldo_cout  |
-                                                              | 200 pF    |
-                                                              +-----------+
+                                     | foot switch on FWD  |        |
+                                     +---------------------+        |
+                        +-------------------------------------+     |
+          VB, RAIL, <---+ ldo_reverse: VOUT against VIN,      +-----+
+          FWD, GATE     | powered from VB; pass well, gate    |     |
+                        | rail and pull, discharge, feet      |     |
+                        +-------------------------------------+     |
+                        +-------------------------------------+     |
+   PG to ldo_enable <---+ ldo_ready: own divider, comparator  +-----+
+                        | against VREF, deglitch on the fall  |     |
+                        +-------------------------------------+  +--+--------+
+                                                                 | ldo_cout  |
+                                                                 | 200 pF    |
+                                                                 +-----------+
 ```
 
 `ldo_enable` also cuts the bias line, ties EAOUT low while off, and compares SS with VREF to time READY (design note on the power-down).

@@ -5,7 +5,7 @@
 Once the reverse comparator, the divider feet and READY's divider were in, several benches of `signoff/ldo.toml` stopped before their first time point. The operating point went to NaN on every node through gmin stepping, source stepping and the transient fallback, and ngspice blamed node "vin". In every case the OSDI rhigh model (r3_cmc) of the dividers had reported voltages beyond its vmax in the first iterations.
 
 - Six decks on the schematic at the five corners, first seen after the new ports were wired.
-- `dc`: 8 of 40 mismatch samples at ff_cold, operating point or the sweep to 5 mA.
+- `dc`: 8 of 40 mismatch samples at ff_cold on the schematic, operating point or the sweep to 5 mA.
 - `shutdown`: the no-load case at ff_cold, 3.6 V.
 - `enable`: a timestep too small at ff_cold, 3.6 V, as EN fell past the off threshold.
 
@@ -16,8 +16,9 @@ Both dividers hang from VOUT with feet that FWD opens. While Newton's iterates h
 ## Fix
 
 - `[spice] options` of `signoff/ldo.toml` is `method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12`, which solved the six decks. gminsteps=100 made them worse.
-- `bench/dc.sp` uses KLU, which converges on all 8 samples (the others were not rerun with it separately). KLU breaks `.noise`, so it is not a global option.
+- Where every homotopy fails, ngspice falls back on a transient operating point, which by default runs 10 us from full supplies and ends inside the wake-up delay. On the extracted core 3 of the 8 samples of `dc` went that way without a warning and read 0.96 to 1.10 V at 50 uA. `bench/dc.sp` sets that fallback to 100 us (`optran 1 1 1 100n 100u 0`), which covers the wake-up and the soft-start, and the three samples then read 1.193 to 1.207 V, what their load sweeps give.
+- KLU converged on all 8 schematic samples, but on the extracted core it sent the same samples to the short fallback and read 1.07 V, so `dc` does not use it. KLU also breaks `.noise`.
 - `bench/enable.sp` uses KLU, which carries the ff_cold transient through.
 - `bench/shutdown.sp` starts the output at 1.2 V with a nodeset. With it the no-load case converges, with a discharge of 0.65 us in a scratch run.
 
-Larger rshunt or gmin, nodesets on the comparator's nodes and itl1=1000 did not help the failing dc sample.
+Larger rshunt or gmin, nodesets on the comparator's nodes, on VOUT alone or on FB, FWD, VB and RAIL together, a 1 Mohm leak across each foot switch and itl1=1000 each solved some of the failing samples and not others. With both feet tied closed, or either divider made of ideal resistors, every sample converged, so the trap lies in the two FWD-gated dividers together. The circuit was not changed for it.
