@@ -24,28 +24,49 @@ XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 .control
 set num_threads=1
 
-* ngspice falls back on a transient operating point once gmin and source stepping fail, and by
-* default that runs 10 us, which ends inside the wake-up delay. With the protections in place 3 of
-* 40 mismatch samples at ff_cold went that way and read 0.96 to 1.10 V with no warning. 100 us
-* covers the wake-up and the soft-start, and the same samples then read what their sweeps give.
-optran 1 1 1 100n 100u 0
+* OPERATING POINT
+* With the reverse comparator in place, about half of the mismatch samples on the extracted core
+* find no operating point by Newton, gmin or source stepping, and ngspice then falls back on a
+* transient from full supplies. Its default 10 us ends inside the wake-up delay and read 0.96 to
+* 1.10 V at 50 uA for 3 of 40 samples at ff_cold, with no warning. 40 us covers the wake-up and
+* the soft-start, after which the start-up bench is settled to 0.001 %.
+optran 1 1 1 100n 40u 0
 save v(VOUT) v(IBIAS)
 
 * LIGHT LOAD
+let v_light = -1
+let bias_pin = -1
 op
 let v_light = v(VOUT)
-echo "vout_v = $&v_light"
-
-* The bias sink must keep its 2 uA at this voltage, one Vsg of M1 under VIN.
 let bias_pin = v(IBIAS)
-echo "ibias_pin_v = $&bias_pin"
 
 * HEAVY LOAD
 * Reached by a sweep up from the light load, each point starting from the last. A fresh operating
 * point of one mismatch sample at ss_cold, 2.7 V found no solution by gmin or source stepping, and
 * the transient fallback stopped at 0.79 V while the sweep gives 1.19 V.
-dc VLSET 50u 5m 50u
-let v_heavy = v(VOUT)[length(v(VOUT))-1]
+if v_light > 0
+  dc VLSET 50u 5m 50u
+  let v_heavy = v(VOUT)[length(v(VOUT))-1]
+end
+
+* START-UP IN PLACE OF A FAILED OPERATING POINT
+* A few samples (2 of 20 at tt, 3.6 V, extracted) fail even the transient fallback, which starts
+* from the last Newton iterate. Both loads are then read at the end of a start-up from all nodes
+* at 0 V with the supply at its full value.
+if v_light < 0
+  tran 100n 40u uic
+  meas tran v_light avg v(VOUT) from=35u to=40u
+  meas tran bias_pin avg v(IBIAS) from=35u to=40u
+  alter VLSET dc=5m
+  tran 100n 40u uic
+  meas tran v_heavy avg v(VOUT) from=35u to=40u
+end
+
+echo "vout_v = $&v_light"
+
+* The bias sink must keep its 2 uA at this voltage, one Vsg of M1 under VIN.
+echo "ibias_pin_v = $&bias_pin"
+
 echo "vout_v = $&v_heavy"
 .endc
 .end
