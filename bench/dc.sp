@@ -19,6 +19,12 @@ VLSET LSET 0 50u
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 RLOAD VOUT 0 10meg
 
+* Newton's first guess at the forward state: VB, the rail and FWD at VIN, the reverse flag low and
+* the output at its set value. It does not change the solution, and it spares some samples the
+* slow homotopies.
+.nodeset v(VOUT)=1.2 v(xdut.gate)={vdd-0.9} v(xdut.vb)={vdd} v(xdut.rail)={vdd} v(xdut.fwd)={vdd}
+.nodeset v(xdut.xcore.xrev.fwdb)={vdd} v(xdut.xcore.xrev.rev)=0 v(xdut.xcore.xrev.nb)=0
+
 XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 .control

@@ -3,7 +3,9 @@ LDO READY against the output, pulled down through 10 ohm to 70 % and back
 .param ibias=2u
 
 * SUPPLY AND REFERENCES
-VSUP SUP 0 {vdd}
+* The supply ramps up in 1 us, so that the operating point at 0 V is trivial. A full supply at
+* the first time point sent some corners through every homotopy into a failed operating point.
+VSUP SUP 0 PWL(0 0 1u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
@@ -30,7 +32,8 @@ wrdata ready_output.dat v(VOUT) v(READY)
 * READY'S FALL AND RISE
 * The output at each crossing of half the supply, over the output settled before the pull.
 meas tran v_settled avg v(VOUT) from=40u to=50u
-let half = v(VIN)[0]/2
+meas tran v_supply avg v(VIN) from=40u to=50u
+let half = v_supply/2
 meas tran t_fall when v(READY)=$&half fall=1 from=50u
 meas tran t_rise when v(READY)=$&half rise=1 from=250u
 meas tran v_fall find v(VOUT) at=$&t_fall

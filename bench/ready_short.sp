@@ -3,7 +3,9 @@ LDO READY with the output shorted through 1 ohm, before EN rises and in regulati
 .param ibias=2u late=0
 
 * SUPPLY AND REFERENCES
-VSUP SUP 0 {vdd}
+* The supply ramps up in 1 us, so that the operating point at 0 V is trivial. A full supply at
+* the first time point sent some corners through every homotopy into a failed operating point.
+VSUP SUP 0 PWL(0 0 1u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
@@ -38,7 +40,7 @@ alterparam late=0
 reset
 tran 20n 100u
 wrdata ready_short_early.dat v(VOUT) v(READY)
-meas tran v_supply avg v(VIN) from=0 to=100u
+meas tran v_supply avg v(VIN) from=5u to=100u
 meas tran ready_high max v(READY) from=10.1u to=70u
 let pct = 100*ready_high/v_supply
 echo "ready_short_pct = $&pct"
@@ -50,7 +52,7 @@ alterparam late=1
 reset
 tran 20n 200u
 wrdata ready_short_late.dat v(VOUT) v(READY)
-meas tran v_supply avg v(VIN) from=0 to=200u
+meas tran v_supply avg v(VIN) from=5u to=200u
 let half = v_supply/2
 meas tran ready_before min v(READY) from=80u to=100u
 meas tran t_low when v(READY)=$&half fall=1 from=100u
