@@ -204,7 +204,7 @@ The landed power-down was run at the five corners and at the crossings of passiv
      - With VIN at 0 V and VOUT held at 1.2 V, 15.8 to 27.9 mA flows back into VOUT through the pass device.
      - medium
      - Reverse blocking is a mode of its own after the macro: the pass device's bulk switched to the higher of VIN and VOUT, and its gate pulled to VOUT.
-     - Not built. It stands on the pending list with its figure.
+     - Built after the macro, in ``ldo_reverse``. The figures are in the last table, under DR28 measured again.
    * - DR29
      - A slope pull-up with no standing current waits for its own threshold on the return from a dip (0.8 to 0.9 us of the 1 us edge cold), and the dip's overshoot comes back.
      - high

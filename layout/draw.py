@@ -135,6 +135,20 @@ class Block:
         self.rect((number, PIN), x0, y0, x1, y1)
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=TEXT))
 
+    def spines(self, spine_x, spine_ends, width, ports, pin_height, drop, overhang):
+        """Metal3 spines over their terminals. A port's spine runs on past the bottom edge, where
+        its pin is."""
+        (_, bottom), _ = self.cell.bounding_box()
+        edge = bottom - drop
+        for net, x in spine_x.items():
+            half = width(net) / 2
+            high = max(spine_ends[net]) + overhang
+            if net in ports:
+                self.rect("Metal3", x - half, edge, x + half, high)
+                self.port(net, "Metal3", x - half, edge, x + half, edge + pin_height)
+            else:
+                self.rect("Metal3", x - half, min(spine_ends[net]) - overhang, x + half, high)
+
     def write(self):
         """Write build/layout/NAME.gds with the block as its one top cell, flattened."""
         self.cell.flatten()

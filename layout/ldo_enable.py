@@ -502,15 +502,6 @@ rect("NWell", hold_row["tap"][0] - 0.8, hold_row["y_tap"] - 1.0, hold_row["tap"]
 rect("ThickGateOx", -1.8, -0.6, max(tap_right, hold_row["tap"][1]) + 1.0, well_top)
 
 # SPINE METAL AND PINS
-(_, bottom), _ = block.cell.bounding_box()
-edge = bottom - 1.5
-for net, x_spine in spine_x.items():
-    half = spine_width(net) / 2
-    high = max(spine_ends[net]) + 0.25
-    if net in PORTS:
-        rect("Metal3", x_spine - half, edge, x_spine + half, high)
-        block.port(net, "Metal3", x_spine - half, edge, x_spine + half, edge + PIN_HEIGHT)
-    else:
-        rect("Metal3", x_spine - half, min(spine_ends[net]) - 0.25, x_spine + half, high)
+block.spines(spine_x, spine_ends, spine_width, PORTS, PIN_HEIGHT, drop=1.5, overhang=0.25)
 
 block.write()

@@ -370,16 +370,7 @@ for net, y_tap, x0, x1 in taps:
     spine_ends[net].append(centre)
 
 # SPINE METAL AND PINS
-(_, bottom), _ = block.cell.bounding_box()
-edge = bottom - 1.0
-for net, x_spine in spine_x.items():
-    half = spine_width(net) / 2
-    high = max(spine_ends[net]) + 0.35
-    if net in PORTS:
-        rect("Metal3", x_spine - half, edge, x_spine + half, high)
-        block.port(net, "Metal3", x_spine - half, edge, x_spine + half, edge + PIN_HEIGHT)
-    else:
-        rect("Metal3", x_spine - half, min(spine_ends[net]) - 0.35, x_spine + half, high)
+block.spines(spine_x, spine_ends, spine_width, PORTS, PIN_HEIGHT, drop=1.0, overhang=0.35)
 
 block.write()
 (corner, _), _ = block.cell.bounding_box()

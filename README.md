@@ -133,22 +133,23 @@ The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are 
 
 ## Layout
 
-The pictures are made by `make plots` from the GDS that `make layout` writes (`build/layout/`, never committed). The macro has two rows of blocks with one routing channel between them: the output capacitor and the pass block below, and the divider, the EA, the gain stage, the limit, the bias cell and the enable block above. Every block has its pins on the edge that faces the channel, and each net has one Metal4 track there (design note on the whole macro). The seven ports are Metal4 pins at the right edge, and `build/layout/ldo.lef` gives them as PINs with every other metal as OBS.
+The pictures are made by `make plots` from the GDS that `make layout` writes (`build/layout/`, never committed). The macro has two rows of blocks with one routing channel between them: the output capacitor and the pass block below, and the divider, the EA, the gain stage, the reverse comparator, the limit, the bias cell, the READY comparator and the enable block above. The floorplan is not packed yet: the upper row is now longer than the lower one. Every block has its pins on the edge that faces the channel, and each net has one Metal4 track there (design note on the whole macro). The seven ports are Metal4 pins at the right edge, and `build/layout/ldo.lef` gives them as PINs with every other metal as OBS.
 
 ![ldo](doc/layout_ldo.png)
 
 | Port | Metal | Place (um, from the lower left corner) |
 |---|---|---|
-| READY | Metal4 | x 754.3 to 758.3, y 341.4 to 342.4 |
-| EN | Metal4 | x 754.3 to 758.3, y 339.2 to 340.2 |
-| VREF | Metal4 | x 754.3 to 758.3, y 337.0 to 338.0 |
-| IBIAS | Metal4 | x 754.3 to 758.3, y 334.8 to 335.8 |
-| VIN | Metal4 | x 754.3 to 758.3, y 300.4 to 320.4 |
-| VSS | Metal4 | x 754.3 to 758.3, y 279.2 to 299.2 |
-| VOUT | Metal4 | x 754.3 to 758.3, y 258.0 to 278.0 |
+| READY | Metal4 | x 973.0 to 977.0, y 350.2 to 351.2 |
+| EN | Metal4 | x 973.0 to 977.0, y 348.0 to 349.0 |
+| VREF | Metal4 | x 973.0 to 977.0, y 345.8 to 346.8 |
+| IBIAS | Metal4 | x 973.0 to 977.0, y 343.6 to 344.6 |
+| VIN | Metal4 | x 973.0 to 977.0, y 300.4 to 320.4 |
+| VSS | Metal4 | x 973.0 to 977.0, y 279.2 to 299.2 |
+| VOUT | Metal4 | x 973.0 to 977.0, y 258.0 to 278.0 |
 
 ![ldo_ea](doc/layout_ldo_ea.png) ![ldo_gain](doc/layout_ldo_gain.png) ![ldo_divider](doc/layout_ldo_divider.png) ![ldo_enable](doc/layout_ldo_enable.png)
 ![ldo_pass](doc/layout_ldo_pass.png) ![ldo_cout](doc/layout_ldo_cout.png) ![ldo_limit](doc/layout_ldo_limit.png) ![ldo_bias](doc/layout_ldo_bias.png)
+![ldo_reverse](doc/layout_ldo_reverse.png) ![ldo_ready](doc/layout_ldo_ready.png)
 
 ## Ports
 
@@ -159,8 +160,8 @@ The pictures are made by `make plots` from the GDS that `make layout` writes (`b
 | VREF | input | 0.5 V reference |
 | IBIAS | input | 2 uA bias current (1.5 to 2.5 uA), sunk from this pin |
 | EN | input | enable, VIN domain, on at 1.0 V or more and off at 0.4 V or less; open means off; tie to VIN for always on |
-| READY | output | VIN domain, push-pull, high once the wake-up has ended |
-| VOUT | output | 1.2 V, 50 uA to 5 mA, discharged in shutdown |
+| READY | output | VIN domain, push-pull, high once the wake-up has ended and the output is above about 91 % of its value; low after a deglitch once it falls below about 89 % |
+| VOUT | output | 1.2 V, 50 uA to 5 mA, discharged in shutdown; let go of when held above VIN |
 
 ## Set-up and use
 
@@ -170,13 +171,13 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 |---|---|
 | `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of every block, the macro and its LEF with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
 | `make test` | the tests: pytest on the measurement code, the rule script and the LEF writer, then the same layout and sign-off runs |
-| `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic) |
-| `make bias_range` | `loop`, `load_step`, `startup`, `limit` and `limit_step` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
+| `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic); `make mismatch` also runs READY's threshold with 20 samples at tt |
+| `make bias_range` | `loop`, `load_step`, `startup`, `wakeup`, `limit`, `limit_step` and `limit_standing` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
 | `make records` | the loop model's long records at every corner: output over the input and load ranges, PSRR from 100 Hz to 10 MHz, margins from no load to 5 mA |
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 | `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1335 s, 22.3 min, on 8 cores in the run from a clean clone at commit 14b2ee1 with an empty HOME and nothing else on the machine; later commits change documents, curves and the reason texts of the pending list, and one commit gives the top level and the LEF writer one shared pin reader, after which `build/layout/ldo.gds` and `ldo.lef` were compared with those of the code that CI ran and found identical, and pytest, `make layout` and the macro's LEF, LVS and DRC checks passed). An earlier run of the same design, with other simulations sharing the machine, took 1968 s and gave the same figures. The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator, for the macro and for each block.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1335 s, 22.3 min, on 8 cores in the run from a clean clone at commit 14b2ee1 with an empty HOME and nothing else on the machine; later commits change documents, curves and the reason texts of the pending list, and one commit gives the top level and the LEF writer one shared pin reader, after which `build/layout/ldo.gds` and `ldo.lef` were compared with those of the code that CI ran and found identical, and pytest, `make layout` and the macro's LEF, LVS and DRC checks passed). An earlier run of the same design, with other simulations sharing the machine, took 1968 s and gave the same figures. The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator, for the macro and for each block.
 
 ## Project layout
 

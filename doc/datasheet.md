@@ -56,8 +56,8 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 | VREF | input | 0.5 V. It drives a PMOS gate and draws no DC current. Every figure is taken with a 10 kohm source, whose thermal noise (12.9 nV/rtHz) is part of the noise figure. |
 | IBIAS | input | 2 uA nominal, sunk from the pin. The loop, load-step, start-up and current-limit rows are met from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
 | EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 67 mV of hysteresis. A low pulse on EN acts only once it has lasted for the filter's time (EN filter below). An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
-| READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). High once the soft-start has ended, with the output within 0.03 % of its final value; low within 1 us after EN falls, and low throughout shutdown. |
-| VOUT | output | 1.2 V, 50 uA to 5 mA. No external capacitor is needed, and none has been simulated. Pulled to VSS in shutdown. |
+| READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). A power-good: high once the soft-start has ended and the output is above READY's rising threshold; low after a deglitch of a few microseconds once the output falls below its falling threshold (protections below); low within 1 us after EN falls, and low throughout shutdown. |
+| VOUT | output | 1.2 V, 50 uA to 5 mA. No external capacitor is needed, and none has been simulated. Pulled to VSS in shutdown. Let go of while a backup supply holds it above VIN (protections below). |
 
 ## Electrical characteristics
 
