@@ -40,8 +40,10 @@ optran 1 1 1 100n 40u 0
 save v(VOUT) v(IBIAS)
 
 * LIGHT LOAD
+* Defaults in the constant plot, where every later plot finds them and each let updates them
 let v_light = -1
 let bias_pin = -1
+let v_heavy = -1
 op
 let v_light = v(VOUT)
 let bias_pin = v(IBIAS)
@@ -56,13 +58,15 @@ if v_light > 0
 end
 
 * START-UP IN PLACE OF A FAILED OPERATING POINT
-* A few samples (2 of 20 at tt, 3.6 V, extracted) fail even the transient fallback, which starts
-* from the last Newton iterate. Both loads are then read at the end of a start-up from all nodes
-* at 0 V with the supply at its full value.
+* A few samples (7 of 200 in one CI run) fail even the transient fallback, which starts from the
+* last Newton iterate, at 50 uA or at the sweep's first point. That load is then read at the end
+* of a start-up from all nodes at 0 V with the supply at its full value.
 if v_light < 0
   tran 100n 40u uic
   meas tran v_light avg v(VOUT) from=35u to=40u
   meas tran bias_pin avg v(IBIAS) from=35u to=40u
+end
+if v_heavy < 0
   alter VLSET dc=5m
   tran 100n 40u uic
   meas tran v_heavy avg v(VOUT) from=35u to=40u

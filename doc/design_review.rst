@@ -224,3 +224,54 @@ The landed power-down was run at the five corners and at the crossings of passiv
 The planted fault ``soft_start_cap_shorted`` (the soft-start capacitor with both plates on SS) must fail ``ready_error``: in a run of ``wakeup`` at tt and ff_cold on the extracted core, with the patch applied to a copy, READY rose about 6 us after EN with the output 43 to 97 % short of its value.
 
 The planted fault ``sense_device_doubled`` (the sense device MS with two fingers) must fail ``limit_onset``: in the faults check of the CI run it read 5.09 mA (ff_cold, 3.6 V) against the 7.5 mA limit.
+
+
+Review of the macro and of the plan for its protections
+-------------------------------------------------------
+
+The landed macro, with every block drawn, was run at the five corners and six crossings on the extracted leaves, and the benches of the modes at the twelve crossings. Every binding row held. The review found the reverse current again, now with the drawn pass device (DR28), a READY that ignores the output (DR32) and an off-state that loses its race with the pass device at three crossings (DR34). A review of the plan for their fixes found four ways in which the fixes could fail (DR35 to DR38). DR33 (supply edges of 100 ns) and DR39 (the limit under mismatch) are not answered yet and stand on the pending list. Every figure below comes from the ``signoff run signoff/ldo.toml`` of ``.ci/run`` at commit {COMMIT}, on the extracted leaves, at the five corners and at 2.7 and 3.6 V where the row has a supply, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR28, measured again
+     - With VIN at 0 V through an ideal source, EN low and VOUT held at 1.2 V, 65 to 105 mA flowed into VOUT through the drawn pass device's drain-to-well diode, the PMOS pull-ups on GATE, the discharge device and the divider.
+     - high
+     - ``ldo_reverse``: a comparator powered from the well node VB raises a reverse flag once VOUT comes within 25 to 49 mV of VIN (extracted block), with 21 to 33 mV of hysteresis. The flag moves VB, the well of the pass device and of every PMOS that meets GATE or VOUT, from VIN to VOUT, pulls GATE to VOUT, opens the local rail of the gate's pull-ups, turns the discharge off and opens the feet of both dividers (design note on the reverse comparator).
+     - Own row ``reverse_current`` (VIN 0 to 1.0 V in 0.1 V steps, EN low and tied to VIN, bias and VREF present and absent, every corner): {REV} at worst, limit 10 uA. The block's own rows ``reverse_trip`` and ``reverse_hysteresis`` (``signoff run signoff/ldo_reverse.toml``). The planted fault ``reverse_flag_forward`` (MCB's source on VSS, so the flag stays forward) must fail ``reverse_current``.
+   * - DR32
+     - With the output shorted through 1 ohm from 10 us before EN rises, READY rose on time with the output at 13 to 15 mV, and a short in regulation left READY high.
+     - high
+     - ``ldo_ready``: a divider of its own (13 units of 76.5 kohm in rhigh, tap at 6/13) against VREF, with a deglitch timed by the bias current that delays only the fall. PG joins the READY driver of ``ldo_enable`` at the top of its PMOS stack and through an NMOS to VSS (design note on the READY comparator).
+     - Own rows ``ready_short`` {RSHORT} of VIN at worst, limit 10 %, ``ready_short_fall`` {RFALL} at worst, limit 20 us, and ``ready_load_step`` {RLOAD} of VIN at lowest, limit 50 %.
+   * - DR34
+     - ``off_during_ramp`` gave 0.108 V at ss with bcs passives, hot, and 0.121 to 0.122 V at sf, against 0.1 V. At slow NMOS the enable block's logic is not up between 0.6 and 0.9 V of VIN, and the gate lags VIN while the fast-PMOS pass device conducts.
+     - high
+     - XMGH (256 um) pulls the gate to the local rail while HOLDB, held low by 25 um of MIM, is low, so the hold acts from the first few hundred millivolts whatever the NMOS corner. The discharge has a strong path while the output is below about 0.6 V, whose enable follows HOLD through 25 um of MIM (design note on the off-state ramp).
+     - ``off_during_ramp`` {OFF} at worst, limit 0.1 V, and ``off_during_fast_ramp`` {OFFF} at worst, limit 0.2 V. At the twelve crossings: {OFFX}.
+   * - DR35
+     - With VIN at 1.0 V and EN low, the discharge device (W/L 64) would sink 0.3 to 0.8 mA from a held output, a divider foot closed at 1.0 V would add 40 uA, and in a handover the discharge would pull a backup behind 10 ohm down to about 0.96 V.
+     - high
+     - The reverse flag turns the discharge and both divider feet off. The discharge is a current-limited path (XMDL, 90 to 145 uA at 1.2 V at tt) plus a strong path enabled only below about 0.6 V. The divider's foot switch is 100 um.
+     - ``reverse_current`` as DR28. Own row ``handover`` (a 1.2 V source behind 10 ohm at 50 uA, VIN from 0 to 3.3 V in 10 us, 50 us, and back to 0 in 10 us, EN tied to VIN): {HAND}, limit 1.14 to 1.26 V. ``discharge_time`` {DIS} at worst, limit 10 us.
+   * - DR36
+     - PMOS pull-ups from VIN onto GATE conduct through their channels in reverse, about 1 mA from VB into VIN, even with their wells on VB.
+     - high
+     - M7, M18, M13, the gate hold XMGH and the new PMOS hold hang from the local rail RAIL, which XMRL (64 um) joins to VIN while the flag is forward. M18 shares the rail with M7, so the rail's drop does not move M7's current (design note on the gain stage on the reverse-blocking rail).
+     - ``reverse_current`` as DR28; ``off_during_ramp`` as DR34; ``line_transient`` {LINE} at worst, limit 150 mV; ``dip_recovery_peak`` {DIP} at worst, limit 1.4 V.
+   * - DR37
+     - A cross-coupled well selector leaves VB floating while VIN is within a threshold of VOUT, where every pull to VB that VIN gates is off and the pass device conducts 0.1 to 0.4 mA backwards.
+     - high
+     - A comparator of VOUT against VIN powered from VB, with hysteresis, in place of the cross-coupled pair, as DR28.
+     - ``reverse_current`` swept from VIN 0 to 1.0 V in 0.1 V steps, as DR28.
+   * - DR38
+     - The 7 + 5 divider has no tap between 85 and 95 %, and a deglitch on both edges would take ``ready_delay`` over 30 us at ss with 1.5 uA.
+     - medium
+     - READY's own divider trips at 90.3 % by ratio. The deglitch acts on the fall only.
+     - Own row ``ready_threshold`` (output pulled through 10 ohm to 70 % and back): {RTH} of the settled output, limit 85 to 95 %. The block's row ``ready_threshold`` with 20 mismatch samples at every corner, 89.88 to 91.59 % (``signoff run signoff/ldo_ready.toml``). ``ready_delay`` {RDLY} at worst, limit 30 us.

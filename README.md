@@ -116,20 +116,24 @@ Every block passes the kit's DRC and LVS in its own configuration, with a row on
 |---|---|---|---|---|
 | `ldo_bias` | 182 um2 | 10 fF | VIN less IBIAS at 2 uA, 0.6 to 1.0 V | 0.935 V (ss_cold) |
 | `ldo_ea` | 32390 um2 | 522 fF | input offset, 30 mismatch samples, within 6.5 mV | -3.64 mV (ff_hot) |
-| `ldo_gain` | 9113 um2 | 249 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB (ss_hot) |
+| `ldo_gain` | 9524 um2 | 303 fF | DC gain at least 46 dB, output 1 V under VIN | 50.2 dB (ss_hot) |
 | | | | the same at ff_hot, output 0.437 V under VIN | 48.3 dB |
-| `ldo_divider` | 6195 um2 | 175 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41434 (ss_hot) |
+| `ldo_divider` | 7035 um2 | 197 fF | FB over OUT, 20 mismatch samples, 0.4125 to 0.4208 | 0.41423 to 0.41968 |
 | `ldo_limit` | 1586 um2 | 50 fF | threshold current at ISENSE, 11.6 to 12.9 uA | 12.23 to 12.25 uA |
-| `ldo_pass` | 15923 um2 | 399 fF | sense current at 5 mA, 4.5 to 7.5 uA | 5.52 to 6.22 uA |
-| `ldo_cout` | 154326 um2 | 1575 fF | capacitance at 100 kHz, 175 to 225 pF | 180.6 to 220.7 pF |
-| `ldo_enable` | 37116 um2 | 678 fF | EN level that releases the bias line, 0.5 to 0.95 V | 0.589 V (ff_hot) |
-| `ldo` (macro) | 414569 um2 | 3238 fF | the four rows of the macro-extracted column above | |
+| `ldo_pass` | 15922 um2 | 436 fF | sense current at 5 mA, 4.5 to 7.5 uA | 5.52 to 6.22 uA |
+| `ldo_cout` | 154330 um2 | 1575 fF | capacitance at 100 kHz, 175 to 225 pF | 180.6 to 220.7 pF |
+| `ldo_enable` | 51209 um2 | 1021 fF | EN level that releases the bias line, 0.5 to 0.95 V | 0.589 V (ff_hot) |
+| `ldo_reverse` | 2280 um2 | 207 fF | VIN less VOUT at the reverse trip, 24.6 to 49.6 mV | 25.1 to 49.1 mV |
+| | | | hysteresis of the trip, 15 to 40 mV | 21.2 to 33.2 mV |
+| `ldo_ready` | 11356 um2 | 455 fF | PG's rising threshold, 20 mismatch samples, 88.5 to 93 % | 89.88 to 91.59 % |
+| | | | deglitch at 1.5 to 2.5 uA of bias, 3 to 12 us | 4.57 to 9.89 us |
+| `ldo` (macro) | 564880 um2 | not summed | the four rows of the macro-extracted column above | |
 
-The area is that of the devices as LVS counts it. The macro's outline is 758.3 um by 546.7 um (0.415 mm2).
+The area is that of the devices as LVS counts it, and the wiring the capacitance that the extraction of each block adds (`cells.spice` of its CI run). The macro's outline is 977.0 um by 578.2 um (0.565 mm2), up from 0.415 mm2 before the reverse and READY comparators and the wider enable block; its floorplan has not been packed again.
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes, the finding of the design review that waits for a reverse-current mode (DR28), and one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn. It lies outside every row, and the two attempts at it are in the design note on the EN filter. A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. Two weak points are recorded in the design note on the whole macro: `off_during_ramp` is met by only 0.15 mV (0.0999 V against 0.1 V at ss_hot, 3.6 V), and the schematic view of `shutdown` stops with a timestep too small at ff_cold, 3.6 V, where the extracted core goes through.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes; two findings of the design review that are not built yet, the line transient against the supply's edge time (DR33) and the current limit under mismatch (DR39); one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn; and the window of the reverse comparator's own row, which leaves 0.5 mV to the extracted corners while mismatch spreads the trip by about 1 mV (sigma). A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. With the reverse comparator in place, ngspice often finds the operating point of a mismatch sample only through its transient fallback, which the benches then let run through the wake-up (design note on the operating points); this makes `dc` the longest bench of CI.
 
 ## Layout
 

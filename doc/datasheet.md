@@ -193,6 +193,30 @@ IBIAS may lie anywhere from 1.5 to 2.5 uA. `make bias_range` runs `loop`, `load_
 
 The figures are the row lines that `signoff sim` prints over the ten runs of each bench, from runs made before the pass device, the capacitor array and the enable block were drawn. With the bias cell, the limit and the capacitor array drawn, `loop` and `limit` at both ends gave the same worst figures (design note on those blocks). A lower bias current slows the loop, so the load step tightens there, and a higher one speeds it up towards the doublet, so the margin and p_f tighten. The limit's threshold is a copy of the bias current, so its onset is lowest at 1.5 uA (0.13 mA of room at ff_cold) and its short current highest at 2.5 uA. The wake-up was run at both ends before the slope detector, the EN filter and the current limit (settling 24.2 us and READY 26.9 us at worst, ss_hot, 1.5 uA) and was not run again after them. The other rows of the power-down were run at 2 uA only.
 
+## Protections
+
+**Reverse blocking.** A comparator in `ldo_reverse`, powered from the well node VB, compares VOUT with VIN. Once VOUT comes within 25 to 49 mV of VIN (extracted block, five corners; 21 to 33 mV of hysteresis on the way back), it moves the wells of the pass device and of every PMOS that meets GATE or VOUT onto VOUT, pulls the gate to VOUT, parts the local rail of the gate's pull-ups from VIN, turns the output discharge off and opens the feet of both dividers. All of it is powered from VOUT while VIN is absent, so an output held by a backup supply is let go of whatever EN, VREF and the bias do.
+
+| Parameter | Condition | Bench | Worst | Limit |
+|---|---|---|---|---|
+| Reverse current | VOUT held at 1.2 V, VIN 0 to 1.0 V in 0.1 V steps, EN low and tied to VIN, bias and VREF present and absent | `reverse` | {REV} | own row, at most 10 uA |
+| Handover | VOUT held by 1.2 V behind 10 ohm at 50 uA, VIN 0 to 3.3 V in 10 us, 50 us, back to 0 in 10 us, EN tied to VIN | `handover` | {HAND} | own row, 1.14 to 1.26 V |
+
+**READY as a power-good.** READY is high once the soft-start has ended and the output is above the rising threshold of `ldo_ready`, which compares a divider of its own (6/13 of the output) with VREF. When the output falls below the falling threshold, a deglitch timed by the bias current (a 0.125 uA copy into 1.54 pF) delays READY's fall, so that the undershoot of a load step does not take READY low. EN falling still takes READY low at once.
+
+| Parameter | Condition | Bench | Figure | Limit |
+|---|---|---|---|---|
+| Output at READY's fall and rise | output pulled through 10 ohm to 70 % and back, 200 us each way, over the settled output | `ready_output` | {RTH} | own row, 85 to 95 % |
+| Rising threshold, block alone | 20 mismatch samples at every corner | `ready_threshold` of `ldo_ready` | 89.88 to 91.59 % | block row, 88.5 to 93 % |
+| Deglitch, block alone | 1.5 to 2.5 uA of bias, every corner | `ready_block` of `ldo_ready` | 4.57 to 9.89 us | block row, 3 to 12 us |
+| READY while shorted | 1 ohm from 10 us before EN rises to 50 us after, and from 20 us after a short in regulation at 5 mA | `ready_short` | {RSHORT} of VIN at most | own row, at most 10 % |
+| READY after a short in regulation | 1 ohm at 5 mA, to READY below half of VIN | `ready_short` | {RFALL} at most | own row, at most 20 us |
+| READY through the load step | 50 uA to 5 mA and back in 1 us | `load_step` | {RLOAD} of VIN at lowest | own row, at least 50 % |
+| READY after EN | EN rising, supply, VREF and bias settled | `wakeup` | {RDLY} at most | own row, at most 30 us |
+| READY fall after EN | EN falling | `shutdown` | {RFALLEN} at most | own row, at most 1 us |
+
+The fall is read after the deglitch, while the pull is still taking the output down at about 1.8 mV/us. The block figures come from `signoff run signoff/ldo_ready.toml` on the extracted block. The other figures come from the `signoff run signoff/ldo.toml` of `.ci/run` at commit {COMMIT} on the extracted leaves.
+
 ## Beyond the specification
 
 These figures come from the extracted core. The line-step and start-up tables are taken from the CI run with every block drawn. The other figures come from runs that CI does not make, made with only the EA, the gain stage and the divider drawn (the other blocks as schematics with estimated wire loads), and not made again once every block was drawn.

@@ -4,6 +4,14 @@ These runs are made with the make targets named below, and write to `build/`. By
 
 The crossings, the mismatch run, the minimum load and the model records below were made before the slope detector of the gain stage, the EN filter and the current limit, with only the EA, the gain stage and the divider drawn, and were not run again after them. The bias range was run again with all three in place, before the other blocks were drawn, and its loop and limit benches once more with the bias cell, the limit and the capacitor array drawn (design note on those blocks).
 
+## Protections
+
+The reverse blocking, READY's output comparator and the off-state fixes added three runs outside CI, and none of them has been made on the final design yet:
+
+- `make crossings` now includes `off_ramp`, so that `off_during_ramp` and `off_during_fast_ramp` are judged at the twelve crossings. With the final sizes only three crossings were run, on the schematic, in scratch runs (design note on the off-state ramp): at most 0.085 V on the 10 us ramp (sf_hot) and 0.094 V on the 1 us ramp (ss with bcs passives, hot).
+- `make mismatch` runs `ready_output` at tt with 20 samples (`sweeps/ready_mismatch.toml`).
+- `make bias_range` includes `wakeup`, for `ready_delay` at 1.5 uA.
+
 ## Crossings
 
 `make crossings` runs the benches of the binding rows and of the first own rows (`function dc loop load_step psrr startup startup_nobias iq noise inner_step`) at the five corners and at the twelve crossings of `sweeps/crossings.toml`: ss transistors with best-case passives and ff transistors with worst-case passives at -40 and 125 C and 2.7 and 3.6 V, plus sf and fs at -40 and 125 C (2.7 V, typical passives). The benches of the power-down are not in it; they run at the five corners in CI. It took 14.0 min on 8 cores on the extracted core, while other runs shared the machine, and 7.1 min on the schematic (`make crossings VIEW=--schematic`). Every row is met on both, except the stretch row. The bench `line_step` joined the list later with its row `line_transient`. It was run at the crossings once, with `signoff sim sweeps/crossings.toml line_step` on the extracted core before the current limit was added, and gave at most 95.5 mV there (fs_hot), no worse than the corners (96.6 mV at ss_hot in that run, 97.4 mV in the CI run with the limit; design note on the line transient). The table below predates the slope detector, the EN filter and the current limit, and `make crossings` was not run again after them.

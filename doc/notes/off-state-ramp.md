@@ -31,4 +31,4 @@ Scratch runs of `off_ramp` on the schematic, 3.6 V (10 us ramp, then 1 us ramp):
 
 The last column is the design. Two further changes did nothing for the peak and were dropped: XMEA at 4 um, which pulls the EA output down harder while HOLD is up (sf_hot 0.0914 V against 0.0915 V), and XMDE at 96 um (sf_hot 0.0929 V against 0.0928 V).
 
-The figures of the drawn design, at the five corners and the twelve crossings, are in the table of design-review findings.
+The figures of the drawn design at the five corners are in the table of design-review findings. `make crossings` now runs `off_ramp` at the twelve crossings, but it was not run on the drawn design; the three crossings above (schematic) are the only ones run with the final sizes.
