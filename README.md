@@ -47,7 +47,22 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The headline figures over the five corners of the specification on the extracted core (every block extracted, capacitance only), from the `signoff run signoff/ldo.toml` of `.ci/run` with EN tied to VIN and 2 uA of bias:
+The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but the CI run of this design (commit 93dc28e) had not finished when this page was written, and it will not pass: one mismatch sample of `dc` gave no value at 5 mA, which the bench now replaces by a start-up (design note on the operating points). So this design is not signed off. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. The parts of the unfinished CI run that had ended moved these figures: undershoot 151.3 mV (ss_hot, was 150.6 mV), line step 96.3 mV (ss_hot, was 94.7 mV), start-up peak 1.306 V (ff_hot, 3.3 V, was 1.311 V), READY fall after EN 0.89 us (ss_hot, 3.6 V, was 0.85 us at ss_hot, 2.7 V), on the extracted leaves. The macro's own configuration passed in full: undershoot 153.2 mV, settling 3.41 us, start-up peak 1.315 V and wake-up 18.19 us at worst.
+
+| Protection row | Limit | Worst | View and run |
+|---|---|---|---|
+| Current into a held output, VIN 0 to 1.0 V (`reverse_current`) | at most 10 uA | 0.98 uA (ff_hot) | schematic, five corners |
+| Output held by a backup through a supply cycle (`handover`) | 1.14 to 1.26 V | 1.1980 to 1.2034 V | schematic, five corners |
+| Output at READY's fall and rise (`ready_threshold`) | 85 to 95 % | 89.07 to 90.78 % | schematic, five corners, both supply ends |
+| READY while the output is shorted (`ready_short`) | at most 10 % of VIN | 0.69 % (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
+| READY low after a short in regulation (`ready_short_fall`) | at most 20 us | 6.90 us (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
+| Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot) | extracted leaves, part of the CI run |
+| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot) | extracted leaves, `signoff sim ... off_ramp` |
+| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V | extracted leaves, same run |
+| Reverse trip of the block (`reverse_trip`) | 24.6 to 49.6 mV | 25.1 to 49.1 mV | extracted block, CI run |
+| READY's rising threshold, block, 20 samples (`ready_threshold` of `ldo_ready`) | 88.5 to 93 % | 89.88 to 91.59 % | extracted block, CI run |
+
+The headline figures below are those of the design before the protections, over the five corners of the specification on the extracted core (every block extracted, capacitance only), from the `signoff run signoff/ldo.toml` of `.ci/run` at commit 14b2ee1 with EN tied to VIN and 2 uA of bias:
 
 | Parameter | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|
@@ -65,7 +80,7 @@ The headline figures over the five corners of the specification on the extracted
 | Shutdown current | 0.0008 uA | 0.0010 uA | 0.073 uA | own row, at most 1 uA |
 | Wake-up to within 1 % | 13.3 us | 15.5 us | 18.1 us | own row, at most 25 us |
 
-The table below gives the worst figure of every row in three views, each over the five corners of the specification. The schematic column takes every block as its schematic (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all row benches in one command, made before two later changes: the Via3 landings of the top level, which touch no schematic, and `rshunt` in the start-up bench, which moved no start-up peak of the extracted core by more than 0.1 mV). The leaf-extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, where every block is its extracted netlist (capacitance only), joined by plain nodes except in `loop` and `inner_step`, which add the estimated wire loads between blocks of `ldo_open`. The macro-extracted column is the `signoff run signoff/ldo_macro.toml` of `.ci/run`, on the whole macro extracted flat, for the four rows that configuration judges. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit.
+For the design before the protections, the table below gives the worst figure of every row in three views, each over the five corners of the specification. The schematic column takes every block as its schematic (`signoff sim signoff/ldo.toml BENCH ... --schematic`, all row benches in one command, made before two later changes: the Via3 landings of the top level, which touch no schematic, and `rshunt` in the start-up bench, which moved no start-up peak of the extracted core by more than 0.1 mV). The leaf-extracted column is the `signoff run signoff/ldo.toml` of `.ci/run`, where every block is its extracted netlist (capacitance only), joined by plain nodes except in `loop` and `inner_step`, which add the estimated wire loads between blocks of `ldo_open`. The macro-extracted column is the `signoff run signoff/ldo_macro.toml` of `.ci/run`, on the whole macro extracted flat, for the four rows that configuration judges. The model row was not run on the schematic. The rows from `en_on_threshold` on are the project's own rows of the power-down, of fast supply edges, of the EN filter and of the current limit.
 
 | Row | Limit | Schematic, worst | Leaf-extracted, worst | Macro-extracted, worst |
 |---|---|---|---|---|
@@ -181,7 +196,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 | `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time (1335 s, 22.3 min, on 8 cores in the run from a clean clone at commit 14b2ee1 with an empty HOME and nothing else on the machine; later commits change documents, curves and the reason texts of the pending list, and one commit gives the top level and the LEF writer one shared pin reader, after which `build/layout/ldo.gds` and `ldo.lef` were compared with those of the code that CI ran and found identical, and pytest, `make layout` and the macro's LEF, LVS and DRC checks passed). An earlier run of the same design, with other simulations sharing the machine, took 1968 s and gave the same figures. The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. The last run ends SIGNOFF PASS for the regulator, for the macro and for each block.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, of the design before the protections (commit 14b2ee1, clean clone, empty HOME, 8 cores), took 1335 s (22.3 min). With the reverse comparator in place, ngspice finds the operating point of about half of the mismatch samples of `dc` only through its transient fallback, and the macro's benches take longer too: the run at commit 93dc28e (clean clone, empty HOME, 8 cores, with scratch simulations sharing the machine for part of it) had been going for 80 minutes, with `dc`, 13 other benches and every block's configuration done, when this page was written. It is far over the 30-minute target, and cutting it is the first open item (design note on the operating points). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. In the run at 93dc28e the macro and every block ended SIGNOFF PASS; the regulator's own configuration had not ended, and it will not pass, because one sample of `dc` gave no value at 5 mA.
 
 ## Project layout
 

@@ -199,23 +199,23 @@ The figures are the row lines that `signoff sim` prints over the ten runs of eac
 
 | Parameter | Condition | Bench | Worst | Limit |
 |---|---|---|---|---|
-| Reverse current | VOUT held at 1.2 V, VIN 0 to 1.0 V in 0.1 V steps, EN low and tied to VIN, bias and VREF present and absent | `reverse` | {REV} | own row, at most 10 uA |
-| Handover | VOUT held by 1.2 V behind 10 ohm at 50 uA, VIN 0 to 3.3 V in 10 us, 50 us, back to 0 in 10 us, EN tied to VIN | `handover` | {HAND} | own row, 1.14 to 1.26 V |
+| Reverse current | VOUT held at 1.2 V, VIN 0 to 1.0 V in 0.1 V steps, EN low and tied to VIN, bias and VREF present and absent | `reverse` | 0.98 uA (ff_hot, schematic) | own row, at most 10 uA |
+| Handover | VOUT held by 1.2 V behind 10 ohm at 50 uA, VIN 0 to 3.3 V in 10 us, 50 us, back to 0 in 10 us, EN tied to VIN | `handover` | 1.1980 to 1.2034 V (schematic) | own row, 1.14 to 1.26 V |
 
 **READY as a power-good.** READY is high once the soft-start has ended and the output is above the rising threshold of `ldo_ready`, which compares a divider of its own (6/13 of the output) with VREF. When the output falls below the falling threshold, a deglitch timed by the bias current (a 0.125 uA copy into 1.54 pF) delays READY's fall, so that the undershoot of a load step does not take READY low. EN falling still takes READY low at once.
 
-| Parameter | Condition | Bench | Figure | Limit |
+| Parameter | Condition | Bench | Worst | Limit |
 |---|---|---|---|---|
-| Output at READY's fall and rise | output pulled through 10 ohm to 70 % and back, 200 us each way, over the settled output | `ready_output` | {RTH} | own row, 85 to 95 % |
+| Output at READY's fall and rise | output pulled through 10 ohm to 70 % and back, 200 us each way, over the settled output | `ready_output` | 89.07 to 90.78 % (schematic) | own row, 85 to 95 % |
 | Rising threshold, block alone | 20 mismatch samples at every corner | `ready_threshold` of `ldo_ready` | 89.88 to 91.59 % | block row, 88.5 to 93 % |
 | Deglitch, block alone | 1.5 to 2.5 uA of bias, every corner | `ready_block` of `ldo_ready` | 4.57 to 9.89 us | block row, 3 to 12 us |
-| READY while shorted | 1 ohm from 10 us before EN rises to 50 us after, and from 20 us after a short in regulation at 5 mA | `ready_short` | {RSHORT} of VIN at most | own row, at most 10 % |
-| READY after a short in regulation | 1 ohm at 5 mA, to READY below half of VIN | `ready_short` | {RFALL} at most | own row, at most 20 us |
-| READY through the load step | 50 uA to 5 mA and back in 1 us | `load_step` | {RLOAD} of VIN at lowest | own row, at least 50 % |
-| READY after EN | EN rising, supply, VREF and bias settled | `wakeup` | {RDLY} at most | own row, at most 30 us |
-| READY fall after EN | EN falling | `shutdown` | {RFALLEN} at most | own row, at most 1 us |
+| READY while shorted | 1 ohm from 10 us before EN rises to 50 us after, and from 20 us after a short in regulation at 5 mA | `ready_short` | 0.69 % of VIN (ss_hot, 2.7 V, schematic) | own row, at most 10 % |
+| READY after a short in regulation | 1 ohm at 5 mA, to READY below half of VIN | `ready_short` | 6.90 us (ss_hot, 2.7 V, schematic) | own row, at most 20 us |
+| READY through the load step | 50 uA to 5 mA and back in 1 us | `load_step` | 99.95 % of VIN, lowest (ss_hot, extracted) | own row, at least 50 % |
+| READY after EN | EN rising, supply, VREF and bias settled | `wakeup` | 19.9 us (ss_hot, 3.6 V, schematic) | own row, at most 30 us |
+| READY fall after EN | EN falling | `shutdown` | 0.67 us (ss_hot, 2.7 V, schematic); 0.80 us at tt, 2.7 V, extracted | own row, at most 1 us |
 
-The fall is read after the deglitch, while the pull is still taking the output down at about 1.8 mV/us. The block figures come from `signoff run signoff/ldo_ready.toml` on the extracted block. The other figures come from the `signoff run signoff/ldo.toml` of `.ci/run` at commit {COMMIT} on the extracted leaves.
+The fall is read after the deglitch, while the pull is still taking the output down at about 1.8 mV/us. The block figures come from `signoff run signoff/ldo_ready.toml` on the extracted block. The figures marked schematic come from scratch runs of `signoff sim signoff/ldo.toml BENCH --schematic` at the five corners (for `ready_short` at ss_hot, ff_cold and tt), and those marked extracted from the part of the CI run at commit 93dc28e that had finished, on the extracted leaves. That CI run had not finished when this section was written.
 
 ## Beyond the specification
 

@@ -22,3 +22,20 @@ Both dividers hang from VOUT with feet that FWD opens. While Newton's iterates h
 - `bench/shutdown.sp` starts the output at 1.2 V with a nodeset. With it the no-load case converges, with a discharge of 0.65 us in a scratch run.
 
 Larger rshunt or gmin, nodesets on the comparator's nodes, on VOUT alone or on FB, FWD, VB and RAIL together, a 1 Mohm leak across each foot switch and itl1=1000 each solved some of the failing samples and not others. With both feet tied closed, or either divider made of ideal resistors, every sample converged, so the trap lies in the two FWD-gated dividers together. The circuit was not changed for it.
+
+## Cost, and what traps Newton
+
+The fallbacks keep the figures right but cost time. In the CI run at 93dc28e, about half of the 200 samples of `dc` went through the failed homotopies and the 40 us transient, and a `dc` run took 60 s on average against about 10 s for one that converges at once. One sample (tt, 3.6 V, number 20) found its 50 uA point but not the first point of the load sweep, so it gave no value at 5 mA; `bench/dc.sp` now falls back on a start-up for either load, and that sample then reads 1.2050 and 1.2050 V.
+
+Scratch operating points of one slow sample (tt, 3.6 V, number 1, extracted) show where Newton is caught:
+
+| Change to the netlist, scratch only | Operating point |
+|---|---|
+| none | homotopies fail, transient fallback |
+| VB tied to VIN by 1 ohm | direct, 9 s, same output |
+| VB tied to VIN by 100 kohm or 1 Mohm | homotopies fail |
+| RAIL, or FWD, tied to VIN | homotopies fail |
+| the whole reverse block replaced by ties of VB, RAIL and FWD to VIN | direct, 7 s |
+| an NMOS diode from VIN to VB (10 um) | direct, but the output 10 mV off in two samples |
+
+So the trap is the well node VB, which only switches reach. Newton starts it at 0 V with VIN at full value, which forward-biases the source junctions of every PMOS on VB, the 800 um pass device among them. A fix in the circuit has to hold VB near VIN from the first iteration without a path from VOUT to VIN in reverse; none was found in this round.
