@@ -5,7 +5,10 @@ LDO shutdown from regulation, supply current in shutdown, discharge and READY fa
 .csparam half_supply={vdd/2}
 
 * SUPPLY AND REFERENCES
-VSUP SUP 0 {vdd}
+* The supply ramps up in 1 us, so that the operating point at 0 V is trivial. From a full supply
+* the extracted core at ff_cold, 3.6 V found no operating point for the no-load case, and stopped
+* with a timestep too small after EN fell in another.
+VSUP SUP 0 PWL(0 0 1u {vdd})
 RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
@@ -25,10 +28,6 @@ VLSET LSET 0 PWL(0 {heavy} 40u {heavy} 40.1u 0)
 BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
 
 XDUT VIN 0 VREF IBIAS EN VOUT READY ldo
-
-* With no load, the operating point at ff_cold, 3.6 V found no solution by any homotopy (NaN in
-* the rhigh dividers) unless the output starts near its set value.
-.nodeset v(VOUT)=1.2
 
 .control
 set num_threads=1

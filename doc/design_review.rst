@@ -229,7 +229,7 @@ The planted fault ``sense_device_doubled`` (the sense device MS with two fingers
 Review of the macro and of the plan for its protections
 -------------------------------------------------------
 
-The landed macro, with every block drawn, was run at the five corners and six crossings on the extracted leaves, and the benches of the modes at the twelve crossings. Every binding row held. The review found the reverse current again, now with the drawn pass device (DR28), a READY that ignores the output (DR32) and an off-state that loses its race with the pass device at three crossings (DR34). A review of the plan for their fixes found four ways in which the fixes could fail (DR35 to DR38). DR33 (supply edges of 100 ns) and DR39 (the limit under mismatch) are not answered yet and stand on the pending list. The CI run of this design (``.ci/run`` at commit 93dc28e) had not finished when this table was written. Each figure below therefore names its view. The schematic figures come from scratch runs of ``signoff sim signoff/ldo.toml BENCH --schematic`` at the five corners, at 2.7 and 3.6 V where the row has a supply, made before the last bench changes (the supply ramp of the READY benches and the operating points of ``dc`` and ``shutdown``). The extracted figures of ``load_step`` and ``line_step`` come from the part of that CI run that had finished, on the extracted leaves, and the block rows from the blocks' own configurations in the same run, which all ended SIGNOFF PASS.
+The landed macro, with every block drawn, was run at the five corners and six crossings on the extracted leaves, and the benches of the modes at the twelve crossings. Every binding row held. The review found the reverse current again, now with the drawn pass device (DR28), a READY that ignores the output (DR32) and an off-state that loses its race with the pass device at three crossings (DR34). A review of the plan for their fixes found four ways in which the fixes could fail (DR35 to DR38). DR33 (supply edges of 100 ns) and DR39 (the limit under mismatch) are not answered yet and stand on the pending list. The CI run of this design (``.ci/run`` at commit 93dc28e) had not finished when this table was written. Each figure below therefore names its view. The schematic figures come from scratch runs of ``signoff sim signoff/ldo.toml BENCH --schematic`` at the five corners, at 2.7 and 3.6 V where the row has a supply, made before the last bench changes (the supply ramp of the READY benches and the operating points of ``dc`` and ``shutdown``). The extracted figures of ``load_step``, ``line_step``, ``shutdown`` and ``wakeup`` come from the part of that CI run that had finished, on the extracted leaves, and the block rows from the blocks' own configurations in the same run, which all ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The landed macro, with every block drawn, was run at the five corners and six cr
      - With VIN at 1.0 V and EN low, the discharge device (W/L 64) would sink 0.3 to 0.8 mA from a held output, a divider foot closed at 1.0 V would add 40 uA, and in a handover the discharge would pull a backup behind 10 ohm down to about 0.96 V.
      - high
      - The reverse flag turns the discharge and both divider feet off. The discharge is a current-limited path (XMDL, 90 to 145 uA at 1.2 V at tt) plus a strong path enabled only below about 0.6 V. The divider's foot switch is 100 um.
-     - ``reverse_current`` as DR28. Own row ``handover`` (a 1.2 V source behind 10 ohm at 50 uA, VIN from 0 to 3.3 V in 10 us, 50 us, and back to 0 in 10 us, EN tied to VIN): 1.1980 to 1.2034 V on the schematic, limit 1.14 to 1.26 V. ``discharge_time`` at most 2.53 us (ss_hot, 2.7 V, schematic), limit 10 us.
+     - ``reverse_current`` as DR28. Own row ``handover`` (a 1.2 V source behind 10 ohm at 50 uA, VIN from 0 to 3.3 V in 10 us, 50 us, and back to 0 in 10 us, EN tied to VIN): 1.1980 to 1.2034 V on the schematic, limit 1.14 to 1.26 V. ``discharge_time`` at most 2.97 us (ss_hot, 2.7 V, extracted), limit 10 us, with no value at ff_cold, 3.6 V, where the bench stopped in the partial CI run.
    * - DR36
      - PMOS pull-ups from VIN onto GATE conduct through their channels in reverse, about 1 mA from VB into VIN, even with their wells on VB.
      - high
@@ -274,4 +274,4 @@ The landed macro, with every block drawn, was run at the five corners and six cr
      - The 7 + 5 divider has no tap between 85 and 95 %, and a deglitch on both edges would take ``ready_delay`` over 30 us at ss with 1.5 uA.
      - medium
      - READY's own divider trips at 90.3 % by ratio. The deglitch acts on the fall only.
-     - Own row ``ready_threshold`` (output pulled through 10 ohm to 70 % and back): 89.07 to 90.78 % of the settled output on the schematic, limit 85 to 95 %. The block's row ``ready_threshold`` with 20 mismatch samples at every corner, 89.88 to 91.59 % (``signoff run signoff/ldo_ready.toml``). ``ready_delay`` at most 19.9 us (ss_hot, 3.6 V, schematic), limit 30 us.
+     - Own row ``ready_threshold`` (output pulled through 10 ohm to 70 % and back): 89.07 to 90.78 % of the settled output on the schematic, limit 85 to 95 %. The block's row ``ready_threshold`` with 20 mismatch samples at every corner, 89.88 to 91.59 % (``signoff run signoff/ldo_ready.toml``). ``ready_delay`` at most 21.6 us (ss_hot, 3.6 V, extracted), limit 30 us.

@@ -212,8 +212,8 @@ The figures are the row lines that `signoff sim` prints over the ten runs of eac
 | READY while shorted | 1 ohm from 10 us before EN rises to 50 us after, and from 20 us after a short in regulation at 5 mA | `ready_short` | 0.69 % of VIN (ss_hot, 2.7 V, schematic) | own row, at most 10 % |
 | READY after a short in regulation | 1 ohm at 5 mA, to READY below half of VIN | `ready_short` | 6.90 us (ss_hot, 2.7 V, schematic) | own row, at most 20 us |
 | READY through the load step | 50 uA to 5 mA and back in 1 us | `load_step` | 99.95 % of VIN, lowest (ss_hot, extracted) | own row, at least 50 % |
-| READY after EN | EN rising, supply, VREF and bias settled | `wakeup` | 19.9 us (ss_hot, 3.6 V, schematic) | own row, at most 30 us |
-| READY fall after EN | EN falling | `shutdown` | 0.67 us (ss_hot, 2.7 V, schematic); 0.80 us at tt, 2.7 V, extracted | own row, at most 1 us |
+| READY after EN | EN rising, supply, VREF and bias settled | `wakeup` | 21.6 us (ss_hot, 3.6 V, extracted) | own row, at most 30 us |
+| READY fall after EN | EN falling | `shutdown` | 0.95 us (ss_hot, 2.7 V, extracted) | own row, at most 1 us |
 
 The fall is read after the deglitch, while the pull is still taking the output down at about 1.8 mV/us. The block figures come from `signoff run signoff/ldo_ready.toml` on the extracted block. The figures marked schematic come from scratch runs of `signoff sim signoff/ldo.toml BENCH --schematic` at the five corners (for `ready_short` at ss_hot, ff_cold and tt), and those marked extracted from the part of the CI run at commit 93dc28e that had finished, on the extracted leaves. That CI run had not finished when this section was written.
 
