@@ -47,7 +47,7 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but the CI run of this design (commit 93dc28e) had not finished when this page was written, and it will not pass: one mismatch sample of `dc` gave no value at 5 mA, which the bench now replaces by a start-up (design note on the operating points). So this design is not signed off. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. The parts of the unfinished CI run that had ended moved these figures: undershoot 151.3 mV (ss_hot, was 150.6 mV), line step 96.3 mV (ss_hot, was 94.7 mV), start-up peak 1.306 V (ff_hot, 3.3 V, was 1.311 V), READY fall after EN 0.95 us (ss_hot, 2.7 V, was 0.85 us, limit 1 us), READY delay 21.6 us (ss_hot, 3.6 V, was 21.3 us) and discharge 2.97 us (ss_hot, 2.7 V), on the extracted leaves. The `shutdown` bench stopped at ff_cold, 3.6 V with a timestep too small and then found no operating point for its no-load case, so that corner gave no discharge time in that run; the bench now starts from a supply ramp, and the same deck then gives 1.18 us there. The macro's own configuration passed in full: undershoot 153.2 mV, settling 3.41 us, start-up peak 1.315 V and wake-up 18.19 us at worst.
+The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but the CI run of this design (commit 93dc28e) had not finished when this page was written, and it will not pass: one mismatch sample of `dc` gave no value at 5 mA, which the bench now replaces by a start-up (design note on the operating points). So this design is not signed off. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. The parts of the unfinished CI run that had ended moved these figures: undershoot 151.3 mV (ss_hot, was 150.6 mV), line step 96.3 mV (ss_hot, was 94.7 mV), start-up peak 1.306 V (ff_hot, 3.3 V, was 1.311 V), ground current 91.9 uA at tt (was 89.9 uA; at most 95 uA with the protections was the goal, 120 uA the limit), READY fall after EN 0.95 us (ss_hot, 2.7 V, was 0.85 us, limit 1 us), READY delay 21.6 us (ss_hot, 3.6 V, was 21.3 us) and discharge 2.97 us (ss_hot, 2.7 V), on the extracted leaves. The `shutdown` bench stopped at ff_cold, 3.6 V with a timestep too small and then found no operating point for its no-load case, so that corner gave no discharge time in that run; the bench now starts from a supply ramp, and the same deck then gives 1.18 us there. The macro's own configuration passed in full: undershoot 153.2 mV, settling 3.41 us, start-up peak 1.315 V and wake-up 18.19 us at worst.
 
 | Protection row | Limit | Worst | View and run |
 |---|---|---|---|
