@@ -16,7 +16,7 @@ Both dividers hang from VOUT with feet that FWD opens. While Newton's iterates h
 ## Fix
 
 - `[spice] options` of `signoff/ldo.toml` is `method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12`, which solved the six decks. gminsteps=100 made them worse.
-- Where every homotopy fails, ngspice falls back on a transient operating point, which by default runs 10 us from full supplies and ends inside the wake-up delay. On the extracted core 3 of the 8 samples of `dc` went that way without a warning and read 0.96 to 1.10 V at 50 uA. `bench/dc.sp` sets that fallback to 100 us (`optran 1 1 1 100n 100u 0`), which covers the wake-up and the soft-start, and the three samples then read 1.193 to 1.207 V, what their load sweeps give.
+- Where every homotopy fails, ngspice falls back on a transient operating point, which by default runs 10 us from full supplies and ends inside the wake-up delay. On the extracted core 3 of the 8 samples of `dc` went that way without a warning and read 0.96 to 1.10 V at 50 uA. `bench/dc.sp` lets that fallback run 40 us (`optran 1 1 1 100n 40u 0`), which covers the wake-up and the soft-start; with 100 us the three samples read 1.193 to 1.207 V, what their load sweeps give, and 40 us gave the same figures on the samples it was tried on. Where even that fallback fails, the bench reads the load at the end of a start-up from 0 V.
 - KLU converged on all 8 schematic samples, but on the extracted core it sent the same samples to the short fallback and read 1.07 V, so `dc` does not use it. KLU also breaks `.noise`.
 - `bench/enable.sp` uses KLU, which carries the ff_cold transient through.
 - `bench/shutdown.sp`, `bench/ready_output.sp` and `bench/ready_short.sp` start from a supply ramp of 1 us, so that their operating point is the trivial one at 0 V. A nodeset of the output at 1.2 V had mended the schematic's no-load case of `shutdown`, but on the extracted core at ff_cold, 3.6 V that case still found no operating point and another stopped with a timestep too small. From the ramp the same deck gives a discharge of 1.18 us there (scratch run of the CI deck).
