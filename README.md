@@ -47,7 +47,7 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but the CI run of this design (commit 93dc28e) had not finished when this page was written, and it will not pass: one mismatch sample of `dc` gave no value at 5 mA, which the bench now replaces by a start-up (design note on the operating points). So this design is not signed off. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. The parts of the unfinished CI run that had ended moved these figures: undershoot 151.3 mV (ss_hot, was 150.6 mV), line step 96.3 mV (ss_hot, was 94.7 mV), start-up peak 1.306 V (ff_hot, 3.3 V, was 1.311 V), ground current 91.9 uA at tt (was 89.9 uA; at most 95 uA with the protections was the goal, 120 uA the limit), READY fall after EN 0.95 us (ss_hot, 2.7 V, was 0.85 us, limit 1 us), READY delay 21.6 us (ss_hot, 3.6 V, was 21.3 us) and discharge 2.97 us (ss_hot, 2.7 V), on the extracted leaves. The `shutdown` bench stopped at ff_cold, 3.6 V with a timestep too small and then found no operating point for its no-load case, so that corner gave no discharge time in that run; the bench now starts from a supply ramp, and the same deck then gives 1.18 us there. The macro's own configuration passed in full: undershoot 153.2 mV, settling 3.41 us, start-up peak 1.315 V and wake-up 18.19 us at worst.
+The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but the CI run of this design (commit 93dc28e) had not finished when this page was written, and it will not pass: one mismatch sample of `dc` gave no value at 5 mA, which the bench now replaces by a start-up (design note on the operating points). So this design is not signed off. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. The parts of the unfinished CI run that had ended moved these figures: undershoot 151.3 mV (ss_hot, was 150.6 mV), line step 96.3 mV (ss_hot, was 94.7 mV), start-up peak 1.306 V (ff_hot, 3.3 V, was 1.311 V), ground current 91.9 uA at tt (was 89.9 uA; at most 95 uA with the protections was the goal, 120 uA the limit), READY fall after EN 0.95 us (ss_hot, 2.7 V, was 0.85 us, limit 1 us), READY delay 21.6 us (ss_hot, 3.6 V, was 21.3 us) discharge 2.97 us (ss_hot, 2.7 V) and the peak on a 1 us supply ramp 1.2003 V (ss_cold, 3.6 V), on the extracted leaves. The `shutdown` bench stopped at ff_cold, 3.6 V with a timestep too small and then found no operating point for its no-load case, so that corner gave no discharge time in that run; the bench now starts from a supply ramp, and the same deck then gives 1.18 us there. The macro's own configuration passed in full: undershoot 153.2 mV, settling 3.41 us, start-up peak 1.315 V and wake-up 18.19 us at worst.
 
 | Protection row | Limit | Worst | View and run |
 |---|---|---|---|
@@ -57,8 +57,8 @@ The reverse blocking, READY's output comparator and the off-state fixes are in, 
 | READY while the output is shorted (`ready_short`) | at most 10 % of VIN | 0.69 % (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
 | READY low after a short in regulation (`ready_short_fall`) | at most 20 us | 6.90 us (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
 | Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot) | extracted leaves, part of the CI run |
-| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot) | extracted leaves, `signoff sim ... off_ramp` |
-| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V | extracted leaves, same run |
+| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot, 3.6 V) | extracted leaves, part of the CI run |
+| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V (ff_hot, 3.6 V) | extracted leaves, part of the CI run |
 | Reverse trip of the block (`reverse_trip`) | 24.6 to 49.6 mV | 25.1 to 49.1 mV | extracted block, CI run |
 | READY's rising threshold, block, 20 samples (`ready_threshold` of `ldo_ready`) | 88.5 to 93 % | 89.88 to 91.59 % | extracted block, CI run |
 
