@@ -32,7 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(READY) v(VIN)
-let supply = 0
 
 * EARLY SHORT
 * READY's highest level while shorted, in % of the supply
