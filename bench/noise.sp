@@ -27,6 +27,9 @@ BTEMP TEMPC 0 V=temper
 
 .control
 set num_threads=1
+* Where Newton fails, the operating point comes from 40 us of start-up from full supplies,
+* which covers the wake-up and the soft-start (design note on operating points).
+optran 1 1 1 100n 40u 0
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(RTOP) v(RBOTTOM) v(TEMPC) onoise_spectrum inoise_spectrum onoise_total inoise_total

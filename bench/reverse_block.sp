@@ -10,18 +10,17 @@ VSUP SUP 0 PWL(0 1.5 20u 1.5 1020u 1.0 1040u 1.0 2040u 1.5 2060u 1.5)
 RSUP SUP VIN 1
 
 * LOADS
-* The pass gate with its pull-down, the error amplifier output, the gain stage on RAIL and the
+* The pass gate with its pull-down, the gain stage on RAIL and the
 * NMOS feet on FWD. The RAIL sink loses its current near ground, so that it cannot pull the
 * open rail below VSS in reverse.
 CGATE GATE 0 20p
 VGATEMETER GATE GATELOAD 0
 RGATE GATELOAD 0 100k
-REA EAOUT VIN 1meg
 CRAIL RAIL 0 1p
 BRAIL RAIL 0 I=20u*tanh(max(v(RAIL),0)/0.1)
 CFWD FWD 0 0.3p
 
-XDUT VIN 0 VOUT GATE EAOUT VB RAIL FWD ldo_reverse
+XDUT VIN 0 VOUT GATE VB RAIL FWD ldo_reverse
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ XDIV SENSE FB VSS FWD ldo_divider
 XCOUT VOUT VSS ldo_cout
 XEN VIN VSS EN IBIAS VREF SS HOLD_N GATE EAOUT VOUT READY RAIL VB FWD PG ldo_enable
 XLIM VIN VSS IBIAS EAOUT ISENSE ldo_limit
-XREV VIN VSS VOUT GATE EAOUT VB RAIL FWD ldo_reverse
+XREV VIN VSS VOUT GATE VB RAIL FWD ldo_reverse
 XRDY VIN VSS IBIAS VREF VOUT FWD PG ldo_ready
 .ends ldo_core
 

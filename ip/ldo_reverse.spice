@@ -1,5 +1,5 @@
 * Reverse blocking: well node, local rail and reverse flag
-.subckt ldo_reverse VIN VSS VOUT GATE EAOUT VB RAIL FWD
+.subckt ldo_reverse VIN VSS VOUT GATE VB RAIL FWD
 * COMPARATOR
 * A common-gate comparator powered from VB. MCA sits at VIN, MCB at VOUT, and the sinks match.
 * While forward, MLB doubles the sink at NB, so MCB outruns it once VOUT is within n Vt ln(4),
@@ -33,6 +33,9 @@ XMWO VB FWDB VOUT VB sg13_hv_pmos w=8u l=1u ng=2     ; holds VB at VOUT in rever
 XMRL RAIL REV VIN VB sg13_hv_pmos w=64u l=0.5u ng=8
 
 * REVERSE STATE
+* Nothing here holds EAOUT. With the feet open, FB sits at VOUT above VREF, so an EA that has a
+* supply turns M6 off itself. A pull-down of EAOUT on REV had been here; reverse_current and
+* handover were met without it on the schematic at the five corners, and it had trapped the
+* simulator's operating point (design note on operating points).
 XMGP GATE FWDB VOUT VB sg13_hv_pmos w=32u l=0.5u ng=4   ; gate to VOUT, so the pass device is off from its drain side
-XMEAR EAOUT REV VSS VSS sg13_hv_nmos w=1u l=0.5u     ; M6 off, so it cannot sink GATE
 .ends ldo_reverse

@@ -22,7 +22,6 @@ DEVICES = {
     "MWO": ("pmosHV", 8, 1, 2, "VB", "FWDB", "VOUT"),
     "MRL": ("pmosHV", 64, 0.5, 8, "RAIL", "REV", "VIN"),
     "MGP": ("pmosHV", 32, 0.5, 4, "GATE", "FWDB", "VOUT"),
-    "MEAR": ("nmosHV", 1, 0.5, 1, "EAOUT", "REV", "VSS"),
 }
 # name: side (um), top plate, bottom plate
 CAPS = {
@@ -41,13 +40,13 @@ CAP_ROWS = [["CREV", "CNB"], ["CNA", "CFWD"]]
 # switches and inverters in the well, then the NMOS halves of the inverters outside it. MWO and
 # MP3 flank the comparator, which keeps the two rows about as wide as the sinks.
 SINKS = ["MSA", "MSB", "MLB"]
-SWITCH_ROW = ["MWI", "MRL", "MGP", "MP2", "MP1", "MN1", "MN2", "MN3", "MEAR"]
+SWITCH_ROW = ["MWI", "MRL", "MGP", "MP2", "MP1", "MN1", "MN2", "MN3"]
 COMPARATOR_LEFT = ["MWO"]
 COMPARATOR_RIGHT = ["MP3"]
 SUPPLY = {"pmosHV": "VB", "nmosHV": "VSS"}
 
 # PORTS
-PORTS = ["VIN", "VSS", "VOUT", "GATE", "EAOUT", "VB", "RAIL", "FWD"]
+PORTS = ["VIN", "VSS", "VOUT", "GATE", "VB", "RAIL", "FWD"]
 WIDE = {"VIN", "VSS", "VOUT", "GATE", "VB", "RAIL"}   # 2 um pins, 1 um tracks
 
 # PLACEMENT (um)

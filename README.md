@@ -138,13 +138,13 @@ Every block passes the kit's DRC and LVS in its own configuration, with a row on
 | `ldo_pass` | 15922 um2 | 436 fF | sense current at 5 mA, 4.5 to 7.5 uA | 5.52 to 6.22 uA |
 | `ldo_cout` | 154330 um2 | 1575 fF | capacitance at 100 kHz, 175 to 225 pF | 180.6 to 220.7 pF |
 | `ldo_enable` | 51209 um2 | 1021 fF | EN level that releases the bias line, 0.5 to 0.95 V | 0.589 V (ff_hot) |
-| `ldo_reverse` | 2280 um2 | 207 fF | VIN less VOUT at the reverse trip, 24.6 to 49.6 mV | 25.1 to 49.1 mV |
+| `ldo_reverse` | 2223 um2 | 202 fF | VIN less VOUT at the reverse trip, 24.6 to 49.6 mV | 25.1 to 49.1 mV |
 | | | | hysteresis of the trip, 15 to 40 mV | 21.2 to 33.2 mV |
 | `ldo_ready` | 11356 um2 | 455 fF | PG's rising threshold, 20 mismatch samples, 88.5 to 93 % | 89.88 to 91.59 % |
 | | | | deglitch at 1.5 to 2.5 uA of bias, 3 to 12 us | 4.57 to 9.89 us |
 | `ldo` (macro) | 564880 um2 | not summed | the four rows of the macro-extracted column above | |
 
-The area is that of the devices as LVS counts it, and the wiring the capacitance that the extraction of each block adds (`cells.spice` of its CI run). The macro's outline is 977.0 um by 578.2 um (0.565 mm2), up from 0.415 mm2 before the reverse and READY comparators and the wider enable block; its floorplan has not been packed again.
+The area is that of the devices as LVS counts it, and the wiring the capacitance that the extraction of each block adds (`cells.spice` of its CI run). The macro's outline is 976.6 um by 578.2 um (0.565 mm2), up from 0.415 mm2 before the reverse and READY comparators and the wider enable block; its floorplan has not been packed again.
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
@@ -158,13 +158,13 @@ The pictures are made by `make plots` from the GDS that `make layout` writes (`b
 
 | Port | Metal | Place (um, from the lower left corner) |
 |---|---|---|
-| READY | Metal4 | x 973.0 to 977.0, y 350.2 to 351.2 |
-| EN | Metal4 | x 973.0 to 977.0, y 348.0 to 349.0 |
-| VREF | Metal4 | x 973.0 to 977.0, y 345.8 to 346.8 |
-| IBIAS | Metal4 | x 973.0 to 977.0, y 343.6 to 344.6 |
-| VIN | Metal4 | x 973.0 to 977.0, y 300.4 to 320.4 |
-| VSS | Metal4 | x 973.0 to 977.0, y 279.2 to 299.2 |
-| VOUT | Metal4 | x 973.0 to 977.0, y 258.0 to 278.0 |
+| READY | Metal4 | x 972.6 to 976.6, y 350.2 to 351.2 |
+| EN | Metal4 | x 972.6 to 976.6, y 348.0 to 349.0 |
+| VREF | Metal4 | x 972.6 to 976.6, y 345.8 to 346.8 |
+| IBIAS | Metal4 | x 972.6 to 976.6, y 343.6 to 344.6 |
+| VIN | Metal4 | x 972.6 to 976.6, y 300.4 to 320.4 |
+| VSS | Metal4 | x 972.6 to 976.6, y 279.2 to 299.2 |
+| VOUT | Metal4 | x 972.6 to 976.6, y 258.0 to 278.0 |
 
 ![ldo_ea](doc/layout_ldo_ea.png) ![ldo_gain](doc/layout_ldo_gain.png) ![ldo_divider](doc/layout_ldo_divider.png) ![ldo_enable](doc/layout_ldo_enable.png)
 ![ldo_pass](doc/layout_ldo_pass.png) ![ldo_cout](doc/layout_ldo_cout.png) ![ldo_limit](doc/layout_ldo_limit.png) ![ldo_bias](doc/layout_ldo_bias.png)

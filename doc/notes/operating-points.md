@@ -39,3 +39,21 @@ Scratch operating points of one slow sample (tt, 3.6 V, number 1, extracted) sho
 | an NMOS diode from VIN to VB (10 um) | direct, but the output 10 mV off in two samples |
 
 So the trap is the well node VB, which only switches reach. Newton starts it at 0 V with VIN at full value, which forward-biases the source junctions of every PMOS on VB, the 800 um pass device among them. A fix in the circuit has to hold VB near VIN from the first iteration without a path from VOUT to VIN in reverse; none was found in this round.
+
+## Second round: the pull-down of EAOUT
+
+The CI run at 5daf030 did not end within two hours. Decks of that run at 93dc28e (extracted leaves) were taken again in scratch, with `op` alone and no nodesets, one ngspice a deck on 8 cores. In that run, 112 of the 200 samples of `dc` had fallen back on the transient; `inner_step`, `loop`, `load_step` and `enable` had fallen back too, `loop` at six of its ten operating points at ff_cold. Each change below was made to a copy of the extracted netlist; the figures are the samples that reached their operating point without the transient fallback.
+
+| Change, scratch only | Result |
+|---|---|
+| a PMOS from VIN to VB gated by VOUT (10 um, then 40 um), which is on only while VIN is above VOUT by a threshold | 3 of 6 slow samples, then 1 of 6 |
+| the same with its twin from VOUT to VB gated by VIN, or with an NMOS diode from VIN to VB | 0 of 6 |
+| a 1 ohm tie of either divider's foot to VSS, or of both | 1 of 5 |
+| the reverse block replaced by ties of VB, RAIL and FWD to VIN | 5 of 6; at ff_hot 6 of 6 |
+| one device of the reverse block taken out at a time (MLB, MWO, MGP, MRL tied, MP3 and MN3 with FWD tied) | 1 to 5 of 6; without MGP one sample settled with the output at 3.49 V, since nothing then pulls the gate up in reverse |
+| MEAR, the pull-down of EAOUT on REV, taken out | 6 of 6, and 159 of all 200 samples (88 of 200 in the CI run, with its nodesets) |
+| MEAR made long (0.3 by 10 um or 40 um) or 1 by 2 um | 5, 6 and 6 of 6 |
+
+MEAR kept M6 off in reverse. It is not needed: with the divider feet open, FB sits at VOUT, above VREF, so an EA that has a supply turns M6 off itself, and the enable block ties EAOUT low while it holds. Without it, `reverse_current` is at most 0.983 uA (ff_hot) and `handover` 1.198 to 1.2034 V, as with it (schematic, `signoff sim signoff/ldo.toml reverse --schematic` and `handover --schematic`, five corners). In the Newton iterations it tied the loop to the flag: while the flag's logic on VB was undecided, a high REV cut the loop at EAOUT. MEAR and the EAOUT port of `ldo_reverse` were taken out, and the block was drawn again (43.1 by 51.6 um, SIGNOFF PASS).
+
+Without MEAR, 41 of the 200 samples still fall back, 33 of them at ff_hot. The default fallback, 10 us of transient from full supplies, read 0.70 to 1.18 V on 25 of them against the 1.19 to 1.21 V of the CI run (whose `dc` had the 40 us fallback). A 40 us fallback that also ramps the supplies in 2 us (`optran 1 1 1 500n 40u 2u`) agreed with the CI run to 0.5 mV on all 196 samples that it finished, and stopped with a timestep too small on 4; source stepping first took 48 s a sample on average and failed on 29. So every bench of `signoff/ldo.toml` that takes an operating point (`loop`, `psrr`, `noise`, `iq`, and the transients that start from one) now runs `optran 1 1 1 100n 40u 0`, the fallback that `dc` already had.

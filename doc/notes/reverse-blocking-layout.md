@@ -1,17 +1,17 @@
 # Reverse-blocking block layout
 
-`layout/ldo_reverse.py` draws `ldo_reverse` from the kit's PCells on `layout/draw.py`. Every W, L and finger count sits in one table at the top of the script, copied from `ip/ldo_reverse.spice`, together with the nets of each device. The block is 43.5 um by 52.5 um (2280 um2).
+`layout/ldo_reverse.py` draws `ldo_reverse` from the kit's PCells on `layout/draw.py`. Every W, L and finger count sits in one table at the top of the script, copied from `ip/ldo_reverse.spice`, together with the nets of each device. The block is 43.1 um by 51.6 um (2223 um2).
 
 ## Floorplan
 
 From the bottom edge up:
 
 - The three long sinks MSA, MSB and MLB lie one above the other at a 2 um pitch, all the same way up, on a substrate tie that runs under the whole block. MSA and MSB are neighbours. Sources are on the left, where one Metal1 bar takes all three down to the tie. Drains are on the right. Each gate is contacted through a poly tab below its channel at the source end, low enough that its Metal2 pad clears the drain pad of its own device and of the device below.
-- The switch row holds MWI, MRL, MGP, MP2 and MP1 in the well and, outside the well, the NMOS halves of the inverters and MEAR (MN1, MN2, MN3, MEAR). An ntap on VB lies under the PMOS part and a ptap on VSS under the NMOS part.
+- The switch row holds MWI, MRL, MGP, MP2 and MP1 in the well and, outside the well, the NMOS halves of the inverters (MN1, MN2, MN3). An ntap on VB lies under the PMOS part and a ptap on VSS under the NMOS part.
 - The comparator row holds MWO, MCB, MCA, MCB and MP3 in one line on an ntap. Every finger of MCA and MCB is 5 um by 1 um, and all of them hang on one NA bar.
 - The four MIM capacitors sit in two rows over the transistors. CREV and CNB form the upper row, whose top is level with the comparator row's well. CNA and CFWD form the lower row, over the left end of the switch row and the sinks.
 
-MWO and MP3 moved from the switch row to the ends of the comparator row when MCH and MCHS were removed, so both transistor rows are now about as wide as the sinks (41 um). With the capacitors in one row the block would be 53.6 um wide, so the small capacitors got a row of their own, and the block shrank from 2838 um2 to 2280 um2.
+MWO and MP3 moved from the switch row to the ends of the comparator row when MCH and MCHS were removed, so both transistor rows are now about as wide as the sinks (41 um). With the capacitors in one row the block would be 53.6 um wide, so the small capacitors got a row of their own, and the block shrank from 2838 um2 to 2280 um2. Without MEAR (its EAOUT pull-down, taken out for the simulator's operating point; design note on operating points) it is 2223 um2.
 
 In both transistor rows the diffusion strips drop on Metal1 to Metal2 tracks below the row, gates rise from a poly bar to tracks above, and strips on the tap's net (VB or VSS) run straight down into the tap. The drains of MCA rise into their own gate bar. Each net with more than one track has one Metal3 spine, which stands near the middle of its terminals, and every port's spine runs on down to its pin. VIN, VSS, VOUT, GATE, VB and RAIL have 1 um tracks with two Via1 on each strip and 2 um spines. Each tap carries a Metal2 strap with a Via1 every 2 um. The VSS spine meets both ptaps and the VB spine both ntaps.
 
@@ -39,24 +39,23 @@ Every port is a Metal3 pin on the bottom edge, 2 um deep, ending on the edge. Po
 | VOUT | 17.03 um | 19.03 um | 2.0 um |
 | GATE | 20.55 um | 22.55 um | 2.0 um |
 | VSS | 34.60 um | 36.60 um | 2.0 um |
-| FWD | 38.78 um | 39.38 um | 0.6 um |
-| EAOUT | 40.96 um | 41.56 um | 0.6 um |
+| FWD | 39.63 um | 40.23 um | 0.6 um |
 
 ## Testbench
 
-`bench/reverse_block.sp` holds VOUT at 1.2 V with a source and feeds VIN through 1 ohm. GATE is loaded by 20 pF and 100 kohm to VSS, EAOUT by 1 Mohm to VIN, RAIL by 1 pF and a 20 uA sink that fades out near ground, and FWD by 0.3 pF. VIN starts at 1.5 V, ramps to 1.0 V in 1 ms and back in 1 ms. `trip_mv` and `release_mv` are VIN less VOUT where FWD crosses half of VIN on the way down and up, and `hysteresis_mv` is their difference. The same ramps in 100 us give `trip_fast_mv` and `release_fast_mv`. Last, VIN falls to 0 in 10 us and the current from the VOUT source is averaged 40 to 60 us later (`reverse_block_ua`). `reverse_gate_ua` is the part of it that flows through the bench's 100 kohm gate pull-down.
+`bench/reverse_block.sp` holds VOUT at 1.2 V with a source and feeds VIN through 1 ohm. GATE is loaded by 20 pF and 100 kohm to VSS, RAIL by 1 pF and a 20 uA sink that fades out near ground, and FWD by 0.3 pF. VIN starts at 1.5 V, ramps to 1.0 V in 1 ms and back in 1 ms. `trip_mv` and `release_mv` are VIN less VOUT where FWD crosses half of VIN on the way down and up, and `hysteresis_mv` is their difference. The same ramps in 100 us give `trip_fast_mv` and `release_fast_mv`. Last, VIN falls to 0 in 10 us and the current from the VOUT source is averaged 40 to 60 us later (`reverse_block_ua`). `reverse_gate_ua` is the part of it that flows through the bench's 100 kohm gate pull-down.
 
 ## Results
 
-`signoff run signoff/ldo_reverse.toml` gives SIGNOFF PASS: DRC and LVS clean, and the rows `reverse_trip` and `reverse_hysteresis` met at every corner on the extracted block. `layout/rules.py` passes, with N+ Activ at most 12.10 um from a substrate tie. Extraction finds 207 fF of wiring. The schematic columns are from `signoff sim signoff/ldo_reverse.toml reverse_block --schematic` at each corner, and the extracted columns from the sign-off run.
+`signoff run signoff/ldo_reverse.toml` gives SIGNOFF PASS: DRC and LVS clean, and the rows `reverse_trip` and `reverse_hysteresis` met at every corner on the extracted block. `layout/rules.py` passes, with N+ Activ at most 11.25 um from a substrate tie. Extraction finds 202 fF of wiring. The extracted columns are of the sign-off run of the block without MEAR, which moved them by 0.03 mV at most; the schematic columns are of the block with it. The schematic columns are from `signoff sim signoff/ldo_reverse.toml reverse_block --schematic` at each corner, and the extracted columns from the sign-off run.
 
 | Corner | `trip_mv`, schematic | `trip_mv`, extracted | `release_mv`, schematic | `release_mv`, extracted | `hysteresis_mv`, extracted |
 |---|---|---|---|---|---|
 | tt | 34.45 | 34.41 | 60.75 | 60.97 | 26.56 |
 | ss_hot | 46.22 | 46.18 | 79.07 | 79.34 | 33.17 |
-| ss_cold | 25.20 | 25.14 | 49.48 | 49.76 | 24.62 |
+| ss_cold | 25.20 | 25.15 | 49.48 | 49.79 | 24.64 |
 | ff_cold | 27.26 | 27.24 | 48.25 | 48.42 | 21.18 |
-| ff_hot | 49.12 | 49.10 | 78.55 | 78.74 | 29.64 |
+| ff_hot | 49.12 | 49.10 | 78.55 | 78.73 | 29.63 |
 
 With 100 us ramps (same runs):
 
@@ -64,8 +63,8 @@ With 100 us ramps (same runs):
 |---|---|---|---|
 | tt | 26.91 | 26.83 | 76.05 |
 | ss_hot | 37.44 | 37.26 | 96.94 |
-| ss_cold | 15.47 | 15.40 | 68.27 |
-| ff_cold | 21.14 | 21.13 | 60.71 |
+| ss_cold | 15.47 | 15.41 | 68.30 |
+| ff_cold | 21.14 | 21.14 | 60.73 |
 | ff_hot | 42.86 | 42.78 | 91.68 |
 
 Reverse current with VIN at 0 V (extracted, sign-off run). The schematic gives the same figures to 0.01 uA.
