@@ -39,27 +39,26 @@ set num_threads=1
 optran 1 1 1 100n 40u 0
 save v(VOUT) v(IBIAS)
 
-* LIGHT LOAD
-* Defaults in the constant plot, where every later plot finds them and each let updates them
+* LIGHT AND HEAVY LOAD
+* One sweep from the light load up, each point starting from the last, so that only its first
+* point needs an operating point of its own; a fallback on the transient then costs 40 us once.
+* A fresh operating point at 5 mA of one mismatch sample at ss_cold, 2.7 V had found no solution
+* by gmin or source stepping, and its transient fallback stopped at 0.79 V where the sweep gives
+* 1.19 V. Defaults in the constant plot, where every later plot finds them and each let updates
+* them, stay negative if the sweep finds no first point or does not reach 5 mA.
 let v_light = -1
 let bias_pin = -1
 let v_heavy = -1
-op
-let v_light = v(VOUT)
-let bias_pin = v(IBIAS)
-
-* HEAVY LOAD
-* Reached by a sweep up from the light load, each point starting from the last. A fresh operating
-* point of one mismatch sample at ss_cold, 2.7 V found no solution by gmin or source stepping, and
-* the transient fallback stopped at 0.79 V while the sweep gives 1.19 V.
-if v_light > 0
-  dc VLSET 50u 5m 50u
-  let v_heavy = v(VOUT)[length(v(VOUT))-1]
+dc VLSET 50u 5m 50u
+let v_light = v(VOUT)[0]
+let bias_pin = v(IBIAS)[0]
+if length(v(VOUT)) = 100
+  let v_heavy = v(VOUT)[99]
 end
 
 * START-UP IN PLACE OF A FAILED OPERATING POINT
 * A few samples (7 of 200 in one CI run) fail even the transient fallback, which starts from the
-* last Newton iterate, at 50 uA or at the sweep's first point. That load is then read at the end
+* last Newton iterate, at the sweep's first point. Each load is then read at the end
 * of a start-up from all nodes at 0 V with the supply at its full value.
 if v_light < 0
   tran 100n 40u uic
