@@ -57,3 +57,25 @@ The CI run at 5daf030 did not end within two hours. Decks of that run at 93dc28e
 MEAR kept M6 off in reverse. It is not needed: with the divider feet open, FB sits at VOUT, above VREF, so an EA that has a supply turns M6 off itself, and the enable block ties EAOUT low while it holds. Without it, `reverse_current` is at most 0.983 uA (ff_hot) and `handover` 1.198 to 1.2034 V, as with it (schematic, `signoff sim signoff/ldo.toml reverse --schematic` and `handover --schematic`, five corners). In the Newton iterations it tied the loop to the flag: while the flag's logic on VB was undecided, a high REV cut the loop at EAOUT. MEAR and the EAOUT port of `ldo_reverse` were taken out, and the block was drawn again (43.1 by 51.6 um, SIGNOFF PASS).
 
 Without MEAR, 41 of the 200 samples still fall back, 33 of them at ff_hot. The default fallback, 10 us of transient from full supplies, read 0.70 to 1.18 V on 25 of them against the 1.19 to 1.21 V of the CI run (whose `dc` had the 40 us fallback). A 40 us fallback that also ramps the supplies in 2 us (`optran 1 1 1 500n 40u 2u`) agreed with the CI run to 0.5 mV on all 196 samples that it finished, and stopped with a timestep too small on 4; source stepping first took 48 s a sample on average and failed on 29. So every bench of `signoff/ldo.toml` that takes an operating point (`loop`, `psrr`, `noise`, `iq`, and the transients that start from one) now runs `optran 1 1 1 100n 40u 0`, the fallback that `dc` already had.
+
+## Third round: the drawn comparator
+
+The CI run of the block without MEAR (2eb74f7, stopped after 10 minutes) still fell back on the transient in 18 of its first 20 samples of `dc` at tt, 3.6 V, where the scratch runs above, which had the schematic of the reverse block in the extracted core, had not. Eight of those samples were run again from that CI run's decks (extracted core, `op` alone, no nodesets), each with one change to `ldo_reverse`:
+
+| `ldo_reverse` in the deck, scratch only | Direct operating points |
+|---|---|
+| extracted, as in CI | 1 of 8 |
+| the schematic | 8 of 8 |
+| the schematic with MCB as 16 devices of 5 um, as the extraction gives it | 1 of 8 |
+| the same without mismatch on the hv MOS | 1 of 8 |
+| the schematic with MCB as 8 devices of 10 um | 1 of 8 |
+| the schematic with MCB as 2 devices of 40 um in 8 fingers each | 8 of 8 |
+| the schematic with MCB as 2 single fingers of 40 um | 4 of 8 |
+| the schematic with MCA as 2 devices of 5 um | 7 of 8 |
+| extracted, with 100 Mohm from NA, NB, or both to VSS | 0 to 1 of 8 |
+| extracted, with a PMOS from VIN to VB gated by VOUT, or a sink on NB gated by VIN | 3 and 2 of 8 |
+| extracted, with `gmin=1e-10`, `itl1=500`, KLU or `pivrel=1e-2` | 0 to 1 of 8 |
+| extracted, with `rshunt=1e9` | 6 of 8, but the output 0.2 mV lower |
+| extracted, with nodesets of the forward state, of the reverse state, or of VB and the gate at VIN | 0 to 2 of 8 |
+
+So Newton is caught once MCB, the comparator's device on VOUT, is many devices, as the extraction gives it from its drawn fingers (Magic gives each finger of a multi-finger device as a device of its own, as it does for MWI and MRL). No drawing was found that the extraction keeps in two pieces, and none of the changes to the circuit above freed every sample, so the benches pay for the fallback. `dc` now takes the light load from the first point of its load sweep instead of an `op` of its own, so a sample that falls back does so once and not twice: on one such sample the bench took 38 s instead of about 75 s, with the same figures to 10 uV.
