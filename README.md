@@ -47,7 +47,7 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but the CI run of this design (commit 93dc28e) had not finished when this page was written, and it will not pass: one mismatch sample of `dc` gave no value at 5 mA, which the bench now replaces by a start-up (design note on the operating points). So this design is not signed off. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. The parts of the unfinished CI run that had ended moved these figures: undershoot 151.3 mV (ss_hot, was 150.6 mV), line step 96.3 mV (ss_hot, was 94.7 mV), start-up peak 1.306 V (ff_hot, 3.3 V, was 1.311 V), ground current 91.9 uA at tt (was 89.9 uA; at most 95 uA with the protections was the goal, 120 uA the limit), READY fall after EN 0.95 us (ss_hot, 2.7 V, was 0.85 us, limit 1 us), READY delay 21.6 us (ss_hot, 3.6 V, was 21.3 us) discharge 2.97 us (ss_hot, 2.7 V) and the peak on a 1 us supply ramp 1.2003 V (ss_cold, 3.6 V), on the extracted leaves. The `shutdown` bench stopped at ff_cold, 3.6 V with a timestep too small and then found no operating point for its no-load case, so that corner gave no discharge time in that run; the bench now starts from a supply ramp, and the same deck then gives 1.18 us there. The macro's own configuration passed in full: undershoot 153.2 mV, settling 3.41 us, start-up peak 1.315 V and wake-up 18.19 us at worst.
+The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but this design is not signed off: no CI run of it has ended yet. In the CI run at commit d5585ee (clean clone, empty HOME, 8 cores) every block's configuration and the macro's ended SIGNOFF PASS; the regulator's own configuration was still running its later benches when this page was written, 85 minutes in, far over the 30-minute target (see the set-up section). The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. On the macro extracted flat, that run gave an undershoot of 153.1 mV and a settling of 3.41 us (ss_hot), a start-up peak of 1.314 V (ff_hot, 3.3 V) and a wake-up of 18.19 us (ss_hot, 3.6 V).
 
 | Protection row | Limit | Worst | View and run |
 |---|---|---|---|
@@ -142,7 +142,7 @@ Every block passes the kit's DRC and LVS in its own configuration, with a row on
 | | | | hysteresis of the trip, 15 to 40 mV | 21.2 to 33.2 mV |
 | `ldo_ready` | 11356 um2 | 455 fF | PG's rising threshold, 20 mismatch samples, 88.5 to 93 % | 89.88 to 91.59 % |
 | | | | deglitch at 1.5 to 2.5 uA of bias, 3 to 12 us | 4.57 to 9.89 us |
-| `ldo` (macro) | 564880 um2 | not summed | the four rows of the macro-extracted column above | |
+| `ldo` (macro) | 564663 um2 | not summed | the four rows of the macro-extracted column above | |
 
 The area is that of the devices as LVS counts it, and the wiring the capacitance that the extraction of each block adds (`cells.spice` of its CI run). The macro's outline is 976.6 um by 578.2 um (0.565 mm2), up from 0.415 mm2 before the reverse and READY comparators and the wider enable block; its floorplan has not been packed again.
 
@@ -196,7 +196,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 | `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, of the design before the protections (commit 14b2ee1, clean clone, empty HOME, 8 cores), took 1335 s (22.3 min). With the reverse comparator in place, ngspice finds the operating point of about half of the mismatch samples of `dc` only through its transient fallback, and the macro's benches take longer too: the run at commit 93dc28e (clean clone, empty HOME, 8 cores, with scratch simulations sharing the machine for part of it) had been going for 80 minutes, with `dc`, 13 other benches and every block's configuration done, when this page was written. It is far over the 30-minute target, and cutting it is the first open item (design note on the operating points). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off. In the run at 93dc28e the macro and every block ended SIGNOFF PASS; the regulator's own configuration had not ended, and it will not pass, because one sample of `dc` gave no value at 5 mA and `shutdown` none at ff_cold, 3.6 V. Both benches were changed after that commit.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, of the design before the protections (commit 14b2ee1, clean clone, empty HOME, 8 cores), took 1335 s (22.3 min). The design with the protections has had no complete run. In the run at d5585ee (clean clone, empty HOME, 8 cores, nothing else on the machine) the tests, the layouts and every block's configuration were done 10 minutes after the start and the macro's configuration 29 minutes after it, while the regulator's own configuration had run `dc` (28 minutes), 18 further benches and none of the faults after 85 minutes. It is far over the 30-minute target, and cutting it is the first open item. The cause is the operating point: ngspice finds it by Newton for about two thirds of the decks and falls back on 40 us of transient for the rest (17 of the 50 operating points of `loop`, 96 of the 200 samples of `dc`). The trap follows the reverse comparator's input device MCB, whose 16 drawn fingers the extraction gives as 16 devices; with MCB as one device all 8 samples tried converged at once (design note on the operating points). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off.
 
 ## Project layout
 
