@@ -56,9 +56,9 @@ The reverse blocking, READY's output comparator and the off-state fixes are in, 
 | Output at READY's fall and rise (`ready_threshold`) | 85 to 95 % | 89.07 to 90.78 % | schematic, five corners, both supply ends |
 | READY while the output is shorted (`ready_short`) | at most 10 % of VIN | 0.69 % (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
 | READY low after a short in regulation (`ready_short_fall`) | at most 20 us | 6.90 us (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
-| Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot) | extracted leaves, part of the CI run |
-| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot, 3.6 V) | extracted leaves, part of the CI run |
-| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V (ff_hot, 3.6 V) | extracted leaves, part of the CI run |
+| Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot) | extracted leaves, bench logs of the CI run at d5585ee, which had not ended |
+| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot, 3.6 V) | extracted leaves, bench logs of the CI run at d5585ee, which had not ended |
+| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V (ff_hot, 3.6 V) | extracted leaves, bench logs of the CI run at d5585ee, which had not ended |
 | Reverse trip of the block (`reverse_trip`) | 24.6 to 49.6 mV | 25.1 to 49.1 mV | extracted block, CI run |
 | READY's rising threshold, block, 20 samples (`ready_threshold` of `ldo_ready`) | 88.5 to 93 % | 89.88 to 91.59 % | extracted block, CI run |
 
