@@ -51,8 +51,8 @@ The reverse blocking, READY's output comparator and the off-state fixes are in, 
 
 | Protection row | Limit | Worst | View and run |
 |---|---|---|---|
-| Current into a held output, VIN 0 to 1.0 V (`reverse_current`) | at most 10 uA | 0.98 uA (ff_hot) | schematic, five corners |
-| Output held by a backup through a supply cycle (`handover`) | 1.14 to 1.26 V | 1.1980 to 1.2034 V | schematic, five corners |
+| Current into a held output, VIN 0 to 1.0 V (`reverse_current`) | at most 10 uA | 0.984 uA (ff_hot) | extracted leaves, bench logs of the CI run at d5585ee, which had not ended; 0.983 uA on the schematic |
+| Output held by a backup through a supply cycle (`handover`) | 1.14 to 1.26 V | 1.1979 to 1.2050 V | extracted leaves, bench logs of the CI run at d5585ee, which had not ended; 1.1980 to 1.2034 V on the schematic |
 | Output at READY's fall and rise (`ready_threshold`) | 85 to 95 % | 89.07 to 90.78 % | schematic, five corners, both supply ends |
 | READY while the output is shorted (`ready_short`) | at most 10 % of VIN | 0.69 % (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
 | READY low after a short in regulation (`ready_short_fall`) | at most 20 us | 6.90 us (ss_hot, 2.7 V) | schematic, ss_hot, ff_cold and tt |
