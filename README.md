@@ -148,7 +148,7 @@ The area is that of the devices as LVS counts it, and the wiring the capacitance
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes; two findings of the design review that are not built yet, the line transient against the supply's edge time (DR33) and the current limit under mismatch (DR39); one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn; and the window of the reverse comparator's own row, which leaves 0.5 mV to the extracted corners while mismatch spreads the trip by about 1 mV (sigma). A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. With the reverse comparator in place, ngspice often finds the operating point of a mismatch sample only through its transient fallback, which the benches then let run through the wake-up (design note on the operating points); this makes `dc` the longest bench of CI.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes; `inner_loop_overshoot`, which read 1087.7 % at ss_hot in the CI run at d5585ee with its operating point from ngspice's transient fallback, not yet analysed; two findings of the design review that are not built yet, the line transient against the supply's edge time (DR33) and the current limit under mismatch (DR39); one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn; and the window of the reverse comparator's own row, which leaves 0.5 mV to the extracted corners while mismatch spreads the trip by about 1 mV (sigma). A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. With the reverse comparator in place, ngspice often finds the operating point of a mismatch sample only through its transient fallback, which the benches then let run through the wake-up (design note on the operating points); this makes `dc` the longest bench of CI.
 
 ## Layout
 
