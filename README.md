@@ -47,7 +47,7 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but this design is not signed off. In the CI run at commit d5585ee (clean clone, empty HOME, 8 cores) every block's configuration and the macro's ended SIGNOFF PASS, and the regulator's own configuration failed its spec check after 6814 s of it: 35 of 44 rows passed. Six of the 200 samples of `dc` gave no value at 5 mA (the sweep found no first point and the start-up at 5 mA stopped with a timestep too small); `loop` at ff_cold gave none, because the 40 us transient fallback of one operating point stopped with a timestep too small, so `phase_margin`, `doublet_above_crossover` and the stretch row were not measured there; the four EN rows gave none at ff_cold, 2.7 V (`enable` stopped with a timestep too small at 349 us); `model_agreement` gave none, because the model bench's list of blocks lacked `ldo_reverse` and `ldo_ready` since they were added (mended after that run, not yet run); and `inner_loop_overshoot` read 1087.7 % at ss_hot (2 of 10 values over 25 %), where the bench's operating point came from the transient fallback. Every other row was met. The faults had not run when this page was written. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. On the macro extracted flat, that run gave an undershoot of 153.1 mV and a settling of 3.41 us (ss_hot), a start-up peak of 1.314 V (ff_hot, 3.3 V) and a wake-up of 18.19 us (ss_hot, 3.6 V).
+The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but this design is not signed off. In the CI run at commit d5585ee (clean clone, empty HOME, 8 cores) every block's configuration and the macro's ended SIGNOFF PASS, and the regulator's own configuration failed its spec check after 6814 s of it: 35 of 44 rows passed. Six of the 200 samples of `dc` gave no value at 5 mA (the sweep found no first point and the start-up at 5 mA stopped with a timestep too small); `loop` at ff_cold gave none, because the 40 us transient fallback of one operating point stopped with a timestep too small, so `phase_margin`, `doublet_above_crossover` and the stretch row were not measured there; the four EN rows gave none at ff_cold, 2.7 V (`enable` stopped with a timestep too small at 349 us); `model_agreement` gave none, because the model bench's list of blocks lacked `ldo_reverse` and `ldo_ready` since they were added (added after that run; `signoff sim signoff/ldo.toml model --corner tt` then got past the netlist, but its whole-regulator reference run hit the model script's 600 s limit, so the row still gives no value); and `inner_loop_overshoot` read 1087.7 % at ss_hot (2 of 10 values over 25 %), where the bench's operating point came from the transient fallback. Every other row was met. The faults had not run when this page was written. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. On the macro extracted flat, that run gave an undershoot of 153.1 mV and a settling of 3.41 us (ss_hot), a start-up peak of 1.314 V (ff_hot, 3.3 V) and a wake-up of 18.19 us (ss_hot, 3.6 V).
 
 | Protection row | Limit | Worst | View and run |
 |---|---|---|---|
