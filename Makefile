@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
 
-.PHONY: all signoff test pytest sizing tables layout plots datasheet crossings mismatch minload bias_range records wire_caps clean
+.PHONY: all signoff test pytest sizing tables layout extracted extracted_macro plots datasheet crossings mismatch minload bias_range records wire_caps clean
 
 all: signoff
 
@@ -36,6 +36,17 @@ layout: $(PYTHON)
 	$(PYTHON) layout/lef.py build/layout/ldo.gds build/layout/ldo.lef
 	$(PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/ldo.gds
 
+# EXTRACTED NETLISTS
+# Magic's netlists, from signoff's own extraction (layout/extract.toml), with each drawn transistor's fingers merged
+# into one device (layout/merge_fingers.py); the configurations simulate these.
+extracted: layout
+	$(SIGNOFF) extract layout/extract.toml $(LAYOUT_CELLS)
+	$(PYTHON) layout/merge_fingers.py build/merged $(LAYOUT_CELLS:%=build/extracted/%.spice)
+
+extracted_macro: layout
+	$(SIGNOFF) extract layout/extract.toml ldo
+	$(PYTHON) layout/merge_fingers.py build/merged build/extracted/ldo.spice
+
 plots: layout
 	$(PYTHON) layout/render.py $(LAYOUT_CELLS) ldo
 
@@ -43,7 +54,7 @@ plots: layout
 # The configurations run side by side, so that the serial steps of one (DRC, extraction) overlap
 # the simulations of another. Each log is printed whole once all have ended, and a run that
 # leaves no exit status counts as failed.
-signoff: sizing layout
+signoff: sizing extracted extracted_macro
 	@mkdir -p build/logs
 	@rm -f build/logs/signoff_*
 	@for config in $(RUN_CONFIGS); do \
@@ -68,20 +79,20 @@ VIEW ?=
 TAG := $(if $(VIEW),_schematic,)
 BENCHES := function dc loop load_step psrr startup startup_nobias iq noise inner_step line_step off_ramp
 
-crossings: layout
+crossings: extracted
 	@mkdir -p build/crossings
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $$bench $(VIEW) | tee build/crossings/$${bench}$(TAG).txt || exit 1; \
 	done
 
 # 300 mismatch samples of dc at every corner, both supply ends, and 20 of READY's threshold at tt.
-mismatch: layout
+mismatch: extracted
 	@mkdir -p build/mismatch
 	$(SIGNOFF) sim signoff/ldo.toml dc --samples 300 $(VIEW) | tee build/mismatch/dc$(TAG).txt
 	$(SIGNOFF) sim sweeps/ready_mismatch.toml ready_output $(VIEW) | tee build/mismatch/ready_output$(TAG).txt
 
 # Loop margins below the specified load range, at every corner and crossing.
-minload: layout
+minload: extracted
 	@mkdir -p build/minload
 	$(SIGNOFF) sim sweeps/minload.toml loop_light --at light=1 $(VIEW) | tee build/minload/loop_light$(TAG).txt
 
@@ -90,7 +101,7 @@ BIAS_BENCHES := loop load_step startup wakeup limit limit_step limit_standing
 BIAS_RANGE := 1.5u,2.5u
 JOBS ?= 2
 
-bias_range: layout
+bias_range: extracted
 	@mkdir -p build/bias_range
 	@for bench in $(BIAS_BENCHES); do \
 	  $(SIGNOFF) sim signoff/ldo.toml $$bench --at ibias=$(BIAS_RANGE) -j $(JOBS) $(VIEW) \
@@ -99,7 +110,7 @@ bias_range: layout
 
 # The loop model at every corner: output over the input and load ranges, PSRR from 100 Hz to
 # 10 MHz, margins from no load to 5 mA, and the doublet's RC spread.
-records: layout
+records: extracted
 	@mkdir -p build/records
 	$(SIGNOFF) sim sweeps/records.toml records | tee build/records/records.txt
 	$(PYTHON) model/plot_records.py | tee build/records/summary.txt
@@ -115,9 +126,7 @@ pytest: $(PYTHON)
 test: pytest signoff
 
 # Capacitance between blocks in the extracted macro, against the estimates of ldo_open.
-wire_caps: layout
-	$(SIGNOFF) extract signoff/ldo.toml
-	$(SIGNOFF) extract signoff/ldo_macro.toml ldo
+wire_caps: extracted extracted_macro
 	$(PYTHON) measure/wire_caps.py build/extracted/ldo.spice build/extracted
 
 clean:

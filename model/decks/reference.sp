@@ -47,6 +47,9 @@ RLOADB VOUTB 0 10meg
 
 .control
 set num_threads=1
+* Where Newton fails, the operating point comes from 40 us of start-up from full supplies,
+* which covers the wake-up and the soft-start (design note on operating points).
+optran 1 1 1 100n 40u 0
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(VIN) v(PASSA) i(VPROBEA) v(VOUTB) i(VPROBEB)
