@@ -322,7 +322,8 @@ def transistors(space):
     """The whole regulator on transistors: output, PSRR at 10 kHz and margins at 50 uA and 5 mA."""
     from measure.margins import MeasureError, margin_and_crossover
 
-    space.run("reference.sp", "reference")
+    space.run("reference_output.sp", "reference_output")
+    space.run("reference_loop.sp", "reference_loop")
     figures = {}
     for tag, load in LOAD_TAGS.items():
         figures[("vout", load)] = space.value(f"reference_vout_{tag}.dat", "vout")

@@ -1,21 +1,12 @@
-Whole regulator on transistors: output, PSRR and loop gain for the model's comparison
+Whole regulator on transistors: loop gain at two breaks for the model's comparison
 .include @header@
 .include @netlist@
 .include @top@
 .param cextra=0 iload=50u vac=1 iac=0
 
-* DC AND PSRR
-VSUP SUP 0 DC {vdd} AC 1
-RSUP SUP VIN 0.5
 VREFSRC REFSRC 0 0.5
 RREF REFSRC VREF 10k
 .param ibias=2u
-BBIAS IBIAS 0 I={ibias}*tanh(max(v(IBIAS),0)/0.1)
-RBIAS IBIAS 0 100meg
-VLSET LSET 0 {iload}
-BLOAD VOUT 0 I=v(LSET)*tanh(max(v(VOUT),0)/0.1)
-RLOAD VOUT 0 10meg
-XDUT VIN 0 VREF IBIAS VIN VOUT READY ldo
 
 * LOOP GAIN, BREAK AT THE PASS DRAIN
 VSUPA SUPA 0 {vdd}
@@ -40,10 +31,10 @@ BLOADB VOUTB 0 I={iload}*tanh(max(v(VOUTB),0)/0.1)
 RLOADB VOUTB 0 10meg
 
 * START OF THE OPERATING POINT
-* From an all-zero start, Newton's first step met a singular matrix at a divider node at ff_cold
-* (the operating point then came from gmin stepping). Starting the three outputs at 1.2 V avoids it;
-* the operating point itself does not change.
-.nodeset v(VOUT)=1.2 v(VOUTA)=1.2 v(VOUTB)=1.2
+.nodeset v(VOUTA)=1.2 v(VOUTB)=1.2
+
+* KLU as the solver, as in the loop bench (design note on simulation time).
+.option klu
 
 .control
 set num_threads=1
@@ -52,7 +43,7 @@ set num_threads=1
 optran 1 1 1 100n 40u 0
 set wr_singlescale
 set wr_vecnames
-save v(VOUT) v(VIN) v(PASSA) i(VPROBEA) v(VOUTB) i(VPROBEB)
+save v(PASSA) i(VPROBEA) v(VOUTB) i(VPROBEB)
 
 compose loads values 50u 5m
 set tags = ( "50u" "5m" )
@@ -63,19 +54,8 @@ foreach tag $tags
   alterparam vac = 1
   alterparam iac = 0
   reset
-
-  * STATIC OUTPUT
-  op
-  let vout = v(VOUT)
-  wrdata reference_vout_{$tag}.dat vout
-
-  * PSRR AND TIAN'S FIRST RUN
   ac dec 20 0.1 1g
   set vplot = $curplot
-  let rejection = v(VOUT)/v(VIN)
-  wrdata reference_psrr_{$tag}.dat rejection
-
-  * TIAN'S SECOND RUN
   alterparam vac = 0
   alterparam iac = 1
   reset
