@@ -1,8 +1,9 @@
 LDO loop gain by Tian's method at two breaks
 .include ../ip/ldo.spice
 
-* KLU as the solver: with a faulty shunt diode at ff_cold, the transient fallback of one operating
-* point stopped with a timestep too small under the default solver and ended in 28 s under KLU.
+* KLU as the solver: with the planted fault of the shunt diode at ff_cold, the transient fallback of
+* one operating point stopped with a timestep too small under the default solver and ended in 28 s
+* under KLU (design note on simulation time).
 .option klu
 .param iload=50u vac=1 iac=0 cextra=0 light=0
 .csparam light={light}

@@ -79,3 +79,8 @@ The CI run of the block without MEAR (2eb74f7, stopped after 10 minutes) still f
 | extracted, with nodesets of the forward state, of the reverse state, or of VB and the gate at VIN | 0 to 2 of 8 |
 
 So Newton is caught once MCB, the comparator's device on VOUT, is many devices, as the extraction gives it from its drawn fingers (Magic gives each finger of a multi-finger device as a device of its own, as it does for MWI and MRL). No drawing was found that the extraction keeps in two pieces, and none of the changes to the circuit above freed every sample, so the benches pay for the fallback. `dc` now takes the light load from the first point of its load sweep instead of an `op` of its own, so a sample that falls back does so once and not twice: on one such sample the bench took 38 s instead of about 75 s, with the same figures to 10 uV.
+
+## Fourth round: one device a drawn transistor
+
+The sign-off now simulates Magic's netlists with each drawn transistor's fingers merged into one device (design note on simulation time). MCB is then one device of 16 fingers, as in the schematic, and the 16 samples of `dc` that had fallen back in the CI run at d5585ee found their operating points without the transient, in 2 to 4 s each. 3 of the 40 samples at tt still fall back, and `loop` still falls back on 4 of its 10 operating points at tt, ff_cold and ff_hot, so the 40 us fallback stays in the benches.
+
