@@ -37,8 +37,10 @@ RLOADB VOUTB 0 10meg
 .control
 set num_threads=1
 * Where Newton fails, the operating point comes from 40 us of start-up from full supplies,
-* which covers the wake-up and the soft-start (design note on operating points).
-optran 1 1 1 100n 40u 0
+* which covers the wake-up and the soft-start (design note on operating points). Its largest step
+* is 20 ns, the transient benches' own: at 40 and 100 ns the fallback stopped with a timestep too
+* small at ff_cold with the planted fault of Cf2 (design note on simulation time).
+optran 1 1 1 20n 40u 0
 set wr_singlescale
 set wr_vecnames
 save v(PASSA) i(VPROBEA) v(VOUTB) i(VPROBEB) v(SENSEB) v(xouter.fb)

@@ -59,8 +59,8 @@ The reverse blocking, READY's output comparator and the off-state fixes are in, 
 | Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot, 2.7 V) | extracted leaves, CI run at d5585ee |
 | Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot, 3.6 V) | extracted leaves, CI run at d5585ee |
 | Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V (ff_hot, 3.6 V) | extracted leaves, CI run at d5585ee |
-| Reverse trip of the block (`reverse_trip`) | 24.6 to 49.6 mV | 25.1 to 49.1 mV | extracted block, CI run |
-| READY's rising threshold, block, 20 samples (`ready_threshold` of `ldo_ready`) | 88.5 to 93 % | 89.88 to 91.59 % | extracted block, CI run |
+| Reverse trip of the block (`reverse_trip`) | 24.6 to 49.6 mV | 25.1 to 49.1 mV | extracted block, CI run at f6312fb |
+| READY's rising threshold, block, 20 samples (`ready_threshold` of `ldo_ready`) | 88.5 to 93 % | 89.71 to 92.32 % | extracted block, CI run at f6312fb |
 
 The headline figures below are those of the design before the protections, over the five corners of the specification on the extracted core (every block extracted, capacitance only), from the `signoff run signoff/ldo.toml` of `.ci/run` at commit 14b2ee1 with EN tied to VIN and 2 uA of bias:
 
@@ -148,7 +148,7 @@ The area is that of the devices as LVS counts it, and the wiring the capacitance
 
 `make bias_range` holds the loop, load-step, start-up and current-limit rows at 1.5 and 2.5 uA of bias at every corner (worst margin 50.1 deg, p_f at least 1.597, undershoot 170.0 mV, short current at most 18.15 mA, limit onset at least 7.63 mA; notes on the runs outside CI).
 
-The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes; `inner_loop_overshoot`, which read 1087.7 % at ss_hot in the CI run at d5585ee with its operating point from ngspice's transient fallback, not yet analysed; two findings of the design review that are not built yet, the line transient against the supply's edge time (DR33) and the current limit under mismatch (DR39); one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn; and the window of the reverse comparator's own row, which leaves 0.5 mV to the extracted corners while mismatch spreads the trip by about 1 mV (sigma). A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. With the reverse comparator in place, ngspice often finds the operating point of a mismatch sample only through its transient fallback, which the benches then let run through the wake-up (design note on the operating points); this makes `dc` the longest bench of CI.
+The crossings of the ranges, 300 mismatch samples and the loads below 50 uA are run outside CI (`make crossings`, `make mismatch`, `make minload`), and their results are in the notes on the runs outside CI (`doc/runs.md`). The loop model's long records (`make records`) are in the same notes, and how far the model agrees with the transistors is in the design note on the loop model. What is not met is listed in `signoff/pending`, which CI prints. It holds the stretch row of 60 degrees, which is out of reach with this topology as recorded in the design notes; two findings of the design review that are not built yet, the line transient against the supply's edge time (DR33) and the current limit under mismatch (DR39); one open finding of the EN filter (DR27): at ff_cold with 1.5 uA of bias one EN pulse width (562 ns) gave a partial response, READY low with a 24 mV dip of the output and no full off, in a run made before the enable block was drawn; and the window of the reverse comparator's own row, which leaves 0.5 mV to the extracted corners while mismatch spreads the trip by about 1 mV (sigma). A stretch row gates nothing, so the run ends SIGNOFF PASS with that row printed as missed. ngspice still finds some operating points only through its transient fallback, which the benches let run through the wake-up (design notes on the operating points and on simulation time).
 
 ## Layout
 

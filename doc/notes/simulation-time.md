@@ -15,7 +15,7 @@ With the protections in, the regulator's own configuration took 114 minutes for 
 - `layout/merge_fingers.py` takes Magic's netlist of each cell from `signoff extract` (`layout/extract.toml`, which judges nothing) and writes it again with each set of parallel fingers (same model, gate, bulk, source and drain nets, length and finger width) as one device of ng fingers, w their sum, and the junction areas and perimeters that Magic gave the fingers summed on the net they sit on. Nets, capacitances and every other element are copied as they are. Each configuration names these netlists as its cells' `extracted`, and signoff checks that they match the schematic and hold Magic's capacitance. PSP scales a device of ng fingers from its width per finger, so the currents are the fingers' sum. The kit's mismatch model draws the threshold and mobility of one device with the sigma of its whole gate area, the spread of the fingers' average; its width and length offsets are drawn once for the device instead of once a finger. The extracted core now has 146 transistors, as the schematic. `make extracted` writes the leaves and `make extracted_macro` the macro.
 - `inner_step` starts from a 1 us supply ramp, so its operating point is the trivial one at 0 V, lets the divider's top follow the output until 45 us, after the wake-up and the soft-start, and then holds it while the load steps at 50 us.
 - The model's reference deck falls back on 40 us of transient, as the benches do.
-- `loop` solves with KLU. With the planted fault of the shunt diode at ff_cold, one operating point's transient fallback stopped with a timestep too small after 106 s under the default solver and ended in 28 s under KLU, with the output at 1.1994 V. Without the fault the five corners gave the same margins under both solvers.
+- `loop` solves with KLU, and its transient fallback takes steps of 20 ns at most, the transient benches' own, where the other benches keep 100 ns. With the planted fault of the shunt diode at ff_cold, one operating point's transient fallback stopped with a timestep too small after 106 s under the default solver and ended in 28 s under KLU, with the output at 1.1994 V. Without the fault the five corners gave the same margins under both solvers. In the CI run at f6312fb the planted fault of Cf2 still gave no margin at ff_cold, because a fallback stopped with a timestep too small, so the fault was not caught; that deck's fallbacks stopped at 100 and 40 ns and ended at 20 ns (108 s for the deck).
 
 ## Results
 
@@ -29,7 +29,10 @@ Scratch runs (`signoff sim signoff/ldo.toml BENCH --corner C`, extracted leaves)
 | fingers merged, the reference run with its fallback | `model_agreement` 0.0025 mV at tt |
 | fingers merged, the 21 transient row benches at ff_cold | every run gave its figures, `wakeup`, `mode_change`, `ready_output` and `enable` among them |
 
+The CI run at f6312fb (clean clone, empty HOME, 8 cores, nothing else on the machine) took 50.2 minutes of wall time and 327 minutes of CPU, against over two hours of wall time before. Every block's configuration and the macro's were done 11 minutes after the start (the macro's rows in 542 s against 1615 s). The spec check of `signoff/ldo.toml` took 2201 s and met 43 of its 44 rows: `model_agreement` gave no value at ff_cold, where the single reference deck of three regulators hit its 600 s limit (split since into two decks; 102 s at ff_cold). Its faults took 679 s. This is still over the 30 minutes that CI aims at, and its 5.4 hours of CPU would take a machine of 2 cores about 2.7 hours, over the two-hour limit.
+
 ## What did not work
 
 - A larger step. A largest step of five print steps (`tran TSTEP TSTOP 0 TMAX`) cut the transient benches at tt from 1,885 to 1,245 CPU seconds with every row within 0.5 % of its figure, but at ff_cold, 2.7 V it stopped `wakeup`, `mode_change` and two `ready_output` runs with "timestep too small", and the limit's fault at the same corner. A looser truncation-error tolerance (reltol 1e-3, or trtol 30 to 70) stopped 3 of 26 runs at tt. Each stop came where a comparator snaps, most often CB of `ldo_ready` falling as READY rises, and every small change to the netlist or the options (the thermal node of the kit's rhigh tied to ground in a scratch copy, a capacitor on READY's tap, another rshunt, gmin or solver) moved the stop to another run rather than removing it. signoff voids a run with any ngspice error, so a second attempt in the same deck is no remedy. The benches keep their print step as their largest step.
+- The 20 ns fallback everywhere. In `dc` at ff_cold it stopped 7 of 40 samples with a timestep too small that the 100 ns fallback carries through (the CI run at f6312fb, and the same 7 samples again), and with a supply ramp of 2 us added it read the 5 mA output as 0 V after the sweep. `dc` and the other benches keep 100 ns.
 - `option noopiter`, nodesets of the forward state and `alter` in place of `alterparam` and `reset` in `loop`: its operating points still fell back 4 to 8 times in 10 at tt.
