@@ -63,8 +63,10 @@ class Workspace:
                                 capture_output=True, text=True, timeout=600)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
+        # A singular matrix in one step of a homotopy is a warning that ngspice recovers from (KLU
+        # reports it on PSP's noise node); a run that does not recover ends in an error line.
         failed = [line for line in log.splitlines()
-                  if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+                  if re.search(r"\berror\b|timestep too small", line, re.I)]
         if result.returncode != 0 or failed:
             raise BlockError(f"{deck}: ngspice failed ({failed[:1] or result.returncode})")
 
