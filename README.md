@@ -47,18 +47,18 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 
 ## Results
 
-The reverse blocking, READY's output comparator and the off-state fixes are in, and their own rows are met in every run made so far, but this design is not signed off. In the CI run at commit d5585ee (clean clone, empty HOME, 8 cores) every block's configuration and the macro's ended SIGNOFF PASS, and the regulator's own configuration failed its spec check after 6814 s of it: 35 of 44 rows passed. Six of the 200 samples of `dc` gave no value at 5 mA (the sweep found no first point and the start-up at 5 mA stopped with a timestep too small); `loop` at ff_cold gave none, because the 40 us transient fallback of one operating point stopped with a timestep too small, so `phase_margin`, `doublet_above_crossover` and the stretch row were not measured there; the four EN rows gave none at ff_cold, 2.7 V (`enable` stopped with a timestep too small at 349 us); `model_agreement` gave none, because the model bench's list of blocks lacked `ldo_reverse` and `ldo_ready` since they were added (added after that run; `signoff sim signoff/ldo.toml model --corner tt` then got past the netlist, but its whole-regulator reference run hit the model script's 600 s limit, so the row still gives no value); and `inner_loop_overshoot` read 1087.7 % at ss_hot (2 of 10 values over 25 %), where the bench's operating point came from the transient fallback. Every other row was met. The faults had not run when this page was written. The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. On the macro extracted flat, that run gave an undershoot of 153.1 mV and a settling of 3.41 us (ss_hot), a start-up peak of 1.314 V (ff_hot, 3.3 V) and a wake-up of 18.19 us (ss_hot, 3.6 V).
+The reverse blocking, READY's output comparator and the off-state fixes are in. In the CI run at commit c0feb0c (clean clone, empty HOME, 8 cores) every block's configuration and the macro's ended SIGNOFF PASS, and the regulator's own configuration ended SIGNOFF PASS: its spec check met all 44 rows on the extracted leaves in 1842 s (the stretch row of 60 degrees is printed as missed and gates nothing). Each of its five planted faults failed its row (690 s). Every bench there simulates Magic's netlists with each drawn transistor's fingers merged into one device, which makes a time step of the extracted core cost about a third of what it did and ends the operating-point trap of the comparator's split device, with the same figures (design note on simulation time). The first two tables below come from the CI run of the design before the protections (commit 14b2ee1) and are kept for comparison; the table of the protections gives the newest figures, each with its view. On the macro extracted flat, the run at c0feb0c gave an undershoot of 153.1 mV and a settling of 3.41 us (ss_hot), a start-up peak of 1.314 V (ff_hot, 3.3 V) and a wake-up of 18.19 us (ss_hot, 3.6 V).
 
 | Protection row | Limit | Worst | View and run |
 |---|---|---|---|
-| Current into a held output, VIN 0 to 1.0 V (`reverse_current`) | at most 10 uA | 0.984 uA (ff_hot) | extracted leaves, CI run at d5585ee |
-| Output held by a backup through a supply cycle (`handover`) | 1.14 to 1.26 V | 1.1979 to 1.2050 V | extracted leaves, CI run at d5585ee |
-| Output at READY's fall and rise (`ready_threshold`) | 85 to 95 % | 88.88 to 90.97 % | extracted leaves, CI run at d5585ee |
-| READY while the output is shorted (`ready_short`) | at most 10 % of VIN | 0.294 % (ss_hot, 2.7 V) | extracted leaves, CI run at d5585ee |
-| READY low after a short in regulation (`ready_short_fall`) | at most 20 us | 7.247 us (ss_hot, 2.7 V) | extracted leaves, CI run at d5585ee |
-| Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot, 2.7 V) | extracted leaves, CI run at d5585ee |
-| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot, 3.6 V) | extracted leaves, CI run at d5585ee |
-| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V (ff_hot, 3.6 V) | extracted leaves, CI run at d5585ee |
+| Current into a held output, VIN 0 to 1.0 V (`reverse_current`) | at most 10 uA | 0.983 uA (ff_hot) | extracted leaves, CI run at c0feb0c |
+| Output held by a backup through a supply cycle (`handover`) | 1.14 to 1.26 V | 1.1979 to 1.2050 V | extracted leaves, CI run at c0feb0c |
+| Output at READY's fall and rise (`ready_threshold`) | 85 to 95 % | 88.88 to 90.97 % | extracted leaves, CI run at c0feb0c |
+| READY while the output is shorted (`ready_short`) | at most 10 % of VIN | 0.294 % (ss_hot, 2.7 V) | extracted leaves, CI run at c0feb0c |
+| READY low after a short in regulation (`ready_short_fall`) | at most 20 us | 7.247 us (ss_hot, 2.7 V) | extracted leaves, CI run at c0feb0c |
+| Lowest READY through the load step (`ready_load_step`) | at least 50 % of VIN | 99.95 % (ss_hot, 2.7 V) | extracted leaves, CI run at c0feb0c |
+| Output while off, 10 us supply ramp (`off_during_ramp`) | at most 0.1 V | 0.079 V (ss_hot, 3.6 V) | extracted leaves, CI run at c0feb0c |
+| Output while off, 1 us supply ramp (`off_during_fast_ramp`) | at most 0.2 V | 0.086 V (ff_hot, 3.6 V) | extracted leaves, CI run at c0feb0c |
 | Reverse trip of the block (`reverse_trip`) | 24.6 to 49.6 mV | 25.1 to 49.1 mV | extracted block, CI run at f6312fb |
 | READY's rising threshold, block, 20 samples (`ready_threshold` of `ldo_ready`) | 88.5 to 93 % | 89.71 to 92.32 % | extracted block, CI run at f6312fb |
 
@@ -188,7 +188,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of every block, the macro and its LEF with the project's rule script (LU.b and wide-metal spacing), then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
+| `make` | the main job: gm/ID tables and the sizing script at tt and ss_cold, the layout of every block, the macro and its LEF with the project's rule script (LU.b and wide-metal spacing), the extracted netlists with merged fingers (`make extracted`, `make extracted_macro`), then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
 | `make test` | the tests: pytest on the measurement code, the rule script and the LEF writer, then the same layout and sign-off runs |
 | `make crossings`, `make mismatch`, `make minload` | runs outside CI, on the extracted core (`VIEW=--schematic` for the schematic); `make mismatch` also runs READY's threshold with 20 samples at tt |
 | `make bias_range` | `loop`, `load_step`, `startup`, `wakeup`, `limit`, `limit_step` and `limit_standing` at 1.5 and 2.5 uA of bias at every corner, outside CI (`JOBS=N` runs N simulations at once) |
@@ -196,7 +196,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 | `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, of the design before the protections (commit 14b2ee1, clean clone, empty HOME, 8 cores), took 1335 s (22.3 min). The design with the protections has had no complete run. In the run at d5585ee (clean clone, empty HOME, 8 cores, nothing else on the machine) the tests, the layouts and every block's configuration were done 10 minutes after the start and the macro's configuration 29 minutes after it, while the regulator's own configuration took 114 minutes for its rows alone (`dc` 28 minutes, `loop` 27 minutes) before its faults began, so the whole run takes over two hours on 8 cores. It is far over the 30-minute target, and cutting it is the first open item. The cause is the operating point: ngspice finds it by Newton for about two thirds of the decks and falls back on 40 us of transient for the rest (17 of the 50 operating points of `loop`, 96 of the 200 samples of `dc`). The trap follows the reverse comparator's input device MCB, whose 16 drawn fingers the extraction gives as 16 devices; with MCB as one device all 8 samples tried converged at once (design note on the operating points). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, at commit c0feb0c (clean clone, empty HOME, 8 cores, nothing else on the machine), took 2656 s (44.3 min) of wall time and 288 minutes of CPU. Every block's configuration and the macro's were done about 11 minutes after the start; the regulator's own spec check took 31 minutes and its five planted faults 11.5 more, and the run ended SIGNOFF PASS on every configuration. This is over the 30 minutes that CI aims at, and a machine with 2 cores would need about 2.4 hours, over the two-hour limit; cutting it further is the first open item. A larger time step or a looser tolerance cut the transient benches by up to 3 but stopped runs with a timestep too small where a comparator snaps, so the benches keep their print step (design note on simulation time). Before the merged netlists, the design with the protections took over two hours on 8 cores (d5585ee), and the design before the protections 22.3 minutes (14b2ee1). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off.
 
 ## Project layout
 

@@ -31,6 +31,8 @@ Scratch runs (`signoff sim signoff/ldo.toml BENCH --corner C`, extracted leaves)
 
 The CI run at f6312fb (clean clone, empty HOME, 8 cores, nothing else on the machine) took 50.2 minutes of wall time and 327 minutes of CPU, against over two hours of wall time before. Every block's configuration and the macro's were done 11 minutes after the start (the macro's rows in 542 s against 1615 s). The spec check of `signoff/ldo.toml` took 2201 s and met 43 of its 44 rows: `model_agreement` gave no value at ff_cold, where the single reference deck of three regulators hit its 600 s limit (split since into two decks; 102 s at ff_cold). Its faults took 679 s. This is still over the 30 minutes that CI aims at, and its 5.4 hours of CPU would take a machine of 2 cores about 2.7 hours, over the two-hour limit.
 
+The CI run at c0feb0c, with the two reference decks, the singular-matrix warning of KLU no longer voiding them and the 20 ns fallback of `loop`, ended SIGNOFF PASS on every configuration in 2656 s (44.3 minutes, 288 CPU minutes): the spec check of `signoff/ldo.toml` met its 44 rows in 1842 s and its five faults took 690 s, each failing its row.
+
 ## What did not work
 
 - A larger step. A largest step of five print steps (`tran TSTEP TSTOP 0 TMAX`) cut the transient benches at tt from 1,885 to 1,245 CPU seconds with every row within 0.5 % of its figure, but at ff_cold, 2.7 V it stopped `wakeup`, `mode_change` and two `ready_output` runs with "timestep too small", and the limit's fault at the same corner. A looser truncation-error tolerance (reltol 1e-3, or trtol 30 to 70) stopped 3 of 26 runs at tt. Each stop came where a comparator snaps, most often CB of `ldo_ready` falling as READY rises, and every small change to the netlist or the options (the thermal node of the kit's rhigh tied to ground in a scratch copy, a capacitor on READY's tap, another rshunt, gmin or solver) moved the stop to another run rather than removing it. signoff voids a run with any ngspice error, so a second attempt in the same deck is no remedy. The benches keep their print step as their largest step.
