@@ -6,14 +6,17 @@ the same netlist with each set of parallel fingers as one device: the same model
 of source and drain nets, length and finger width, with ng the number of fingers, w their sum,
 and the junction areas and perimeters that Magic gave each finger summed on the net they sit on.
 Every net, capacitance and other element is copied unchanged. The PSP model scales a device of ng
-fingers from its width per finger, so the currents are the fingers' sum, and the kit's mismatch
-model draws one sample with the sigma of the whole gate area, that of the fingers' average.
+fingers from its width per finger, so the currents are the fingers' sum. The kit's mismatch model
+draws the threshold and mobility of the merged device with the sigma of its whole gate area, the
+spread of the fingers' average; its width and length offsets are drawn once for the device
+instead of once a finger.
 
     python layout/merge_fingers.py OUT_DIR NETLIST...
 
-reads each NETLIST (Magic's, as `signoff extract` writes it) and writes OUT_DIR/NAME.spice. A transistor line that can't be read
-(a continuation line, an m= multiplier, a missing size or junction figure, an unknown unit) stops
-the script with an error, and so do a netlist with no subcircuit and a missing netlist.
+reads each NETLIST (Magic's, as `signoff extract` writes it) and writes OUT_DIR/NAME.spice. A
+transistor line that can't be read (a continuation line, an m= multiplier, a missing size or
+junction figure, an unknown unit) stops the script with an error, and so do a netlist with no
+subcircuit and a missing netlist.
 """
 
 import re
