@@ -56,7 +56,7 @@ READY <-----------------|--+ latch, bias cut, delay, hold,       |  |
 | VREF | input | 0.5 V. It drives a PMOS gate and draws no DC current. Every figure is taken with a 10 kohm source, whose thermal noise (12.9 nV/rtHz) is part of the noise figure. |
 | IBIAS | input | 2 uA nominal, sunk from the pin. The loop, load-step, start-up and current-limit rows are met from 1.5 to 2.5 uA (bias range below). The pin sits one Vsg of M1 below VIN: 1.76 V at worst (ss_cold, 2.7 V) and 2.92 V at most (ff_hot, 3.6 V), from the `dc` bench of the CI run. The sink must hold its current over that range. While no current flows, the pass device is held off. In shutdown the pin is pulled to VIN and the sink's current flows through the enable block, not through the core. |
 | EN | input | VIN domain, driven by 1.2 V logic or by VIN. On at 1.0 V or more, off at 0.4 V or less, with at least 67 mV of hysteresis. A low pulse on EN acts only once it has lasted for the filter's time (EN filter below). An internal pull-down (six long NMOS in series) turns an open pin off. It draws at most 0.74 uA in each case of its row: EN at VIN, EN at 3.6 V with VIN at 2.7 V, and EN at 1.2 V with VIN at 0 V. Tie to VIN for an always-on regulator. |
-| READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). A power-good: high once the soft-start has ended and the output is above READY's rising threshold; low after a deglitch of a few microseconds once the output falls below its falling threshold (protections below); low within 1 us after EN falls, and low throughout shutdown. |
+| READY | output | VIN domain, push-pull (4 um PMOS, 2 um NMOS). A power-good: high once the soft-start has ended and the output is above READY's rising threshold; low after a deglitch of a few microseconds once the output falls below its falling threshold (protections below); low within 1 us after EN falls, and low throughout shutdown. Its thresholds and the end of the soft-start are set by VREF, so while VREF is absent or still rising READY can be high with the output near 0 V. |
 | VOUT | output | 1.2 V, 50 uA to 5 mA. No external capacitor is needed, and none has been simulated. Pulled to VSS in shutdown. Let go of while a backup supply holds it above VIN (protections below). |
 
 ## Electrical characteristics
@@ -119,7 +119,7 @@ The rows of the mode are the project's own, in `signoff/ldo.toml`. Every figure 
 | Output on a 1 us supply ramp | EN tied to VIN, to 2.7 and 3.6 V, 50 uA and 5 mA | `fast_ramp` | 1.20044 V | 1.20055 V | 1.20076 V (ss_cold) | at most 1.4 V |
 | Output after a supply dip | from 3.3 or 3.6 V to 2.0 V for 20 us, 1 us edges, 50 uA and 5 mA | `supply_dip` | 1.269 V | 1.286 V | 1.313 V (ss_hot) | at most 1.4 V |
 
-With EN tied to VIN the regulator wakes up by itself as the supply rises: the wake-up delay holds the pass gate at VIN for about 7 us (tt) after the supply passes the on threshold, and the soft-start then lifts the output from zero. On a 1 us supply ramp the output therefore never passes its regulated value.
+With EN tied to VIN the regulator wakes up by itself as the supply rises from 0 V or from below EN's off threshold: the wake-up delay holds the pass gate at VIN for about 7 us (tt) after the supply passes the on threshold, and the soft-start then lifts the output from zero. On such a 1 us supply ramp the output therefore never passes its regulated value. The supply-dip row covers dips to 2.0 V, where the loop keeps regulating. A dip to 1.0 V leaves EN tied to VIN on, so no new wake-up runs: the loop sits in dropout with the pass gate near 0 V, and on the return the fully-on pass device charges the output before the loop recovers. For a dip of 2 us with 1 us edges the output rises above 1.4 V on the return (runs on the whole extracted macro outside the project's benches). Such a dip lies outside the specified input range of 2.7 to 3.6 V, and no row of the specification binds it.
 
 In regulation the mode lowers the loop margin by at most 0.06 deg and adds 1.16 uA of ground current at tt, EN pull-down included (a copy without `ldo_enable`, run beside the product with `signoff sim signoff/ldo.toml loop iq` on the extracted core; design note on the power-down). The EN filter added 1.46 uA more at tt and moved no margin by more than 0.01 deg (the same runs with and without it, design note on the EN filter).
 
@@ -195,14 +195,14 @@ The figures are the row lines that `signoff sim` prints over the ten runs of eac
 
 ## Protections
 
-**Reverse blocking.** A comparator in `ldo_reverse`, powered from the well node VB, compares VOUT with VIN. Once VOUT comes within 25 to 49 mV of VIN (extracted block, five corners; 21 to 33 mV of hysteresis on the way back), it moves the wells of the pass device and of every PMOS that meets GATE or VOUT onto VOUT, pulls the gate to VOUT, parts the local rail of the gate's pull-ups from VIN, turns the output discharge off and opens the feet of both dividers. All of it is powered from VOUT while VIN is absent, so an output held by a backup supply is let go of whatever EN, VREF and the bias do.
+**Reverse blocking.** A comparator in `ldo_reverse`, powered from the well node VB, compares VOUT with VIN. Once VOUT comes within 25 to 49 mV of VIN (extracted block, five corners; 21 to 33 mV of hysteresis on the way back), it moves the wells of the pass device and of every PMOS that meets GATE or VOUT onto VOUT, pulls the gate to VOUT, parts the local rail of the gate's pull-ups from VIN, turns the output discharge off and opens the feet of both dividers. All of it is powered from VOUT while VIN is absent, so an output held by a backup supply is let go of while VIN is raised from 0 V. When VIN falls from regulation to 1.0 V with EN tied to VIN and the bias and VREF present, the backup holding the output supplies more than 10 uA, for milliseconds at ss_cold and some hundreds of microseconds at tt and ff_cold (runs on the whole extracted macro outside the project's benches). At 1.0 V neither the EA, which has no headroom for its PMOS pair, nor the enable block, whose hold is not set, drives EAOUT, so EAOUT keeps its regulating value on Cs and M6 stays on, drawing from GATE, which the reverse switch ties to VOUT.
 
 | Parameter | Condition | Bench | Worst | Limit |
 |---|---|---|---|---|
-| Reverse current | VOUT held at 1.2 V, VIN 0 to 1.0 V in 0.1 V steps, EN low and tied to VIN, bias and VREF present and absent | `reverse` | 0.98 uA (ff_hot, schematic) | own row, at most 10 uA |
+| Reverse current | VOUT held at 1.2 V, VIN raised from 0 to 1.0 V in 0.1 V steps, EN low and tied to VIN, bias and VREF present and absent; a supply falling from regulation to 1.0 V with EN tied to VIN is not covered, and gives more than 10 uA (above) | `reverse` | 0.98 uA (ff_hot, schematic) | own row, at most 10 uA |
 | Handover | VOUT held by 1.2 V behind 10 ohm at 50 uA, VIN 0 to 3.3 V in 10 us, 50 us, back to 0 in 10 us, EN tied to VIN | `handover` | 1.1980 to 1.2034 V (schematic) | own row, 1.14 to 1.26 V |
 
-**READY as a power-good.** READY is high once the soft-start has ended and the output is above the rising threshold of `ldo_ready`, which compares a divider of its own (6/13 of the output) with VREF. When the output falls below the falling threshold, a deglitch timed by the bias current (a 0.125 uA copy into 1.54 pF) delays READY's fall, so that the undershoot of a load step does not take READY low. EN falling still takes READY low at once.
+**READY as a power-good.** READY is high once the soft-start has ended and the output is above the rising threshold of `ldo_ready`, which compares a divider of its own (6/13 of the output) with VREF. Both thresholds are therefore fractions of VREF, and the end of the soft-start is judged by SS against VREF too, so READY reports the output only while VREF is at 0.5 V. While VREF is absent or still rising, READY can be high with the output near 0 V, as in the VREF-late column of the start-up table under Beyond the specification. When the output falls below the falling threshold, a deglitch timed by the bias current (a 0.125 uA copy into 1.54 pF) delays READY's fall, so that the undershoot of a load step does not take READY low. EN falling still takes READY low at once.
 
 | Parameter | Condition | Bench | Worst | Limit |
 |---|---|---|---|---|
@@ -269,7 +269,7 @@ The slope detector of the gain stage makes the pass gate follow the supply's rip
 | ff_cold | 1.201 V | 1.201 V | 1.288 V | 1.201 V | 0.058 V |
 | ff_hot | 1.200 V | 1.200 V | 1.311 V | 1.200 V | 0.055 V |
 
-With EN tied to VIN the wake-up delay holds the pass gate at VIN until the supply has passed the on threshold and the delay has run out, and the soft-start then follows the lower of SS and VREF, so the output does not overshoot while VREF and the bias are present. When VREF arrives 15 us late, the soft-start has already ended and the loop takes VREF's own 1 us edge, which gives the peaks of that column. Without bias current the hold never lets go.
+With EN tied to VIN the wake-up delay holds the pass gate at VIN until the supply has passed the on threshold and the delay has run out, and the soft-start then follows the lower of SS and VREF, so the output does not overshoot while VREF and the bias are present. When VREF arrives 15 us late, the soft-start has already ended and the loop takes VREF's own 1 us edge, which gives the peaks of that column. That column is also a case where READY says nothing of the output: it rises before VREF arrives, with the output still near 0 V. Without bias current the hold never lets go.
 
 **Output spread from mismatch** (`make mismatch`, 300 samples at every corner and both supply ends, at 50 uA and 5 mA, run before the slope detector, the EN filter and the current limit and not run again since): 1.1858 to 1.2142 V, with a sigma of 5.08 to 5.16 mV. Three sigma is 15.5 mV, against the 36 mV that the ±3 % limit allows.
 
