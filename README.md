@@ -1,6 +1,6 @@
 # bog-zero-ldo
 
-bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises from 0 V or from below EN's off threshold, so a 1 us supply ramp from there does not lift the output; a supply dip that leaves EN on runs no new wake-up (datasheet, power-down). EN must stay low for a time set by a copy of the bias current before anything acts, so a short glitch on EN is ignored, and a latch then makes the off complete. The gain stage's load follows the supply's slope through a biased detector, so a 1 us line step moves the output by less than 100 mV. A current limit (`ldo_limit`) senses the pass current with a small device at the pass gate and pulls the error-amplifier output down above about 10 mA, which holds a shorted output to about 14 mA. A reverse comparator (`ldo_reverse`), powered from the well node VB, lets go of the output once VOUT comes within about 25 to 50 mV of VIN: it moves the pass device's well onto VOUT, pulls the gate to VOUT, parts the local rail that feeds the gate's pull-ups from VIN, opens the feet of both dividers and turns the output discharge off, so a backup supply on the output sees about a microampere while VIN is raised from 0 V. When VIN falls from regulation to 1.0 V with EN tied to VIN and the bias and VREF present, the backup holding the output supplies more than 10 uA, for milliseconds at ss_cold (datasheet, protections). READY is a power-good: `ldo_ready` compares a divider of its own with VREF and, after a deglitch timed by the bias current, takes READY low once the output falls below about 89 % of its value, while EN still takes it low at once. Every block is drawn by a short gdstk script, and `layout/ldo.py` joins them into the macro `ldo`, whose LEF `layout/lef.py` writes. Every bench of the sign-off simulates the extracted blocks (Magic's netlists, with each drawn transistor's fingers merged into one device by `layout/merge_fingers.py`), and the load step, the start-up and the wake-up also run on the whole extracted macro. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
+bog-zero-ldo is a capacitor-less 1.2 V linear regulator for an always-on domain, on the sg13_hv devices of IHP SG13G2. It runs from 2.7 to 3.6 V, delivers 50 uA to 5 mA, and carries its whole 200 pF output capacitor on chip, from -40 to 125 C. The loop is a PMOS-input error amplifier, a common-source gain stage and a PMOS pass device, closed through a rhigh divider whose upper resistor is bypassed by Cf2. Cc1 with its nulling resistor Rz across the pass device splits the poles. A shunt branch (Cs in series with the diode M9) at the error-amplifier output cuts its gain to gm2/gm9 near crossover, so only the gate and the output are slow there, and still leaves 60 dB or more of loop gain at 10 kHz for PSRR. The reference (0.5 V) and the 2 uA bias current come from the chip. While no bias current flows, a pull-up in the gain stage holds the pass gate at VIN, so the output stays low before the bias arrives. An enable block (`ldo_enable`) gives it a power-down: EN is a VIN-domain input that 1.2 V logic can drive, with a pull-down so that an open pin means off; in shutdown the bias line is cut, the pass gate is held at VIN and the output is discharged. On EN, a wake-up delay and a soft-start bring the output up with no overshoot, and READY, a push-pull output, rises at the end of the soft-start. With EN tied to VIN the same sequence runs as the supply rises from 0 V or from below EN's off threshold, so a 1 us supply ramp from there does not lift the output; a supply dip that leaves EN on runs no new wake-up (datasheet, power-down and wake-up). EN must stay low for a time set by a copy of the bias current before anything acts, so a short glitch on EN is ignored, and a latch then makes the off complete. The gain stage's load follows the supply's slope through a biased detector, so a 1 us line step moves the output by less than 100 mV. A current limit (`ldo_limit`) senses the pass current with a small device at the pass gate and pulls the error-amplifier output down above about 10 mA, which holds a shorted output to about 14 mA. A reverse comparator (`ldo_reverse`), powered from the well node VB, lets go of the output once VOUT comes within about 25 to 50 mV of VIN: it moves the pass device's well onto VOUT, pulls the gate to VOUT, parts the local rail that feeds the gate's pull-ups from VIN, opens the feet of both dividers and turns the output discharge off, so a backup supply on the output sees about a microampere while VIN is raised from 0 V. When VIN falls from regulation to 1.0 V with EN tied to VIN and the bias and VREF present, the backup holding the output supplies more than 10 uA, for milliseconds at ss_cold (datasheet, protections). READY is a power-good: `ldo_ready` compares a divider of its own with VREF and, after a deglitch timed by the bias current, takes READY low once the output falls below about 89 % of its value, while EN still takes it low at once. Every block is drawn by a short gdstk script, and `layout/ldo.py` joins them into the macro `ldo`, whose LEF `layout/lef.py` writes. Every bench of the sign-off simulates the extracted blocks (Magic's netlists, with each drawn transistor's fingers merged into one device by `layout/merge_fingers.py`), and the load step, the start-up and the wake-up also run on the whole extracted macro. A loop model in Python takes its parameters from simulations of these blocks at each corner and is compared with the transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ```
                 VIN
