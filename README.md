@@ -196,7 +196,7 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice, the
 | `make plots`, `make datasheet` | the layout pictures in `doc/`, and the datasheet's curves in `doc/plots/` |
 | `make wire_caps` | the capacitance between blocks in the extracted macro against the estimates of `ldo_open` (notes on the runs outside CI) |
 
-`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, at commit c0feb0c (clean clone, empty HOME, 8 cores, nothing else on the machine), took 2656 s (44.3 min) of wall time and 288 minutes of CPU. Every block's configuration and the macro's were done about 11 minutes after the start; the regulator's own spec check took 31 minutes and its five planted faults 11.5 more, and the run ended SIGNOFF PASS on every configuration. This is over the 30 minutes that CI aims at, and a machine with 2 cores would need about 2.4 hours, over the two-hour limit; cutting it further is the first open item. A larger time step or a looser tolerance cut the transient benches by up to 3 but stopped runs with a timestep too small where a comparator snaps, so the benches keep their print step (design note on simulation time). Before the merged netlists, the design with the protections took over two hours on 8 cores (d5585ee), and the design before the protections 22.3 minutes (14b2ee1). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off.
+`.ci/run` installs the system packages it needs, calls `make test` and prints its wall time. The last complete run, at commit 886a0cf (clean clone, empty HOME, 8 cores), which differs from c0feb0c only in documents and a docstring, took 2888 s (48.1 min): the regulator's spec check met 44 of 44 rows in 2047 s, its five planted faults took 690 s, and it ended SIGNOFF PASS on every configuration; its CPU time was not recorded. The run before it, at commit c0feb0c (clean clone, empty HOME, 8 cores, nothing else on the machine), took 2656 s (44.3 min) of wall time and 288 minutes of CPU. Every block's configuration and the macro's were done about 11 minutes after the start; the regulator's own spec check took 31 minutes and its five planted faults 11.5 more, and the run ended SIGNOFF PASS on every configuration. This is over the 30 minutes that CI aims at, and a machine with 2 cores would need about 2.4 hours, over the two-hour limit; cutting it further is the first open item. A larger time step or a looser tolerance cut the transient benches by up to 3 but stopped runs with a timestep too small where a comparator snaps, so the benches keep their print step (design note on simulation time). Before the merged netlists, the design with the protections took over two hours on 8 cores (d5585ee), and the design before the protections 22.3 minutes (14b2ee1). The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each must fail the row or check it names: `shunt_diode_swapped` and `cf2_across_lower_resistor` (Cf2 across Rf1, which also moves the model's z_f and margin) fail `phase_margin`, `soft_start_cap_shorted` (the soft-start capacitor with both plates on SS) fails `ready_error`, `sense_device_doubled` (the limit's sense device with two fingers) fails `limit_onset`, `reverse_flag_forward` (the VOUT side of the reverse comparator on VSS, so the flag stays forward) fails `reverse_current`, and `pair_dummies_active` fails the LVS of the error amplifier. The specification has no logic, so there is no logic bench, no logic fault and no OpenROAD flow. Each fault that changes a drawn block patches its layout script as well, so that LVS still matches and the row is what catches it. Only a SIGNOFF PASS is signed off.
 
 ## Project layout
 
